@@ -1,0 +1,52 @@
+"""Post script of the sparam_tx and sparam_rx benches: reads the S-matrix that ngspice's .sp analysis
+wrote, with scikit-rf, and prints the figures of the specification's S-parameter rows.
+
+Usage: python3 benches/sparam.py tx|rx   (in the project's root; the run's files are in $SIGNOFF_DIR)
+Ports: 1 = TX, 2 = ANT, 3 = RX. Every figure is the worst point of 3.1 to 4.8 GHz.
+  tx: il_db = max -|S21| dB, iso_db = min -|S31| dB, s_ant_db = max |S22| dB, s_tx_db = max |S11| dB
+  rx: il_db = max -|S32| dB, iso_db = min -|S31| dB (TX to RX), s_ant_db = max |S22| dB, s_rx_db
+"""
+import os
+import sys
+
+import numpy as np
+import skrf
+
+
+def read_network(path):
+    """ngspice's wrdata gives, for each vector, a frequency column then real and imaginary parts."""
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 27:
+        raise SystemExit(f"{path}: expected 27 columns of 9 complex S-parameters, got {data.shape}")
+    freq = data[:, 0]
+    s = np.empty((len(freq), 3, 3), dtype=complex)
+    for k in range(9):
+        i, j = divmod(k, 3)
+        s[:, i, j] = data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2]
+    return skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="hz"), s=s, z0=50)
+
+
+def main():
+    mode = sys.argv[1]
+    net = read_network(os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"sparam_{mode}.dat"))
+    f = net.frequency.f
+    band = (f >= 3.1e9 - 1) & (f <= 4.8e9 + 1)
+    if band.sum() < 18:
+        raise SystemExit(f"only {band.sum()} points in 3.1 to 4.8 GHz")
+    db = net.s_db[band]
+    if mode == "tx":
+        fig = {"il_db": -db[:, 1, 0].min(), "iso_db": -db[:, 2, 0].max(),
+               "s_ant_db": db[:, 1, 1].max(), "s_tx_db": db[:, 0, 0].max()}
+    else:
+        fig = {"il_db": -db[:, 2, 1].min(), "iso_db": -db[:, 2, 0].max(),
+               "s_ant_db": db[:, 1, 1].max(), "s_rx_db": db[:, 2, 2].max()}
+    k4 = int(np.argmin(abs(f - 4.0e9)))
+    fig["il4_db"] = -(db[:, 1, 0] if mode == "tx" else db[:, 2, 1])[k4 - int(np.argmax(band))]
+    for name, value in fig.items():
+        if not np.isfinite(value):
+            raise SystemExit(f"{name} is not finite")
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,32 @@
+* sw_tx_shunt: TX shunt arm, two stacked switch devices from txi to a bypass capacitor to VSS
+* (Serwell specification, blocks). Off in TX mode, it carries the full transmit swing, so it is stacked.
+* Ports: A (txi), B (the bypass node txb, fed its DC level by sw_core), G, VDNW, VSS,
+*        BODY1 BODY2 DNW1 DNW2 (b_th1, b_th2, w_th1, w_th2 in sw_core).
+* Graded stack (architecture plan, compression): the outer device M1 is wider than M2 so that its
+* C_off is larger and it takes less than its half of the swing against the mid node's load to ground.
+* On in RX mode, it only has to short txi for RX-mode isolation: 80 + 60 um give ~61 ohm at ss_hot.
+.subckt sw_tx_shunt A B G VDNW VSS BODY1 BODY2 DNW1 DNW2
+* M1, outer, at txi: 16 fingers of 5 um. M2, inner, at txb: 12 fingers of 5 um.
+XM1 A g1 m BODY1 sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=4.64 ps=15.22
++ nrd=0.00362 nrs=0.00362
+XM2 m g2 B BODY2 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=3.48 ps=14.06
++ nrd=0.00483 nrs=0.00483
+* Gate resistors 10 kohm: C_g ~150 and ~110 fF, R_g*C_g ~1.5 ns.
+XRG1 G g1 VSS sky130_fd_pr__res_high_po w=0.35 l=9.06
+XRG2 G g2 VSS sky130_fd_pr__res_high_po w=0.35 l=9.06
+* Body resistors 10 kohm, deep n-well resistors 20 kohm.
+XRB1 BODY1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=9.06
+XRB2 BODY2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=9.06
+XRW1 DNW1 VDNW VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
+XRW2 DNW2 VDNW VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
+* R_ds 20 kohm across each device.
+XRDS1 A m VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
+XRDS2 m B VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
+* Bypass to VSS: 3 units of 30 x 30 um, 5.4 pF, 7.4 ohm at 4 GHz; bottom plate on VSS.
+XCB B VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
+* Wells until drawn: p-wells 9.3 x 7.0 and 7.6 x 7.0 um, deep n-wells 1 um larger on each side.
+XDPW1 BODY1 DNW1 sky130_fd_pr__model__parasitic__diode_pw2dn area=65.3 perim=32.66
+XDSUB1 VSS DNW1 sky130_fd_pr__model__parasitic__diode_ps2dn area=102.0 perim=40.66
+XDPW2 BODY2 DNW2 sky130_fd_pr__model__parasitic__diode_pw2dn area=53.0 perim=29.14
+XDSUB2 VSS DNW2 sky130_fd_pr__model__parasitic__diode_ps2dn area=86.1 perim=37.14
+.ends sw_tx_shunt
