@@ -1,34 +1,65 @@
 * sw_driver: mode decode and gate drivers, CMOS at transistor level (Serwell specification, blocks).
 * Ports: MODE, EN (CMOS inputs, VDD domain), G_TXS G_RXS G_TXH G_RXH (0 V or VDD), VDD, VSS.
-* G_TXS = EN & MODE, G_RXS = EN & !MODE, G_TXH = !G_TXS, G_RXH = !G_RXS (architecture plan, pins and
-* modes). The outputs drive only the arms' 10 kohm gate resistors, so ~1 kohm out is enough.
+* G_TXS = EN & MODE, G_RXS = EN & !MODE, G_TXH = !(EN & MODE), G_RXH = !(EN & !MODE)
+* (architecture plan, pins and modes). The outputs drive only the arms' 10 kohm gate resistors, so
+* ~1 kohm out is enough.
+* Non-overlap (design review R6): a series gate turns on only once the other series arm's gate is
+* below threshold, and its own shunt arm turns off with it, not before: the port stays shorted until
+* the other path is off. Each series output feeds an RC replica of its arm's gate (10 kohm, as R_g, into a
+* MIM of about 1.2x the arm's gate capacitance), and a low-threshold inverter (~0.65 V, below
+* VRF + V_t ~1.0 V) says when that replica is low. Plain inverters let RX see -22 dB of the TX input
+* during a MODE edge at ff_hot_hv against ~36 dB of static isolation (switching bench, doc/failures).
 .subckt sw_driver MODE EN G_TXS G_RXS G_TXH G_RXH VDD VSS
 * Input inverter for !MODE: minimum-size logic, 0.42 / 0.84 um.
 XMIP mb MODE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
 XMIN mb MODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-* NAND2 a = !(EN & MODE): the TX series request, active low. Series nfets 0.84 um.
+* NAND2 a = !(EN & MODE), the TX request, active low; NAND2 b = !(EN & !MODE), the RX request.
 XMA1 a EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
 XMA2 a MODE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
 XMA3 a EN na VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
 XMA4 na MODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
-* NAND2 b = !(EN & !MODE): the RX series request, active low.
 XMB1 b EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
 XMB2 b mb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
 XMB3 b EN nb VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
 XMB4 nb mb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
-* Inverters giving the true requests ta = EN & MODE and tb = EN & !MODE, so that every output
-* inverter sees one gate load and the four outputs switch with one stage of delay each.
+* True requests ta = EN & MODE, tb = EN & !MODE.
 XMTP ta a VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
 XMTN ta a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XMUP tb b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
 XMUN tb b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+* Replicas of the series gates: RX arm C_g <= 0.5 pF -> 0.61 pF (17.5 um square MIM); TX arm
+* C_g ~0.33 pF -> 0.40 pF (14 um square). Each through 10 kohm as the arms' R_g.
+XRRX G_RXS rrx VSS sky130_fd_pr__res_high_po w=0.35 l=9.06
+XCRX rrx VSS sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+XRTX G_TXS rtx VSS sky130_fd_pr__res_high_po w=0.35 l=9.06
+XCTX rtx VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* Low-threshold sense inverters (nfet 1 um against pfet 0.42 um, ~0.65 V): rxlo = 1 once the RX
+* replica is below threshold, txlo likewise.
+XMSRP rxlo rrx VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XMSRN rxlo rrx VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMSTP txlo rtx VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XMSTN txlo rtx VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* Series enables: c = !(ta & rxlo), d = !(tb & txlo).
+XMC1 c ta VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
+XMC2 c rxlo VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
+XMC3 c ta nc VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
+XMC4 nc rxlo VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
+XMD1 d tb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
+XMD2 d txlo VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
+XMD3 d tb nd VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
+XMD4 nd txlo VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
+* ce = ta & rxlo and de = tb & txlo, so that each shunt output switches with its series output.
+XMEP ce c VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
+XMEN ce c VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XMFP de d VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
+XMFN de d VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 * Output inverters, 1 / 2 um: ~1 kohm out at ss_cold, against 10 kohm of gate resistor at each arm.
-XMO1P G_TXS a VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.15 nrs=0.15
-XMO1N G_TXS a VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-XMO2P G_TXH ta VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.15 nrs=0.15
-XMO2N G_TXH ta VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-XMO3P G_RXS b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.15 nrs=0.15
-XMO3N G_RXS b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-XMO4P G_RXH tb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.15 nrs=0.15
-XMO4N G_RXH tb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMO1P G_TXS c VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.15 nrs=0.15
+XMO1N G_TXS c VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMO2P G_TXH ce VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.15 nrs=0.15
+XMO2N G_TXH ce VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMO3P G_RXS d VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.15 nrs=0.15
+XMO3N G_RXS d VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMO4P G_RXH de VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.15 nrs=0.15
+XMO4N G_RXH de VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 .ends sw_driver

@@ -1,7 +1,7 @@
 * sw_rx_shunt: RX shunt arm, one switch device from rxi to a bypass capacitor to VSS (Serwell
 * specification, blocks). On in TX mode, it holds rxi low against the RX stack's off capacitance.
 * Ports: A (rxi), B (the bypass node rxb), G, VDNW, VSS, BODY and DNW (b_rh, w_rh in sw_core).
-* W = 50 um gives R_on ~42 ohm at ss_hot (device bench): 42 // 50 ohm against the RX stack's ~1.5 kohm
+* W = 50 um gives R_on ~37 ohm at ss_hot (device bench): 42 // 50 ohm against the RX stack's ~1.5 kohm
 * off reactance at 4.8 GHz leaves ~30 dB of isolation (limit 25 dB), at ~10 fF of load on rxi in RX mode.
 .subckt sw_rx_shunt A B G VDNW VSS BODY DNW
 XM1 A g1 B BODY sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=2.9 ps=13.48

@@ -1,8 +1,8 @@
 * sw_tx_series: TX series arm, one switch device in its own deep n-well (Serwell specification, blocks).
 * Ports: A (txi), B (anti), G (gate drive, 0 V or VDD), VDNW (deep n-well bias, VDD), VSS,
 *        BODY and DNW (brought out so that sw_core names them b_ts and w_ts).
-* Sizing from the device bench at ss_hot (R_on*W = 2.10 kohm*um, the largest of the five corners):
-* W = 180 um gives R_on = 11.7 ohm, about 0.97 dB of series loss in 100 ohm (budget: TX IL <= 1.6 dB).
+* Sizing from the device bench at ss_hot (R_on*W = 1.83 kohm*um, the largest of the five corners):
+* W = 180 um gives R_on = 10.2 ohm, about 0.85 dB of series loss in 100 ohm (budget: TX IL <= 1.6 dB).
 .subckt sw_tx_series A B G VDNW VSS BODY DNW
 * Switch device: 36 fingers of 5 um, L 0.15 um, source strips outside. Each strip 0.29 um long:
 * ad = 18 strips * 1.45 um^2, as = 19 strips; pd, ps exclude the gate edge (the model's permod = 1).

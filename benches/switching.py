@@ -1,0 +1,115 @@
+"""Post script of the switching bench: RF envelopes from the deck's two transients, switching time to
+90 % and the RX level during the MODE edges. Method and figures: the header of benches/switching.sp.
+
+Usage: python3 benches/switching.py   (in the project's root; the run's files are in $SIGNOFF_DIR)
+Envelope: each node voltage is resampled to 32 points a carrier period, multiplied by cos and sin of
+the carrier, and averaged over a centred window of four periods (1 ns); the amplitude is twice the
+magnitude of that mean. The window's nulls at every harmonic of 4 GHz remove the 2f and harmonic terms;
+the gate-edge kick at baseband (reported as kick_rx_mv) is attenuated, not used.
+"""
+import os
+
+import numpy as np
+
+F_C = 4e9                 # carrier, as the deck's sources
+A_INC = 0.632456 / 2      # peak incident wave at 0 dBm available in 50 ohm: the deck's atx / 2
+EDGES_TX_RUN = (150e-9, 300e-9)   # run 1: MODE 1 -> 0, then 0 -> 1 (50 % points)
+EDGE_RX_RUN = 150e-9              # run 2: MODE 1 -> 0
+LEAK_SPAN = 40e-9         # an edge's leakage window, from the edge
+FINAL_SPAN = 10e-9        # final envelope: mean of the last 10 ns
+PERIODS = 4               # demodulation window, carrier periods
+OVERSAMPLE = 32
+
+
+def read(path, names, t_end):
+    """wrdata with wr_singlescale and wr_vecnames: a header, then time and one column a vector."""
+    with open(path) as f:
+        header = f.readline().split()
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[1] != len(names) + 1 or len(data) < 1000:
+        raise SystemExit(f"{path}: expected time and {names}, got {header} and {data.shape}")
+    t = data[:, 0]
+    if t[-1] < t_end * (1 - 1e-6):
+        raise SystemExit(f"{path}: the transient stopped at {t[-1]:.4g} s")
+    return t, {n: data[:, k + 1] for k, n in enumerate(names)}
+
+
+def envelope(t, v):
+    """RF amplitude at F_C and the baseband mean, both on a uniform grid, over a centred window."""
+    dt = 1 / (F_C * OVERSAMPLE)
+    tg = np.arange(t[0], t[-1], dt)
+    vg = np.interp(tg, t, v)
+    n = PERIODS * OVERSAMPLE
+    ph = 2 * np.pi * F_C * tg
+
+    def mean(x):
+        c = np.concatenate(([0.0], np.cumsum(x)))
+        return (c[n:] - c[:-n]) / n
+
+    i, q, b = mean(vg * np.cos(ph)), mean(vg * np.sin(ph)), mean(vg)
+    tc = tg[n // 2: n // 2 + len(i)]
+    return tc, 2 * np.hypot(i, q), b
+
+
+def t90(tc, env, edge):
+    """Time from the edge after which the envelope stays >= 90 % of its final value."""
+    final = env[tc >= tc[-1] - FINAL_SPAN].mean()
+    after = tc >= edge
+    ta, ea = tc[after], env[after]
+    below = np.nonzero(ea < 0.9 * final)[0]
+    if len(below) == 0:
+        raise SystemExit(f"envelope already at 90 % at the edge at {edge:.4g} s: no turn-on seen")
+    k = below[-1]
+    if k + 1 >= len(ea):
+        raise SystemExit(f"envelope below 90 % of its final value at the end after the edge at {edge:.4g} s")
+    # linear crossing between the last sample below and the first one above
+    x = ta[k] + (0.9 * final - ea[k]) * (ta[k + 1] - ta[k]) / (ea[k + 1] - ea[k])
+    # settling of the final value: last 10 ns against the 10 ns before
+    prev = env[(tc >= tc[-1] - 2 * FINAL_SPAN) & (tc < tc[-1] - FINAL_SPAN)].mean()
+    return (x - edge) * 1e9, final, 100 * abs(final - prev) / final
+
+
+def db(a):
+    return 20 * np.log10(a / A_INC)
+
+
+def main():
+    run = os.environ.get("SIGNOFF_DIR", ".")
+    t1, v1 = read(os.path.join(run, "switching_tx.dat"), ["v(ant)", "v(rx)"], 450e-9)
+    t2, v2 = read(os.path.join(run, "switching_rx.dat"), ["v(rx)"], 300e-9)
+
+    tc1, env_ant, _ = envelope(t1, v1["v(ant)"])
+    _, env_rx1, base_rx1 = envelope(t1, v1["v(rx)"])
+    tc2, env_rx2, _ = envelope(t2, v2["v(rx)"])
+
+    fig = {}
+    fig["t90_tx_ns"], fin_tx, drift_tx = t90(tc1, env_ant, EDGES_TX_RUN[1])
+    fig["t90_rx_ns"], fin_rx, drift_rx = t90(tc2, env_rx2, EDGE_RX_RUN)
+    fig["t90_ns"] = max(fig["t90_tx_ns"], fig["t90_rx_ns"])
+
+    leaks = []
+    kick = 0.0
+    for edge in EDGES_TX_RUN:
+        w = (tc1 >= edge) & (tc1 <= edge + LEAK_SPAN)
+        leaks.append(db(env_rx1[w].max()))
+        kick = max(kick, abs(base_rx1[w]).max())
+    fig["leak_to_rx_db"], fig["leak_to_tx_db"] = leaks
+    fig["leak_db"] = max(leaks)
+    static = (tc1 >= EDGES_TX_RUN[0] - FINAL_SPAN) & (tc1 < EDGES_TX_RUN[0])
+    fig["leak_static_db"] = db(env_rx1[static].mean())
+    rxmode = (tc1 >= EDGES_TX_RUN[1] - FINAL_SPAN) & (tc1 < EDGES_TX_RUN[1])
+    fig["leak_rxmode_db"] = db(env_rx1[rxmode].mean())
+    fig["kick_rx_mv"] = kick * 1e3
+    fig["gain_tx_db"] = db(fin_tx)
+    fig["gain_rx_db"] = db(fin_rx)
+    fig["drift_tx_pct"] = drift_tx
+    fig["drift_rx_pct"] = drift_rx
+
+    for name, value in fig.items():
+        if not np.isfinite(value):
+            raise SystemExit(f"{name} is not finite")
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    main()

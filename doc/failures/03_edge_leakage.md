@@ -1,0 +1,16 @@
+# Both series arms conducting during a MODE edge (design review R6)
+
+**Seen.** switching bench with plain inverters in sw_driver: during the edge into TX mode RX saw
+-22.1 dB of the TX input at ff_hot_hv and -27 to -29 dB at the other corners, against -39.8 dB of
+static TX-mode leakage at 4 GHz and the 25 dB isolation row.
+
+**Cause.** The RX series gates fall through R_g*C_g ~5 ns (more at 1.98 V, from a higher start) while the
+TX series gate rises through ~3.3 ns: about 1.5 ns after the edge both series paths conduct.
+
+**Fix.** Non-overlap in sw_driver: each series gate feeds an RC replica of its arm's gate (10 kohm into a
+MIM of ~1.2x the arm's gate capacitance), and the other series arm may turn on only once a
+low-threshold inverter (~0.65 V, below VRF + V_t) reads that replica low. A first cut delayed only the
+series turn-on and still gave -30.4 dB at ff_hot_hv, because the TX shunt let go of the TX port at
+the edge while both series arms were off; each shunt output now switches with its own series
+output. Edge leakage at ff_hot_hv is then -34.0 dB, the static RX-mode level, with t90 10.7 ns
+(switching, signoff sim at ff_hot_hv, 2026-12-23).
