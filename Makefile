@@ -5,7 +5,9 @@ CONFIG := signoff/serwell.toml
 BENCHES := device sparam_tx sparam_rx p1db body_float idd switching
 SIM := build/signoff/serwell.sim
 
-.PHONY: all tt test clean $(BENCHES)
+.PHONY: all tt test clean models $(BENCHES)
+
+WELLS := build/models/serwell_wells.spice
 
 all: tt
 
@@ -13,12 +15,18 @@ tt: $(BENCHES)
 	@for b in $(BENCHES); do echo "== $$b (tt)"; cat $(SIM).$$b/spec/table.md 2>/dev/null || echo "no table"; done
 
 # One bench at tt, no mismatch samples; idd runs its row's supply and temperature points.
-$(BENCHES):
+$(BENCHES): models
 	signoff sim $(CONFIG) $@ --corner tt --samples 0
 
-test:
+test: models
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+models: $(WELLS)
+
+# The kit's well diodes with rs = 0, written from the kit at run time (generated, not committed).
+$(WELLS): scripts/well_diodes.py
+	python3 scripts/well_diodes.py $@
 
 clean:
 	rm -rf build

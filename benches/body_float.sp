@@ -21,11 +21,13 @@ Rsw5 xdut.xcore.w_th2 vdd 1e12
 Rsw6 xdut.xcore.w_rh vdd 1e12
 .control
 set fig = p1db_float_dbm
+set fig_unsettled = p1db_float_unsettled_dbm
 set r2 = 0
 .endc
 .include benches/compress_sweep.inc
 .control
 set p1float = $p1
+set crfloat = $crossed
 set okfloat = $p1ok
 alter rsb1 = 1m
 alter rsb2 = 1m
@@ -40,6 +42,7 @@ alter rsw4 = 1m
 alter rsw5 = 1m
 alter rsw6 = 1m
 set fig = p1db_shorted_dbm
+set fig_unsettled = p1db_shorted_unsettled_dbm
 .endc
 .include benches/compress_sweep.inc
 .control
@@ -48,6 +51,10 @@ if ($okfloat eq 1) and ($p1ok eq 1)
   echo "gain_db = $&gain_db"
 else
   echo "gain_db not printed: a sweep gave no settled 1 dB crossing"
+  if ($crfloat eq 1) and ($crossed eq 1)
+    let gain_unsettled_db = $p1float - $p1
+    echo "gain_unsettled_db = $&gain_unsettled_db"
+  end
 end
 .endc
 .end

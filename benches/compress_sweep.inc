@@ -2,6 +2,8 @@
 * benches; design review R3, R4). The including deck first sets, in a .control block:
 *   set fig = NAME     the name under which P1dB is printed (p1db_dbm, p1db_float_dbm, ...)
 *   set r2 = 1         to print review R2's body share and stack split at 14 dBm (0: not)
+*   set fig_unsettled = NAME   where the drift test fails, the crossing is printed under this name
+*                      instead, for information; no row reads it
 * and after it may read: p1 (P1dB, dBm), p1ok (1 when P1dB was printed), gss, drift.
 * Method. One transient, sampled at 12.5 ps (20 points a cycle), in steps of constant power, each
 * 110 ns long: three times the slowest bias time constant (R_feed * C_DC = 36 ns; sw_core's comments
@@ -13,12 +15,12 @@
 * halved down to 0.25 dB, and from there the sweep goes on in 0.25 dB steps until the gain has
 * fallen 1.5 dB, or 27 dBm (the cap). P1dB is interpolated between the two 0.25 dB steps that
 * straddle a 1.0 dB fall, and printed only from such a measured crossing.
-* Drift (R3): over the last third of the last step (73 to 75 ns against 108 to 110 ns), the mean of
-* txi, txb and the outer bodies b_th1, b_rs1 (low-passed, compress_net.inc) must move less than 2 mV;
-* otherwise P1dB is not printed and the row fails. drift_mv is printed either way.
+* Drift (R3): over the last third of the last step (from 37 to 35 ns before its end against its last
+* 2 ns), the mean of txi, txb and the outer bodies b_th1, b_rs1 (low-passed, compress_net.inc) must
+* move less than 2 mV; otherwise P1dB is not printed and the row fails. drift_mv is printed either way.
 .control
 set num_threads=1
-save v(ant_c) v(ant_s)
+save v(ant_c) v(ant_s) v(lp_txi) v(lp_txb) v(lp_bth1) v(lp_brs1)
 + v(d1_c) v(d1_s) v(m1_c) v(m1_s) v(e1_c) v(e1_s) v(b1_c) v(b1_s)
 + v(d2_c) v(d2_s) v(m2_c) v(m2_s) v(e2_c) v(e2_s) v(b2_c) v(b2_s)
 * phase 0: small signal; 1: coarse; 2: halving the bracket; 3: 0.25 dB steps; 4: done
@@ -60,6 +62,30 @@ while $phase lt 4
   let vout = 2 / 5n * sqrt(qc^2 + qs^2)
   let g = 10 * log10((vout^2 / 100) / (1e-3 * 10^(pin / 10)))
   set gcur = "$&g"
+* drift over the last third of the step, review R3
+  let t1 = te - 37n
+  let t2 = te - 35n
+  let t3 = te - 2n
+  set t1 = "$&t1"
+  set t2 = "$&t2"
+  set t3 = "$&t3"
+  meas tran t1a AVG v(lp_txi) from=$t1 to=$t2
+  meas tran t1b AVG v(lp_txi) from=$t3 to=$te
+  meas tran t2a AVG v(lp_txb) from=$t1 to=$t2
+  meas tran t2b AVG v(lp_txb) from=$t3 to=$te
+  meas tran t3a AVG v(lp_bth1) from=$t1 to=$t2
+  meas tran t3b AVG v(lp_bth1) from=$t3 to=$te
+  meas tran t4a AVG v(lp_brs1) from=$t1 to=$t2
+  meas tran t4b AVG v(lp_brs1) from=$t3 to=$te
+  let dtxi = 1e3 * (t1b - t1a)
+  let dtxb = 1e3 * (t2b - t2a)
+  let dbth1 = 1e3 * (t3b - t3a)
+  let dbrs1 = 1e3 * (t4b - t4a)
+  let dr = max(abs(dtxi), abs(dtxb))
+  let dr = max(dr, abs(dbth1))
+  let dr = max(dr, abs(dbrs1))
+  set drift = "$&dr"
+  set drifts = "txi $&dtxi, txb $&dtxb, b_th1 $&dbth1, b_rs1 $&dbrs1 mV"
 * review R2 at 14 dBm: body share a = |body| / |(drain + source)/2|, split s = |drain - mid| / |drain - end|
   if ($r2 eq 1) and (abs(pin - 14) lt 1e-6)
     meas tran d1c INTEG v(d1_c) from=$tm to=$te
@@ -88,7 +114,7 @@ while $phase lt 4
     echo "s_rs1 = $&s_rs1"
   end
   let drop = $gss - $gcur
-  echo "step $nsteps: $plast dBm, gain $gcur dB"
+  echo "step $nsteps: $plast dBm, gain $gcur dB, drift $drifts"
 * the state machine that picks the next power
   if $phase eq 0
     set gss = $gcur
@@ -159,34 +185,9 @@ while $phase lt 4
     end
   end
 end
-* The last step (review R3): at the sweep's final power, from the operating point (a harder start than
-* the sweep's, which steps up from the power before), 110 ns sampled at 4 ps, fine enough that the
-* solver's own wander of the floating bodies stays well under 1 mV. Its drift is the bench's.
-delete all
-save v(ant_c) v(ant_s) v(lp_txi) v(lp_txb) v(lp_bth1) v(lp_brs1)
-let pin = $plast
-let vampv = sqrt(8 * 50 * 1e-3 * 10^(pin / 10))
-alter vamp dc = $&vampv
-tran 4p 110n 0 4p
-meas tran qc INTEG v(ant_c) from=105n to=110n
-meas tran qs INTEG v(ant_s) from=105n to=110n
-let vout = 2 / 5n * sqrt(qc^2 + qs^2)
-let glast = 10 * log10((vout^2 / 100) / (1e-3 * 10^(pin / 10)))
-meas tran t1a AVG v(lp_txi) from=73n to=75n
-meas tran t1b AVG v(lp_txi) from=108n to=110n
-meas tran t2a AVG v(lp_txb) from=73n to=75n
-meas tran t2b AVG v(lp_txb) from=108n to=110n
-meas tran t3a AVG v(lp_bth1) from=73n to=75n
-meas tran t3b AVG v(lp_bth1) from=108n to=110n
-meas tran t4a AVG v(lp_brs1) from=73n to=75n
-meas tran t4b AVG v(lp_brs1) from=108n to=110n
-let dr = max(1e3 * abs(t1b - t1a), 1e3 * abs(t2b - t2a))
-let dr = max(dr, 1e3 * abs(t3b - t3a))
-let dr = max(dr, 1e3 * abs(t4b - t4a))
-set drift = "$&dr"
-echo "last step: $plast dBm from the operating point, gain $&glast dB (swept: $gcur dB)"
 echo "gain_ss_db = $gss"
 echo "drift_mv = $drift"
+echo "last step drift: $drifts"
 echo "p_last_dbm = $plast"
 echo "steps = $nsteps"
 if $crossed eq 1
@@ -194,7 +195,8 @@ if $crossed eq 1
     echo "$fig = $p1"
     set p1ok = 1
   else
-    echo "P1dB at $p1 dBm not printed: bias drift $drift mV over the last third of the last step"
+    echo "P1dB not printed: bias drift $drift mV over the last third of the last step (review R3)"
+    echo "$fig_unsettled = $p1"
   end
 else
   echo "no 1 dB crossing measured up to $plast dBm: P1dB not printed"

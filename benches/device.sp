@@ -28,8 +28,8 @@ Rg3 g3 0 10k
 Rb3 b3 0 10k
 Rw3 w3 sup 20k
 Xm3 d3 g3 s3 b3 sky130_fd_pr__nfet_01v8 w={wd} l=0.15 nf=2 ad={adv} as={asv} pd={pdv} ps={psv} nrd={0.29/wd} nrs={0.29/wd}
-Xpw3 b3 w3 sky130_fd_pr__model__parasitic__diode_pw2dn area=36 perim=30
-Xps3 0 w3 sky130_fd_pr__model__parasitic__diode_ps2dn area=90 perim=42
+Xpw3 b3 w3 serwell_pw2dn area=36 perim=30
+Xps3 0 w3 serwell_ps2dn area=90 perim=42
 
 * 4. Drain-body junction: drain driven, gate, source and body held; the body current is the junction's.
 Vd4 d4 0 dc {vrf} ac 1

@@ -8,6 +8,7 @@
 .include benches/compress_net.inc
 .control
 set fig = p1db_dbm
+set fig_unsettled = p1db_unsettled_dbm
 set r2 = 1
 .endc
 .include benches/compress_sweep.inc

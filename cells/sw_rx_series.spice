@@ -7,6 +7,8 @@
 * Graded stack (architecture plan, compression): the outer device M1 is wider, so that against the
 * mid node's load it takes no more than 0.55 of the antenna swing (p1db bench, s_rs1; equal devices
 * of 250 um gave 0.58 at tt).
+* The wells until drawn: the kit's pw2dn and ps2dn with rs = 0, made by scripts/well_diodes.py.
+.include ../build/models/serwell_wells.spice
 .subckt sw_rx_series A B G VDNW VSS BODY1 BODY2 DNW1 DNW2
 * M1, the outer device at anti: 56 fingers of 5 um; M2 at rxi: 44 fingers. 0.29 um strips, source
 * strips outside; nrd = nrs = 0.29 um / W.
@@ -26,9 +28,9 @@ XRW2 DNW2 VDNW VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
 * R_ds 20 kohm across each device sets the mid node m to the RF nodes' DC level.
 XRDS1 A m VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
 XRDS2 m B VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
-* Wells until drawn: p-wells 26.9 x 7.0 and 21.6 x 7.0 um, deep n-wells 1 um larger on each side.
-XDPW1 BODY1 DNW1 sky130_fd_pr__model__parasitic__diode_pw2dn area=188.5 perim=67.86
-XDSUB1 VSS DNW1 sky130_fd_pr__model__parasitic__diode_ps2dn area=260.4 perim=75.86
-XDPW2 BODY2 DNW2 sky130_fd_pr__model__parasitic__diode_pw2dn area=151.5 perim=57.3
-XDSUB2 VSS DNW2 sky130_fd_pr__model__parasitic__diode_ps2dn area=212.8 perim=65.3
+* Wells until drawn (the kit's pw2dn and ps2dn, scripts/well_diodes.py): p-wells 26.9 x 7.0 and 21.6 x 7.0 um, deep n-wells 1 um larger on each side.
+XDPW1 BODY1 DNW1 serwell_pw2dn area=188.5 perim=67.86
+XDSUB1 VSS DNW1 serwell_ps2dn area=260.4 perim=75.86
+XDPW2 BODY2 DNW2 serwell_pw2dn area=151.5 perim=57.3
+XDSUB2 VSS DNW2 serwell_ps2dn area=212.8 perim=65.3
 .ends sw_rx_series

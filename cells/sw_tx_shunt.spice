@@ -6,6 +6,8 @@
 * C_off is larger and it takes less than its half of the swing against the mid node's load to ground.
 * 100 + 60 um: 80 + 60 um gave s_th1 = 0.57 at tt (p1db bench), against the target 0.55.
 * On in RX mode, it only has to short txi for RX-mode isolation: 100 + 60 um give ~49 ohm at ss_hot.
+* The wells until drawn: the kit's pw2dn and ps2dn with rs = 0, made by scripts/well_diodes.py.
+.include ../build/models/serwell_wells.spice
 .subckt sw_tx_shunt A B G VDNW VSS BODY1 BODY2 DNW1 DNW2
 * M1, outer, at txi: 20 fingers of 5 um. M2, inner, at txb: 12 fingers of 5 um.
 XM1 A g1 m BODY1 sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=5.8 ps=16.38
@@ -25,9 +27,9 @@ XRDS1 A m VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
 XRDS2 m B VSS sky130_fd_pr__res_high_po w=0.35 l=19.1
 * Bypass to VSS: 3 units of 30 x 30 um, 5.4 pF, 7.4 ohm at 4 GHz; bottom plate on VSS.
 XCB B VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
-* Wells until drawn: p-wells 11.1 x 7.0 and 7.6 x 7.0 um, deep n-wells 1 um larger on each side.
-XDPW1 BODY1 DNW1 sky130_fd_pr__model__parasitic__diode_pw2dn area=77.6 perim=36.18
-XDSUB1 VSS DNW1 sky130_fd_pr__model__parasitic__diode_ps2dn area=117.8 perim=44.18
-XDPW2 BODY2 DNW2 sky130_fd_pr__model__parasitic__diode_pw2dn area=53.0 perim=29.14
-XDSUB2 VSS DNW2 sky130_fd_pr__model__parasitic__diode_ps2dn area=86.1 perim=37.14
+* Wells until drawn (the kit's pw2dn and ps2dn, scripts/well_diodes.py): p-wells 11.1 x 7.0 and 7.6 x 7.0 um, deep n-wells 1 um larger on each side.
+XDPW1 BODY1 DNW1 serwell_pw2dn area=77.6 perim=36.18
+XDSUB1 VSS DNW1 serwell_ps2dn area=117.8 perim=44.18
+XDPW2 BODY2 DNW2 serwell_pw2dn area=53.0 perim=29.14
+XDSUB2 VSS DNW2 serwell_ps2dn area=86.1 perim=37.14
 .ends sw_tx_shunt
