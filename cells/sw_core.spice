@@ -10,7 +10,7 @@
 *   VRF:            (70k // 20k) * 1.8 pF, in sw_bias          = 28 ns
 *   bodies:         R_b 10 kohm * (junctions + p-well) <~0.3 pF =  3 ns
 *   deep n-wells:   R_dnw 20 kohm * (p-well + substrate) <~0.1 pF = 2 ns
-*   gates:          R_g 10 kohm * C_g <= 0.45 pF               = 4.5 ns
+*   gates:          R_g 10 kohm * C_g <= 0.33 pF (TX arms), 6.8 kohm * 0.5 pF (RX series) <= 3.4 ns
 .subckt sw_core TX ANT RX G_TXS G_RXS G_TXH G_RXH VRF VDNW VSS
 * DC blocks: 4 units of 30 x 30 um, 7.2 pF, 7.1 ohm at 3.1 GHz (review R1: 7 to 10 pF). Top plate
 * (first terminal) on the port, bottom plate on the inner node.

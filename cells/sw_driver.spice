@@ -5,9 +5,9 @@
 * ~1 kohm out is enough.
 * Non-overlap (design review R6): a series gate turns on only once the other series arm's gate is
 * below threshold, and its own shunt arm turns off with it, not before: the port stays shorted until
-* the other path is off. Each series output feeds an RC replica of its arm's gate (10 kohm, as R_g, into a
-* MIM of about 1.2x the arm's gate capacitance), and a low-threshold inverter (~0.65 V, below
-* VRF + V_t ~1.0 V) says when that replica is low. Plain inverters let RX see -22 dB of the TX input
+* the other path is off. Each series output feeds an RC replica of its arm's gate (its R_g into a
+* MIM of about 1.2x the arm's gate capacitance), and a sense inverter (~0.8 V, below VRF + V_t,
+* ~1.1 V) says when that replica is low. Plain inverters let RX see -22 dB of the TX input
 * during a MODE edge at ff_hot_hv against ~36 dB of static isolation (switching bench, doc/failures).
 .subckt sw_driver MODE EN G_TXS G_RXS G_TXH G_RXH VDD VSS
 * Input inverter for !MODE: minimum-size logic, 0.42 / 0.84 um.
@@ -27,18 +27,19 @@ XMTP ta a VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 
 XMTN ta a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XMUP tb b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
 XMUN tb b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-* Replicas of the series gates: RX arm C_g <= 0.5 pF -> 0.61 pF (17.5 um square MIM); TX arm
-* C_g ~0.33 pF -> 0.40 pF (14 um square). Each through 10 kohm as the arms' R_g.
-XRRX G_RXS rrx VSS sky130_fd_pr__res_high_po w=0.35 l=9.06
+* Replicas of the series gates: RX arm C_g <= 0.5 pF -> 0.61 pF (17.5 um square MIM) through 6.8 kohm;
+* TX arm C_g ~0.33 pF -> 0.40 pF (14 um square) through 10 kohm: each arm's own R_g.
+XRRX G_RXS rrx VSS sky130_fd_pr__res_high_po w=0.35 l=5.85
 XCRX rrx VSS sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
 XRTX G_TXS rtx VSS sky130_fd_pr__res_high_po w=0.35 l=9.06
 XCTX rtx VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-* Low-threshold sense inverters (nfet 1 um against pfet 0.42 um, ~0.65 V): rxlo = 1 once the RX
-* replica is below threshold, txlo likewise.
-XMSRP rxlo rrx VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XMSRN rxlo rrx VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-XMSTP txlo rtx VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XMSTN txlo rtx VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* Sense inverters (nfet 0.5 um against pfet 0.84 um, ~0.8 V at 1.8 V, below VRF + V_t = 1.13 V at
+* ff_hot_hv): rxlo = 1 once the RX replica is below threshold, txlo likewise. A 0.65 V threshold gave
+* a switching time of 20.6 ns at ss_cold against the 20 ns stretch row.
+XMSRP rxlo rrx VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
+XMSRN rxlo rrx VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+XMSTP txlo rtx VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
+XMSTN txlo rtx VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
 * Series enables: c = !(ta & rxlo), d = !(tb & txlo).
 XMC1 c ta VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
 XMC2 c rxlo VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35

@@ -16,10 +16,12 @@ XM1 A g1 m BODY1 sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=56 ad=40.6 as=42.05 pd=
 + nrd=0.00104 nrs=0.00104
 XM2 m g2 B BODY2 sky130_fd_pr__nfet_01v8 w=220 l=0.15 nf=44 ad=31.9 as=33.35 pd=12.76 ps=23.34
 + nrd=0.00132 nrs=0.00132
-* Gate resistors 10 kohm each: C_g <= 500 fF, >= 100 ohm at 3.1 GHz; R_g*C_g <= 5 ns. One per device so
-* that each gate follows the mean of its own drain and source.
-XRG1 G g1 VSS sky130_fd_pr__res_high_po w=0.35 l=9.06
-XRG2 G g2 VSS sky130_fd_pr__res_high_po w=0.35 l=9.06
+* Gate resistors 6.8 kohm each, scaled to the gate (architecture plan, bias): C_g <= 500 fF, >= 100 ohm
+* at 3.1 GHz, so R_g is >= 60x its reactance, and R_g*C_g <= 3.4 ns as the TX arms'. 10 kohm gave a
+* switching time of 21.6 ns at ss_cold against the 20 ns stretch row. One per device so that each
+* gate follows the mean of its own drain and source.
+XRG1 G g1 VSS sky130_fd_pr__res_high_po w=0.35 l=5.85
+XRG2 G g2 VSS sky130_fd_pr__res_high_po w=0.35 l=5.85
 * Body resistors 10 kohm, deep n-well resistors 20 kohm (as sw_tx_series).
 XRB1 BODY1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=9.06
 XRB2 BODY2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=9.06

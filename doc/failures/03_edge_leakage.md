@@ -12,5 +12,10 @@ MIM of ~1.2x the arm's gate capacitance), and the other series arm may turn on o
 low-threshold inverter (~0.65 V, below VRF + V_t) reads that replica low. A first cut delayed only the
 series turn-on and still gave -30.4 dB at ff_hot_hv, because the TX shunt let go of the TX port at
 the edge while both series arms were off; each shunt output now switches with its own series
-output. Edge leakage at ff_hot_hv is then -34.0 dB, the static RX-mode level, with t90 10.7 ns
-(switching, signoff sim at ff_hot_hv, 2026-12-23).
+output. Edge leakage at ff_hot_hv is then -34.0 dB, the static RX-mode level (switching, signoff sim
+at ff_hot_hv, 2026-12-23).
+
+**Then.** The wait made the switching time 21.6 ns at ss_cold (whole sign-off, 2026-12-23), over the
+20 ns stretch row. The RX series gate resistors went from 10 to 6.8 kohm (R_g*C_g 3.4 ns, as the TX
+arms') with the RX replica's, and the sense inverters' threshold from ~0.65 to ~0.8 V, still under
+VRF + V_t (1.13 V at ff_hot_hv): 19.7 ns at ss_cold, leakage unchanged (signoff sim, 2026-12-23).

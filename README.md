@@ -1,0 +1,76 @@
+# Serwell
+
+Serwell is a single-pole double-throw transmit/receive switch for the 3.1 to 4.8 GHz band of a
+short-range UWB radio, on SKY130 (transistor-level IP on the open kit). It is a series-shunt switch
+whose every device is an nfet_01v8 in its own deep n-well: body, deep n-well and gate each return
+through a res_high_po resistor, so body and gate follow the RF swing and no junction forward-biases
+on the negative half-cycle. The specification asks for at least 14 dBm of TX-mode input P1dB.
+
+## Block diagram
+
+```
+            CB_TX                 TX series (1 dev)                 CB_ANT
+  TX o--||--+ txi -----------------[ M_TS ]------------------ anti +--||--o ANT
+            |                                                      |
+       TX shunt (2 stacked)                                RX series (2 stacked)
+       [ M_TH1 ] txm [ M_TH2 ]                             [ M_RS1 ] rxm [ M_RS2 ]
+            | txb                                                  |       CB_RX
+          = Cbyp_TX                                            rxi +--||--o RX
+            |                                                      |
+           VSS                                              RX shunt (1 dev)
+                                                            [ M_RH ] rxb
+                                                                   = Cbyp_RX
+                                                                   |
+                                                                  VSS
+  sw_bias:   VDD -- 70k -- VRF (0.4 V at 1.8 V, 1.8 pF) -- 20k -- VSS ;  VDNW = VDD through 2k
+  sw_core:   VRF -- 5k --> txi, anti, rxi, txb, rxb ;  20k across every switch device
+  sw_driver: MODE, EN --> G_TXS, G_RXS, G_TXH, G_RXH (0 V or VDD), each through 10k to each gate,
+             with non-overlap: a series gate turns on only once the other series gate is low
+```
+
+| pin | meaning |
+|---|---|
+| TX, ANT, RX | RF, 50 ohm, DC-blocked inside (7.2 pF MIM) |
+| MODE | 1: TX to ANT; 0: ANT to RX |
+| EN | 1: the mode above; 0: isolate (both series arms off, both shunt arms on) |
+| VDD, VSS | 1.62 to 1.98 V; VSS is the substrate and RF ground |
+
+## Results at the typical corner
+
+TABLE_TT
+
+## Sign-off
+
+The project's sign-off is the machine's `signoff` command, a tool this project needs (it is not part
+of the repository). `make test` runs `signoff run signoff/serwell.toml` and prints signoff/pending;
+only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands
+on signoff/pending, the list of every figure not met and every part not built yet. `.ci/run`
+installs what the benches use (scikit-rf from PyPI) and calls `make test`.
+
+| command | what it does |
+|---|---|
+| `make` | every bench at tt (no mismatch samples), then each bench's table |
+| `make test` | the whole sign-off: five corners, 30 mismatch samples for P1dB, then the pending list |
+| `make models` | writes build/models/serwell_wells.spice, the kit's well diodes with rs = 0 (scripts/well_diodes.py) |
+
+## Layout of the repository
+
+- `cells/`: one block a file, hand-written SPICE with the reason for each size beside its device:
+  sw_tx_series, sw_rx_series, sw_tx_shunt, sw_rx_shunt, sw_driver (+ sw_driver.v, the decode),
+  sw_bias, and the parents sw_core and serwell.
+- `benches/`: plain ngspice decks, one for each row: sparam_tx, sparam_rx (+ sparam.py, scikit-rf),
+  p1db and body_float (compress_net.inc, compress_sweep.inc), idd, switching (+ switching.py),
+  device (R_on, C_off, threshold and junction figures for sizing), decode (the driver's truth table).
+- `signoff/`: serwell.toml (kind models), the locked serwell.limits.toml, pending.
+- `doc/`: review.md (the design review's findings R1 to R8 and where each stands),
+  design_review.rst (cases of the second plan review), failures/ (one short note per design failure).
+- `scripts/well_diodes.py`: the generated well-diode models (see doc/failures/05_well_diode_rs.md).
+
+## Not built yet
+
+The drawn core (gdstk layout, Magic DRC and extraction, netgen LVS, and every row on the extracted
+core), the Python model (model_il row), the datasheet, and the differential variant. Each stands on
+signoff/pending. Rules the drawn core must follow (doc/design_review.rst): extract wire resistance as
+well as capacitance on the RF and ground nets and judge the RF rows on that netlist; run p1db and
+body_float with both well models (Magic's and the kit's diodes) and judge on the worse, with no 20 %
+switch between them.
