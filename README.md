@@ -37,7 +37,26 @@ on the negative half-cycle. The specification asks for at least 14 dBm of TX-mod
 
 ## Results at the typical corner
 
-TABLE_TT
+Figures from the whole sign-off (`make test` on a clean clone of commit 00da770, 2026-12-23; 14 min 56 s on 8 cores), schematic netlist (no core is drawn yet). Worst of the band 3.1 to 4.8 GHz.
+
+| row (limit) | tt | worst corner | status |
+|---|---|---|---|
+| TX-to-ANT insertion loss (<= 2.0 dB) | 1.10 dB | 1.37 dB, ss_hot | met |
+| ANT-to-RX insertion loss (<= 2.5 dB) | 1.45 dB | 1.84 dB, ss_hot | met |
+| TX-to-RX isolation, TX mode (>= 25 dB) | 38.3 dB | 35.9 dB, ss_hot | met |
+| ANT reflection, TX mode (<= -9 dB) | -11.7 dB | -11.6 dB, ss_hot | met |
+| TX-mode input P1dB at 4 GHz (>= 14 dBm) | not printed (24.5 dBm, unsettled) | 23.4 dBm settled at ff_hot; 23.3 dBm unsettled at ss_cold | open: review R3, bias drift at the last step |
+| P1dB over the shorted netlist (>= 3 dB) | not printed (4.2 dB, unsettled) | 4.0 to 5.1 dB, unsettled | open: review R3 |
+| supply current, tt, 1.62/1.98 V, -40/85 C (<= 40 uA) | 17.5 to 22.8 uA | 22.8 uA at 1.98 V, -40 C | met |
+| model against transistors (<= 0.3 dB) | - | - | not built (pending) |
+| stretch: P1dB (>= 16 dBm) | as P1dB | as P1dB | open: review R3 |
+| stretch: switching time to 90 % (<= 20 ns) | 11.9 ns | 19.7 ns, ss_cold | met |
+
+"Unsettled": the sweep measured a 1 dB crossing, but the bias at its last step still moved more than
+2 mV over the step's last third (design review R3), so the bench does not print P1dB and the row
+stands on signoff/pending; the crossing is printed under another name for information only. In the
+30 mismatch samples at tt the unsettled crossings read 24.46 to 24.57 dBm. The project's own decode
+rows (the driver's truth table at every corner) are met. doc/review.md has the review's findings.
 
 ## Sign-off
 
