@@ -12,6 +12,8 @@ import sys
 import numpy as np
 import skrf
 
+from figures import print_figures
+
 
 def read_network(path):
     """ngspice's wrdata gives, for each vector, a frequency column then real and imaginary parts."""
@@ -42,10 +44,7 @@ def main():
                "s_ant_db": db[:, 1, 1].max(), "s_rx_db": db[:, 2, 2].max()}
     k4 = int(np.argmin(abs(f - 4.0e9)))
     fig["il4_db"] = -(db[:, 1, 0] if mode == "tx" else db[:, 2, 1])[k4 - int(np.argmax(band))]
-    for name, value in fig.items():
-        if not np.isfinite(value):
-            raise SystemExit(f"{name} is not finite")
-        print(f"{name} = {value:.4f}")
+    print_figures(fig)
 
 
 if __name__ == "__main__":

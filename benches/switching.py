@@ -11,6 +11,8 @@ import os
 
 import numpy as np
 
+from figures import print_figures
+
 F_C = 4e9                 # carrier, as the deck's sources
 A_INC = 0.632456 / 2      # peak incident wave at 0 dBm available in 50 ohm: the deck's atx / 2
 EDGES_TX_RUN = (150e-9, 300e-9)   # run 1: MODE 1 -> 0, then 0 -> 1 (50 % points)
@@ -105,10 +107,7 @@ def main():
     fig["drift_tx_pct"] = drift_tx
     fig["drift_rx_pct"] = drift_rx
 
-    for name, value in fig.items():
-        if not np.isfinite(value):
-            raise SystemExit(f"{name} is not finite")
-        print(f"{name} = {value:.4f}")
+    print_figures(fig)
 
 
 if __name__ == "__main__":

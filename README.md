@@ -79,7 +79,8 @@ installs what the benches use (scikit-rf from PyPI) and calls `make test`.
   sw_bias, and the parents sw_core and serwell.
 - `benches/`: plain ngspice decks, one for each row: sparam_tx, sparam_rx (+ sparam.py, scikit-rf),
   p1db and body_float (compress_net.inc, compress_sweep.inc), idd, switching (+ switching.py),
-  device (R_on, C_off, threshold and junction figures for sizing), decode (the driver's truth table).
+  device (R_on, C_off, threshold and junction figures for sizing), decode (the driver's truth table),
+  figures.py (the post scripts' printing).
 - `signoff/`: serwell.toml (kind models), the locked serwell.limits.toml, pending.
 - `doc/`: review.md (the design review's findings R1 to R8 and where each stands),
   design_review.rst (cases of the second plan review), failures/ (one short note per design failure).
