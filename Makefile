@@ -2,7 +2,7 @@
 # project's sign-off (signoff run), then the pending list. signoff is a tool the project needs:
 # only its last line SIGNOFF PASS is signed off.
 CONFIG := signoff/serwell.toml
-BENCHES := device sparam_tx sparam_rx p1db body_float idd switching
+BENCHES := device sparam_tx sparam_rx p1db body_float idd switching decode
 SIM := build/signoff/serwell.sim
 
 .PHONY: all tt test clean models $(BENCHES)

@@ -24,8 +24,9 @@ on the negative half-cycle. The specification asks for at least 14 dBm of TX-mod
                                                                   VSS
   sw_bias:   VDD -- 70k -- VRF (0.4 V at 1.8 V, 1.8 pF) -- 20k -- VSS ;  VDNW = VDD through 2k
   sw_core:   VRF -- 5k --> txi, anti, rxi, txb, rxb ;  20k across every switch device
-  sw_driver: MODE, EN --> G_TXS, G_RXS, G_TXH, G_RXH (0 V or VDD), each through 10k to each gate,
-             with non-overlap: a series gate turns on only once the other series gate is low
+  sw_driver: MODE, EN --> G_TXS, G_RXS, G_TXH, G_RXH (0 V or VDD), each through its arm's R_g to each
+             gate (10k; 6.8k on the RX series arm), with non-overlap: a series gate turns on only
+             once the other series gate is low, and each shunt switches with its own series arm
 ```
 
 | pin | meaning |
@@ -55,8 +56,11 @@ Figures from the whole sign-off (`make test` on a clean clone of commit 00da770,
 "Unsettled": the sweep measured a 1 dB crossing, but the bias at its last step still moved more than
 2 mV over the step's last third (design review R3), so the bench does not print P1dB and the row
 stands on signoff/pending; the crossing is printed under another name for information only. In the
-30 mismatch samples at tt the unsettled crossings read 24.46 to 24.57 dBm. The project's own decode
-rows (the driver's truth table at every corner) are met. doc/review.md has the review's findings.
+30 mismatch samples at tt the unsettled crossings read 24.46 to 24.57 dBm. doc/review.md has the
+review's findings. The project's own rows decode and decode_checked (the driver's truth table at
+every corner, standing in for signoff's logic check, which a configuration of kind models without
+Liberty does not run) were added after that run; they are met at all five corners, no output wrong of 16 (make test on
+a clean clone of commit 195508e, 2026-12-23, 14 min 26 s).
 
 ## Sign-off
 
