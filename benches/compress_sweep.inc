@@ -38,7 +38,6 @@ set plast = 0
 set p1ok = 0
 set gcur = 0
 set drift = 0
-set dlast = 0
 while $phase lt 4
   let pin = $pnext
   let vampv = sqrt(8 * 50 * 1e-3 * 10^(pin / 10))

@@ -1,7 +1,8 @@
 * sw_driver: mode decode and gate drivers, CMOS at transistor level (Serwell specification, blocks).
 * Ports: MODE, EN (CMOS inputs, VDD domain), G_TXS G_RXS G_TXH G_RXH (0 V or VDD), VDD, VSS.
 * G_TXS = EN & MODE, G_RXS = EN & !MODE, G_TXH = !(EN & MODE), G_RXH = !(EN & !MODE)
-* (architecture plan, pins and modes). The outputs drive only the arms' 10 kohm gate resistors, so
+* (architecture plan, pins and modes). The outputs drive only the arms' gate resistors (10 kohm, 6.8 on
+* the RX series arm), so
 * ~1 kohm out is enough.
 * Non-overlap (design review R6): a series gate turns on only once the other series arm's gate is
 * below threshold, and its own shunt arm turns off with it, not before: the port stays shorted until
