@@ -2,8 +2,7 @@
 * Ports: MODE, EN (CMOS inputs, VDD domain), G_TXS G_RXS G_TXH G_RXH (0 V or VDD), VDD, VSS.
 * G_TXS = EN & MODE, G_RXS = EN & !MODE, G_TXH = !(EN & MODE), G_RXH = !(EN & !MODE)
 * (architecture plan, pins and modes). The outputs drive only the arms' gate resistors (10 kohm, 6.8 on
-* the RX series arm), so
-* ~1 kohm out is enough.
+* the RX series arm), so ~1 kohm out is enough.
 * Non-overlap (design review R6): a series gate turns on only once the other series arm's gate is
 * below threshold, and its own shunt arm turns off with it, not before: the port stays shorted until
 * the other path is off. Each series output feeds an RC replica of its arm's gate (its R_g into a
