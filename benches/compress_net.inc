@@ -2,8 +2,8 @@
 * EN = 1); a 4 GHz sine from a 50 ohm source at TX, ANT and RX each in 50 ohm to ground.
 * The source's open-circuit amplitude is v(vamp), set by the sweep (compress_sweep.inc), so that its
 * available power is P = v(vamp)^2 / (8 * 50 ohm); that is the input power of the P1dB row.
-.include cells/sw_core.spice
 .include cells/serwell.spice
+.include benches/wells.inc
 .param fc=4e9
 * Solver: bypass (devices whose terminal voltages have not moved are not evaluated again; the driver
 * is static here) and reltol 3e-3 cut the run time by three; at 20 to 23 dBm they move the output
@@ -26,16 +26,16 @@ Bant_c ant_c 0 V = qc(v(ant))
 Bant_s ant_s 0 V = qs(v(ant))
 Bd1_c d1_c 0 V = qc(v(xdut.xcore.txi))
 Bd1_s d1_s 0 V = qs(v(xdut.xcore.txi))
-Bm1_c m1_c 0 V = qc(v(xdut.xcore.xth.m))
-Bm1_s m1_s 0 V = qs(v(xdut.xcore.xth.m))
+Bm1_c m1_c 0 V = qc(v(xdut.xcore.txm))
+Bm1_s m1_s 0 V = qs(v(xdut.xcore.txm))
 Be1_c e1_c 0 V = qc(v(xdut.xcore.txb))
 Be1_s e1_s 0 V = qs(v(xdut.xcore.txb))
 Bb1_c b1_c 0 V = qc(v(xdut.xcore.b_th1))
 Bb1_s b1_s 0 V = qs(v(xdut.xcore.b_th1))
 Bd2_c d2_c 0 V = qc(v(xdut.xcore.anti))
 Bd2_s d2_s 0 V = qs(v(xdut.xcore.anti))
-Bm2_c m2_c 0 V = qc(v(xdut.xcore.xrs.m))
-Bm2_s m2_s 0 V = qs(v(xdut.xcore.xrs.m))
+Bm2_c m2_c 0 V = qc(v(xdut.xcore.rxm))
+Bm2_s m2_s 0 V = qs(v(xdut.xcore.rxm))
 Be2_c e2_c 0 V = qc(v(xdut.xcore.rxi))
 Be2_s e2_s 0 V = qs(v(xdut.xcore.rxi))
 Bb2_c b2_c 0 V = qc(v(xdut.xcore.b_rs1))

@@ -15,8 +15,8 @@
 *   idd_ua                 the largest of the three modes (the specification's row, max 40 uA)
 * A figure is printed only if its measures ran in this run; otherwise the deck says so and prints none.
 .option num_threads=1
-.include cells/sw_core.spice
 .include cells/serwell.spice
+.include benches/wells.inc
 
 Vdd vdd 0 {vdd}
 Vmode mode 0 pwl(0 {vdd} 300n {vdd} 301n 0 900n 0 901n {vdd})

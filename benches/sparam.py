@@ -36,14 +36,16 @@ def main():
     if band.sum() < 18:
         raise SystemExit(f"only {band.sum()} points in 3.1 to 4.8 GHz")
     db = net.s_db[band]
-    if mode == "tx":
+    if mode == "core":
+        fig = {"il_tx_db": -db[:, 1, 0].min()}
+    elif mode == "tx":
         fig = {"il_db": -db[:, 1, 0].min(), "iso_db": -db[:, 2, 0].max(),
                "s_ant_db": db[:, 1, 1].max(), "s_tx_db": db[:, 0, 0].max()}
     else:
         fig = {"il_db": -db[:, 2, 1].min(), "iso_db": -db[:, 2, 0].max(),
                "s_ant_db": db[:, 1, 1].max(), "s_rx_db": db[:, 2, 2].max()}
     k4 = int(np.argmin(abs(f - 4.0e9)))
-    fig["il4_db"] = -(db[:, 1, 0] if mode == "tx" else db[:, 2, 1])[k4 - int(np.argmax(band))]
+    fig["il4_db"] = -(db[:, 2, 1] if mode == "rx" else db[:, 1, 0])[k4 - int(np.argmax(band))]
     print_figures(fig)
 
 

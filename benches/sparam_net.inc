@@ -3,8 +3,8 @@
 * Review R1: a second copy, xcp, has its ports and its RF nodes txi, anti and rxi each moved by one AC
 * source of the same 1 V, so that the current into an RF node is that node's admittance to ground
 * alone (the row sum of the nodal admittance), bottom plates, junctions and wells included.
-.include cells/sw_core.spice
 .include cells/serwell.spice
+.include benches/wells.inc
 .param vrf={0.4*vdd/1.8}
 Vdd vdd 0 {vdd}
 Vmode mode 0 {mode*vdd}
@@ -20,3 +20,6 @@ Vcp3 crx 0 dc 0 ac 1
 Vcn_txi xcp.xcore.txi 0 dc {vrf} ac 1
 Vcn_anti xcp.xcore.anti 0 dc {vrf} ac 1
 Vcn_rxi xcp.xcore.rxi 0 dc {vrf} ac 1
+Xwellscp xcp.xcore.b_ts xcp.xcore.w_ts xcp.xcore.b_rs1 xcp.xcore.w_rs1 xcp.xcore.b_rs2 xcp.xcore.w_rs2
++ xcp.xcore.b_th1 xcp.xcore.w_th1 xcp.xcore.b_th2 xcp.xcore.w_th2 xcp.xcore.b_rh xcp.xcore.w_rh 0
++ sw_core_wells

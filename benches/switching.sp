@@ -27,8 +27,8 @@
 * Max step 5 ps, 50 points a period: at tt every figure is within 0.03 dB and 0.1 ns of a 2.5 ps run,
 * and the static levels within 0.25 dB of the small-signal S-parameters at 4 GHz.
 .option num_threads=1
-.include cells/sw_core.spice
 .include cells/serwell.spice
+.include benches/wells.inc
 * Open-circuit carrier amplitudes: 2 * sqrt(2 * 50 ohm * 1 mW) = 0.632 V for 0 dBm available.
 .param atx=0.632456 aant=0
 
