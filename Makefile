@@ -1,32 +1,66 @@
-# Serwell: make runs every bench at the typical corner and prints the results; make test is the
-# project's sign-off (signoff run), then the pending list. signoff is a tool the project needs:
-# only its last line SIGNOFF PASS is signed off.
-CONFIG := signoff/serwell.toml
-BENCHES := device sparam_tx sparam_rx p1db body_float idd switching decode
-SIM := build/signoff/serwell.sim
-
-.PHONY: all tt test clean models $(BENCHES)
-
+SERWELL := signoff/serwell.toml
+CORE := signoff/sw_core.toml
+BENCHES := device sparam_tx sparam_rx p1db body_float idd switching decode p1db_hold
+LAYOUT := build/layout
+GDS := $(LAYOUT)/sw_core.gds
 WELLS := build/models/serwell_wells.spice
+EXTRACTED := $(LAYOUT)/sw_core_extracted.spice
+PYTHON_EXE ?= python3
+
+.PHONY: all tt test setup layout core plot hold clean $(BENCHES)
+
+# P1dB printed by the last whole run, for the constant-power check
+HOLD_TT ?= 22.48
+HOLD_SS_HOT ?= 20.96
 
 all: tt
 
-tt: $(BENCHES)
-	@for b in $(BENCHES); do echo "== $$b (tt)"; cat $(SIM).$$b/spec/table.md 2>/dev/null || echo "no table"; done
+tt: $(BENCHES) core
+	@for b in $(BENCHES); do echo "== $$b (tt)"; cat build/signoff/serwell.sim.$$b/spec/table.md 2>/dev/null || echo "no table"; done
+	@echo "== core (tt)"; cat build/signoff/sw_core.sim.core/spec/table.md 2>/dev/null || echo "no table"
 
-# One bench at tt, no mismatch samples; idd runs its row's supply and temperature points.
-$(BENCHES): models
-	signoff sim $(CONFIG) $@ --corner tt --samples 0
+# PREREQUISITES
+setup:
+	@python3 -c "import skrf, gdstk, numpy" 2>/dev/null || python3 -m pip install -q "scikit-rf>=1.0" gdstk numpy
 
-test: models
-	@status=0; signoff run $(CONFIG) || status=$$?; \
-	echo "== signoff/pending"; cat signoff/pending; exit $$status
-
-models: $(WELLS)
-
-# The kit's well diodes with rs = 0, written from the kit at run time (generated, not committed).
 $(WELLS): scripts/well_diodes.py
 	python3 scripts/well_diodes.py $@
+
+$(GDS) $(LAYOUT)/sw_core_wells.spice &: layout/sw_core.py | setup
+	python3 layout/sw_core.py
+
+# The signed-off netlist is remade from Magic's whenever the GDS changes.
+$(EXTRACTED): $(GDS) layout/extract.py $(wildcard cells/sw_*.spice) $(CORE)
+	python3 layout/extract.py
+
+layout: $(WELLS) $(GDS) $(EXTRACTED)
+
+# ONE BENCH AT TT
+$(BENCHES): layout
+	signoff sim $(SERWELL) $@ --corner tt --samples 0
+
+core: layout
+	signoff sim $(CORE) core --corner tt
+
+# SIGN-OFF
+# device and p1db_hold have no row; they run here so that make cannot break unseen.
+test: layout
+	@status=0; \
+	signoff sim $(SERWELL) device --corner tt --samples 0 || status=1; \
+	signoff sim $(SERWELL) p1db_hold --corner tt --samples 0 --at pin=$(HOLD_TT) > build/p1db_hold.log 2>&1 & hold=$$!; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	signoff run $(CORE) || status=1; \
+	wait $$hold || status=1; echo "== p1db_hold (tt)"; tail -n 3 build/p1db_hold.log; \
+	signoff run $(SERWELL) || status=1; \
+	exit $$status
+
+# RECORDS OUTSIDE CI
+hold: layout
+	signoff sim $(SERWELL) p1db_hold --corner tt --samples 0 --at pin=$(HOLD_TT)
+	signoff sim $(SERWELL) p1db_hold --corner ss_hot --samples 0 --at pin=$(HOLD_SS_HOT)
+
+plot: $(GDS)
+	$(PYTHON_EXE) layout/plot.py
 
 clean:
 	rm -rf build

@@ -1,12 +1,9 @@
-* body_float: P1dB of the switch as it is, against the same netlist with its body and well resistors
-* shorted (Serwell specification, binding rows: at least 3 dB above). One deck runs both sweeps
-* (architecture plan, benches): the first as is, the second with every body net b_... shorted to VSS
-* and every deep n-well net w_... to VDD at deck level, by resistors that are 1 Tohm in the first
-* sweep and 1 mohm in the second. The sweep is compress_sweep.inc, as in the p1db bench.
-* Prints p1db_float_dbm, p1db_shorted_dbm and gain_db = their difference, each only from measured
-* crossings with the bias settled.
+* body_float: P1dB as is and with bodies and wells shorted
 .option num_threads=1
 .include benches/compress_net.inc
+
+* SHORTS
+* bodies to VSS, deep n-wells to VDD: open in the first sweep, shorted in the second
 Rsb1 xdut.xcore.b_ts 0 1e12
 Rsb2 xdut.xcore.b_rs1 0 1e12
 Rsb3 xdut.xcore.b_rs2 0 1e12
@@ -19,16 +16,25 @@ Rsw3 xdut.xcore.w_rs2 vdd 1e12
 Rsw4 xdut.xcore.w_th1 vdd 1e12
 Rsw5 xdut.xcore.w_th2 vdd 1e12
 Rsw6 xdut.xcore.w_rh vdd 1e12
+
+* AS IS
 .control
 set fig = p1db_float_dbm
-set fig_unsettled = p1db_float_unsettled_dbm
-set r2 = 0
+set fig_staircase = p1db_float_staircase_dbm
+set fig_gss = gain_ss_float_db
+set fig_tau = tau_bias_float_us
+set stack_split = 0
+set stair_first = 14
 .endc
 .include benches/compress_sweep.inc
+
+* SHORTED
+* with shorted bodies the gain falls from about 12 dBm, so this staircase starts at 6 dBm
 .control
 set p1float = $p1
-set crfloat = $crossed
 set okfloat = $p1ok
+set stfloat = $p1_staircase
+set stokfloat = $staircase_ok
 alter rsb1 = 1m
 alter rsb2 = 1m
 alter rsb3 = 1m
@@ -42,19 +48,24 @@ alter rsw4 = 1m
 alter rsw5 = 1m
 alter rsw6 = 1m
 set fig = p1db_shorted_dbm
-set fig_unsettled = p1db_shorted_unsettled_dbm
+set fig_staircase = p1db_shorted_staircase_dbm
+set fig_gss = gain_ss_shorted_db
+set fig_tau = tau_bias_shorted_us
+set stair_first = 6
 .endc
 .include benches/compress_sweep.inc
+
+* DIFFERENCE
 .control
 if ($okfloat eq 1) and ($p1ok eq 1)
   let gain_db = $p1float - $p1
   echo "gain_db = $&gain_db"
 else
-  echo "gain_db not printed: a sweep gave no settled 1 dB crossing"
-  if ($crfloat eq 1) and ($crossed eq 1)
-    let gain_unsettled_db = $p1float - $p1
-    echo "gain_unsettled_db = $&gain_unsettled_db"
-  end
+  echo "gain_db not printed: a sweep gave no settled pair across the 1 dB fall"
+end
+if ($stokfloat eq 1) and ($staircase_ok eq 1)
+  let gain_staircase_db = $stfloat - $p1_staircase
+  echo "gain_staircase_db = $&gain_staircase_db"
 end
 .endc
 .end

@@ -1,108 +1,83 @@
-* compress_sweep.inc: one P1dB power sweep of the circuit in compress_net.inc (architecture plan,
-* benches; design review R3, R4). The including deck first sets, in a .control block:
-*   set fig = NAME     the name under which P1dB is printed (p1db_dbm, p1db_float_dbm, ...)
-*   set r2 = 1         to print review R2's body share and stack split at 14 dBm (0: not)
-*   set fig_unsettled = NAME   where the drift test fails, the crossing is printed under this name
-*                      instead, for information; no row reads it
-* and after it may read: p1 (P1dB, dBm), p1ok (1 when P1dB was printed), gss, drift.
-* Method. One transient, sampled at 12.5 ps (20 points a cycle), in steps of constant power, each
-* 110 ns long: three times the slowest bias time constant (R_feed * C_DC = 36 ns; sw_core's comments
-* list them all). At each step's end the transient stops, the step is measured, the source's
-* amplitude is altered and the transient resumes, so that each step starts from the one before.
-* The fundamental at ANT comes from the last 20 cycles of each step.
-* Powers (available from the 50 ohm source): -10 dBm for the small-signal gain, then coarse steps
-* 0, 4, 8, 10, 12, ... 26, 27 dBm. Once a coarse step has lost 0.2 dB of gain, its bracket is
-* halved down to 0.25 dB, and from there the sweep goes on in 0.25 dB steps until the gain has
-* fallen 1.5 dB, or 27 dBm (the cap). P1dB is interpolated between the two 0.25 dB steps that
-* straddle a 1.0 dB fall, and printed only from such a measured crossing.
-* Drift (R3): over the last third of the last step (from 37 to 35 ns before its end against its last
-* 2 ns), the mean of txi, txb and the outer bodies b_th1, b_rs1 (low-passed, compress_net.inc) must
-* move less than 2 mV; otherwise P1dB is not printed and the row fails. drift_mv is printed either way.
+* Compression sweep: staircase to the first 1 dB fall, then settled holds
 .control
 set num_threads=1
-save v(ant_c) v(ant_s) v(lp_txi) v(lp_txb) v(lp_bth1) v(lp_brs1)
-+ v(d1_c) v(d1_s) v(m1_c) v(m1_s) v(e1_c) v(e1_s) v(b1_c) v(b1_s)
-+ v(d2_c) v(d2_s) v(m2_c) v(m2_s) v(e2_c) v(e2_s) v(b2_c) v(b2_s)
-* phase 0: small signal; 1: coarse; 2: halving the bracket; 3: 0.25 dB steps; 4: done
+
+* LIMITS
+* step_len: three times the slowest single node (R_feed * C_DC = 36 ns)
+set step_len = 110n
+set p_cap = 27
+set stair_cap = 30
+set hold_step = 0.25
+set drift_limit = 2
+set extension_cap = 12
+set held_cap = 10
+
+* STATE
 set phase = 0
-set pnext = -10
-set gss = 0
+set p1ok = 0
+set p1 = 0
+set staircase_ok = 0
+set p1_staircase = 0
+set pin = -10
 set plo = -10
 set dlo = 0
-set phi = 0
-set dhi = 0
-set crossed = 0
-set p1 = 0
+set gss = 0
 set nsteps = 0
-set plast = 0
-set p1ok = 0
-set gcur = 0
-set drift = 0
-while $phase lt 4
-  let pin = $pnext
-  let vampv = sqrt(8 * 50 * 1e-3 * 10^(pin / 10))
-  alter vamp dc = $&vampv
-  let nst = $nsteps + 1
-  set nsteps = "$&nst"
-  set plast = "$&pin"
-  let te = nst * 110n
-  let tm = te - 5n
-  set te = "$&te"
-  set tm = "$&tm"
+set nheld = 0
+set extensions = 0
+set direction = 0
+set tstart = 0
+set te = 0
+
+* BIAS TIME CONSTANT
+* The slowest bias pole is the common mode of the RF nodes: VRF's ladder against the DC blocks and
+* bypasses. The -3 dB point of the impedance at txi gives each corner and sample its own value.
+destroy all
+delete all
+save v(lp_txi)
+ac dec 40 10k 100meg
+let ztxi = mag(v(lp_txi))
+let zcorner = ztxi[0] / sqrt(2)
+let f3 = 0
+meas ac f3 when ztxi=zcorner fall=1
+if f3 gt 0
+  let tau = 1 / (2 * pi * f3)
+  let halfw = 1n * floor(tau / 2n + 0.5)
+  let tau_us = 1e6 * tau
+  set halfw = "$&halfw"
+  echo "$fig_tau = $&tau_us"
+else
+  echo "no bias time constant measured: sweep not run"
+  set phase = 2
+end
+
+* STACK SPLIT AT 14 dBm
+* body share a = |body| / |(drain + source) / 2|, split s = |drain - mid| / |drain - end|
+if ($stack_split eq 1) and ($phase eq 0)
   delete all
-  stop when time > $te
-  if $nsteps eq 1
-    tran 12.5p 12u 0 12.5p
-  else
-    resume
-  end
-  meas tran qc INTEG v(ant_c) from=$tm to=$te
-  meas tran qs INTEG v(ant_s) from=$tm to=$te
-  let vout = 2 / 5n * sqrt(qc^2 + qs^2)
-  let g = 10 * log10((vout^2 / 100) / (1e-3 * 10^(pin / 10)))
-  set gcur = "$&g"
-* drift over the last third of the step, review R3
-  let t1 = te - 37n
-  let t2 = te - 35n
-  let t3 = te - 2n
-  set t1 = "$&t1"
-  set t2 = "$&t2"
-  set t3 = "$&t3"
-  meas tran t1a AVG v(lp_txi) from=$t1 to=$t2
-  meas tran t1b AVG v(lp_txi) from=$t3 to=$te
-  meas tran t2a AVG v(lp_txb) from=$t1 to=$t2
-  meas tran t2b AVG v(lp_txb) from=$t3 to=$te
-  meas tran t3a AVG v(lp_bth1) from=$t1 to=$t2
-  meas tran t3b AVG v(lp_bth1) from=$t3 to=$te
-  meas tran t4a AVG v(lp_brs1) from=$t1 to=$t2
-  meas tran t4b AVG v(lp_brs1) from=$t3 to=$te
-  let dtxi = 1e3 * (t1b - t1a)
-  let dtxb = 1e3 * (t2b - t2a)
-  let dbth1 = 1e3 * (t3b - t3a)
-  let dbrs1 = 1e3 * (t4b - t4a)
-  let dr = max(abs(dtxi), abs(dtxb))
-  let dr = max(dr, abs(dbth1))
-  let dr = max(dr, abs(dbrs1))
-  set drift = "$&dr"
-  set drifts = "txi $&dtxi, txb $&dtxb, b_th1 $&dbth1, b_rs1 $&dbrs1 mV"
-* review R2 at 14 dBm: body share a = |body| / |(drain + source)/2|, split s = |drain - mid| / |drain - end|
-  if ($r2 eq 1) and (abs(pin - 14) lt 1e-6)
-    meas tran d1c INTEG v(d1_c) from=$tm to=$te
-    meas tran d1s INTEG v(d1_s) from=$tm to=$te
-    meas tran m1c INTEG v(m1_c) from=$tm to=$te
-    meas tran m1s INTEG v(m1_s) from=$tm to=$te
-    meas tran e1c INTEG v(e1_c) from=$tm to=$te
-    meas tran e1s INTEG v(e1_s) from=$tm to=$te
-    meas tran b1c INTEG v(b1_c) from=$tm to=$te
-    meas tran b1s INTEG v(b1_s) from=$tm to=$te
-    meas tran d2c INTEG v(d2_c) from=$tm to=$te
-    meas tran d2s INTEG v(d2_s) from=$tm to=$te
-    meas tran m2c INTEG v(m2_c) from=$tm to=$te
-    meas tran m2s INTEG v(m2_s) from=$tm to=$te
-    meas tran e2c INTEG v(e2_c) from=$tm to=$te
-    meas tran e2s INTEG v(e2_s) from=$tm to=$te
-    meas tran b2c INTEG v(b2_c) from=$tm to=$te
-    meas tran b2s INTEG v(b2_s) from=$tm to=$te
+  save v(d1_c) v(d1_s) v(m1_c) v(m1_s) v(e1_c) v(e1_s) v(b1_c) v(b1_s)
+  save v(d2_c) v(d2_s) v(m2_c) v(m2_s) v(e2_c) v(e2_s) v(b2_c) v(b2_s)
+  let vampv = sqrt(8 * 50 * 1e-3 * 10^(14 / 10))
+  alter vamp dc = $&vampv
+  tran 12.5p 110n 0 12.5p
+  let tnow = time[length(time) - 1]
+  if tnow ge 110n
+    meas tran d1c INTEG v(d1_c) from=105n to=110n
+    meas tran d1s INTEG v(d1_s) from=105n to=110n
+    meas tran m1c INTEG v(m1_c) from=105n to=110n
+    meas tran m1s INTEG v(m1_s) from=105n to=110n
+    meas tran e1c INTEG v(e1_c) from=105n to=110n
+    meas tran e1s INTEG v(e1_s) from=105n to=110n
+    meas tran b1c INTEG v(b1_c) from=105n to=110n
+    meas tran b1s INTEG v(b1_s) from=105n to=110n
+    meas tran d2c INTEG v(d2_c) from=105n to=110n
+    meas tran d2s INTEG v(d2_s) from=105n to=110n
+    meas tran m2c INTEG v(m2_c) from=105n to=110n
+    meas tran m2s INTEG v(m2_s) from=105n to=110n
+    meas tran e2c INTEG v(e2_c) from=105n to=110n
+    meas tran e2s INTEG v(e2_s) from=105n to=110n
+    meas tran b2c INTEG v(b2_c) from=105n to=110n
+    meas tran b2s INTEG v(b2_s) from=105n to=110n
     let a_th1 = sqrt(b1c^2 + b1s^2) / (0.5 * sqrt((d1c + m1c)^2 + (d1s + m1s)^2))
     let s_th1 = sqrt((d1c - m1c)^2 + (d1s - m1s)^2) / sqrt((d1c - e1c)^2 + (d1s - e1s)^2)
     let a_rs1 = sqrt(b2c^2 + b2s^2) / (0.5 * sqrt((d2c + m2c)^2 + (d2s + m2s)^2))
@@ -111,93 +86,231 @@ while $phase lt 4
     echo "s_th1 = $&s_th1"
     echo "a_rs1 = $&a_rs1"
     echo "s_rs1 = $&s_rs1"
-  end
-  let drop = $gss - $gcur
-  echo "step $nsteps: $plast dBm, gain $gcur dB, drift $drifts"
-* the state machine that picks the next power
-  if $phase eq 0
-    set gss = $gcur
-    set phase = 1
-    set plo = $plast
-    set dlo = 0
-    set pnext = 0
   else
-    if $phase eq 1
-      if drop lt 0.2
-        set plo = $plast
-        set dlo = "$&drop"
-        if $plast lt 8
-          let pn = $plast + 4
-          set pnext = "$&pn"
-        else
-          let pn = $plast + 2
-          set pnext = "$&pn"
-        end
-        if $plast ge 26
-          set pnext = 27
-        end
-        if $plast ge 27
-          set phase = 4
-        end
+    echo "stack split run stopped at $&tnow s"
+  end
+  destroy all
+end
+
+* SWEEP
+* one transient, stopped at the end of each step or window; its length only bounds the counts
+if $phase eq 0
+  let tmax = $stair_cap * $step_len + $held_cap * (2 + $extension_cap) * $halfw
+  set tmax = "$&tmax"
+  delete all
+  save v(ant_c) v(ant_s) v(lp_txi) v(lp_txb) v(lp_bth1) v(lp_brs1)
+end
+while $phase lt 2
+  let dmax = 1e30
+
+* run to the end of the step or window
+  if $phase eq 0
+    let vampv = sqrt(8 * 50 * 1e-3 * 10^($pin / 10))
+    alter vamp dc = $&vampv
+    let te = $tstart + $step_len
+    set te = "$&te"
+    let nst = $nsteps + 1
+    set nsteps = "$&nst"
+  end
+  if $nsteps eq 1
+    stop when time > $te
+    tran 12.5p $tmax 0 12.5p
+  else
+    delete all
+    stop when time > $te
+    resume
+  end
+  let tnow = time[length(time) - 1]
+  if tnow lt $te
+    echo "transient stopped at $&tnow s, before $te s: P1dB not printed"
+    set phase = 2
+  end
+
+* STAIRCASE STEP
+* gain from the last 20 cycles
+  if $phase eq 0
+    let tm = $te - 5n
+    set tm = "$&tm"
+    let qc = 1e30
+    let qs = 1e30
+    meas tran qc INTEG v(ant_c) from=$tm to=$te
+    meas tran qs INTEG v(ant_s) from=$tm to=$te
+    if (qc ge 1e30) or (qs ge 1e30)
+      echo "staircase gain not measured at $pin dBm: P1dB not printed"
+      set phase = 2
+    end
+  end
+  if $phase eq 0
+    let vout = 2 / 5n * sqrt(qc^2 + qs^2)
+    let g = 10 * log10((vout^2 / 100) / (1e-3 * 10^($pin / 10)))
+    if $nsteps eq 1
+      set gss = "$&g"
+      echo "$fig_gss = $gss"
+    end
+    let drop = $gss - g
+    echo "staircase step $nsteps: $pin dBm, gain $&g dB, drop $&drop dB"
+
+* the first 1 dB fall: hold this step, running since tstart
+    if drop ge 1
+      let pst = $plo + (1 - $dlo) * ($pin - $plo) / (drop - $dlo)
+      set p1_staircase = "$&pst"
+      set staircase_ok = 1
+      echo "$fig_staircase = $p1_staircase"
+      set phase = 1
+      set extensions = 0
+      let te = $tstart + 2 * $halfw
+      set te = "$&te"
+    else
+      if ($pin ge $p_cap) or ($nsteps ge $stair_cap)
+        echo "no 1 dB fall up to $pin dBm in $nsteps steps: P1dB not printed"
+        set phase = 2
       else
-        set phi = $plast
-        set dhi = "$&drop"
+        set plo = $pin
+        set dlo = "$&drop"
+        set tstart = $te
+
+* finer steps as the gain falls
+        if $pin lt 0
+          set pin = $stair_first
+        else
+          if drop lt 0.1
+            let pn = $pin + 2
+          else
+            if drop lt 0.5
+              let pn = $pin + 1
+            else
+              if drop lt 0.75
+                let pn = $pin + 0.5
+              else
+                let pn = $pin + 0.25
+              end
+            end
+          end
+          if pn gt $p_cap
+            let pn = $p_cap
+          end
+          set pin = "$&pn"
+        end
+      end
+    end
+  else
+
+* HELD STEP
+* Two adjacent windows of half the time constant each; the means of txi, txb and the outer bodies
+* must agree within drift_limit. Long windows average out the sampling noise of the floating
+* bodies at 12.5 ps steps.
+    if $phase eq 1
+      let ta = $te - 2 * $halfw
+      let tb = $te - $halfw
+      set ta = "$&ta"
+      set tb = "$&tb"
+      let m1a = 1e30
+      let m1b = 1e30
+      let m2a = 1e30
+      let m2b = 1e30
+      let m3a = 1e30
+      let m3b = 1e30
+      let m4a = 1e30
+      let m4b = 1e30
+      meas tran m1a AVG v(lp_txi) from=$ta to=$tb
+      meas tran m1b AVG v(lp_txi) from=$tb to=$te
+      meas tran m2a AVG v(lp_txb) from=$ta to=$tb
+      meas tran m2b AVG v(lp_txb) from=$tb to=$te
+      meas tran m3a AVG v(lp_bth1) from=$ta to=$tb
+      meas tran m3b AVG v(lp_bth1) from=$tb to=$te
+      meas tran m4a AVG v(lp_brs1) from=$ta to=$tb
+      meas tran m4b AVG v(lp_brs1) from=$tb to=$te
+      let unmeasured = max(max(max(m1a, m1b), max(m2a, m2b)), max(max(m3a, m3b), max(m4a, m4b)))
+      if unmeasured ge 1e30
+        echo "bias means not measured at $pin dBm: P1dB not printed"
         set phase = 2
       end
-    else
-      if $phase eq 2
-        if drop lt 0.2
-          set plo = $plast
-          set dlo = "$&drop"
-        else
-          set phi = $plast
-          set dhi = "$&drop"
+    end
+    if $phase eq 1
+      let dtxi = 1e3 * (m1b - m1a)
+      let dtxb = 1e3 * (m2b - m2a)
+      let dbth1 = 1e3 * (m3b - m3a)
+      let dbrs1 = 1e3 * (m4b - m4a)
+      let dmax = max(max(abs(dtxi), abs(dtxb)), max(abs(dbth1), abs(dbrs1)))
+      set drifts = "txi $&dtxi, txb $&dtxb, b_th1 $&dbth1, b_rs1 $&dbrs1 mV"
+      let held_us = 1e6 * ($te - $tstart)
+      if dmax lt $drift_limit
+
+* gain over the last window
+        let qc = 1e30
+        let qs = 1e30
+        meas tran qc INTEG v(ant_c) from=$tb to=$te
+        meas tran qs INTEG v(ant_s) from=$tb to=$te
+        if (qc ge 1e30) or (qs ge 1e30)
+          echo "held gain not measured at $pin dBm: P1dB not printed"
+          set phase = 2
         end
       else
-* phase 3: a 0.25 dB step above the last one
-        set plo = $phi
-        set dlo = $dhi
-        set phi = $plast
-        set dhi = "$&drop"
+        if $extensions ge $extension_cap
+          echo "held step at $pin dBm not settled after $extensions extensions, $&held_us us: drift $drifts"
+          echo "P1dB not printed"
+          set phase = 2
+        else
+          let ext = $extensions + 1
+          set extensions = "$&ext"
+          let te = $te + $halfw
+          set te = "$&te"
+        end
       end
     end
-* a bracket of 0.25 dB between plo and phi, both measured
-    if ($phase ge 2) and ($phase lt 4)
-      let width = $phi - $plo
-      if width lt 0.2501
-        set phase = 3
-        if ($crossed eq 0) and ($dlo lt 1) and ($dhi ge 1)
-          let p1v = $plo + (1 - $dlo) * ($phi - $plo) / ($dhi - $dlo)
+    if ($phase eq 1) and (dmax lt $drift_limit)
+      let vout = 2 / $halfw * sqrt(qc^2 + qs^2)
+      let g = 10 * log10((vout^2 / 100) / (1e-3 * 10^($pin / 10)))
+      let drop = $gss - g
+      let nh = $nheld + 1
+      set nheld = "$&nh"
+      echo "held step $nheld: $pin dBm, gain $&g dB, drop $&drop dB, $extensions extensions, $&held_us us, drift $drifts"
+      echo "held step $nheld bias: txi $&m1b, txb $&m2b, b_th1 $&m3b, b_rs1 $&m4b V"
+
+* walk 0.25 dB toward the fall until a settled pair straddles it
+      if $nheld eq 1
+        if drop ge 1
+          set direction = -1
+        else
+          set direction = 1
+        end
+      else
+        if ((drop ge 1) and ($dprev lt 1)) or ((drop lt 1) and ($dprev ge 1))
+          if $direction gt 0
+            let p1v = $pprev + (1 - $dprev) * ($pin - $pprev) / (drop - $dprev)
+          else
+            let p1v = $pin + (1 - drop) * ($pprev - $pin) / ($dprev - drop)
+          end
           set p1 = "$&p1v"
-          set crossed = 1
+          set p1ok = 1
+          set phase = 2
+          echo "$fig = $p1"
         end
-        if ($dhi ge 1.5) or ($phi ge 27)
-          set phase = 4
+      end
+      if $phase eq 1
+        let pn = $pin + $direction * $hold_step
+        if ($nheld ge $held_cap) or (pn gt $p_cap)
+          echo "no settled pair straddles the 1 dB fall after $nheld held steps: P1dB not printed"
+          set phase = 2
         else
-          let pn = $phi + 0.25
-          set pnext = "$&pn"
+          set pprev = $pin
+          set dprev = "$&drop"
+          set pin = "$&pn"
+          let vampv = sqrt(8 * 50 * 1e-3 * 10^($pin / 10))
+          alter vamp dc = $&vampv
+          set tstart = $te
+          let te = $te + 2 * $halfw
+          set te = "$&te"
+          set extensions = 0
         end
-      else
-        let pn = $plo + 0.25 * floor(width / 0.5)
-        set pnext = "$&pn"
       end
     end
   end
 end
-echo "gain_ss_db = $gss"
-echo "drift_mv = $drift"
-echo "last step drift: $drifts"
-echo "p_last_dbm = $plast"
-echo "steps = $nsteps"
-if $crossed eq 1
-  if $drift lt 2
-    echo "$fig = $p1"
-    set p1ok = 1
-  else
-    echo "P1dB not printed: bias drift $drift mV over the last third of the last step (review R3)"
-    echo "$fig_unsettled = $p1"
-  end
-else
-  echo "no 1 dB crossing measured up to $plast dBm: P1dB not printed"
-end
+
+* SUMMARY
+let sim_us = 1e6 * $te
+echo "sweep: $nsteps staircase steps, $nheld held steps, $&sim_us us simulated"
+rusage time
+destroy all
 .endc

@@ -5,7 +5,7 @@
 .param vrf={0.4*vdd/1.8}
 .param wd=10 wf=5
 * Finger plan: source outside, one shared drain; diffusion 0.29 um long between gate and contact.
-.param adv={wf*0.29} asv={2*wf*0.29} pdv={2*0.29} psv={2*(wf+2*0.29)}
+.param adv={wf*0.29} asv={2*wf*0.29} pdv={2*0.29+wd} psv={2*(wf+2*0.29)+wd}
 
 * 1. On-resistance: gate at VDD, source at VRF, drain 1 mV above, body at DC ground.
 Vsup sup 0 {vdd}

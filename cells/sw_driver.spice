@@ -1,19 +1,8 @@
-* sw_driver: mode decode and gate drivers, CMOS at transistor level (Serwell specification, blocks).
-* Ports: MODE, EN (CMOS inputs, VDD domain), G_TXS G_RXS G_TXH G_RXH (0 V or VDD), VDD, VSS.
-* G_TXS = EN & MODE, G_RXS = EN & !MODE, G_TXH = !(EN & MODE), G_RXH = !(EN & !MODE)
-* (architecture plan, pins and modes). The outputs drive only the arms' gate resistors (10 kohm, 6.8 on
-* the RX series arm), so ~1 kohm out is enough.
-* Non-overlap (design review R6): a series gate turns on only once the other series arm's gate is
-* below threshold, and its own shunt arm turns off with it, not before: the port stays shorted until
-* the other path is off. Each series output feeds an RC replica of its arm's gate (its R_g into a
-* MIM of about 1.2x the arm's gate capacitance), and a sense inverter (~0.8 V, below VRF + V_t,
-* ~1.1 V) says when that replica is low. Plain inverters let RX see -22 dB of the TX input
-* during a MODE edge at ff_hot_hv against ~36 dB of static isolation (switching bench, doc/failures).
 .subckt sw_driver MODE EN G_TXS G_RXS G_TXH G_RXH VDD VSS
-* Input inverter for !MODE: minimum-size logic, 0.42 / 0.84 um.
+* DECODE
 XMIP mb MODE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
 XMIN mb MODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-* NAND2 a = !(EN & MODE), the TX request, active low; NAND2 b = !(EN & !MODE), the RX request.
+* a = !(EN & MODE), b = !(EN & !MODE)
 XMA1 a EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
 XMA2 a MODE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
 XMA3 a EN na VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
@@ -22,25 +11,26 @@ XMB1 b EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 
 XMB2 b mb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
 XMB3 b EN nb VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
 XMB4 nb mb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
-* True requests ta = EN & MODE, tb = EN & !MODE.
+* ta = EN & MODE, tb = EN & !MODE
 XMTP ta a VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
 XMTN ta a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XMUP tb b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
 XMUN tb b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-* Replicas of the series gates: RX arm C_g <= 0.5 pF -> 0.61 pF (17.5 um square MIM) through 6.8 kohm;
-* TX arm C_g ~0.33 pF -> 0.40 pF (14 um square) through 10 kohm: each arm's own R_g.
+* NON-OVERLAP
+* A series gate turns on only once the other series arm's gate is low, read from an RC replica of
+* that arm's gate (its own R_g into ~1.2x its gate capacitance). Plain inverters let RX see -22 dB
+* of the TX input during a MODE edge at ff_hot_hv.
 XRRX G_RXS rrx VSS sky130_fd_pr__res_high_po w=0.35 l=5.85
-XCRX rrx VSS sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+XCRX rrx VSS sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5     $ 0.61 pF, RX arm C_g <= 0.5 pF
 XRTX G_TXS rtx VSS sky130_fd_pr__res_high_po w=0.35 l=9.06
-XCTX rtx VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-* Sense inverters (nfet 0.5 um against pfet 0.84 um, ~0.8 V at 1.8 V, below VRF + V_t = 1.13 V at
-* ff_hot_hv): rxlo = 1 once the RX replica is below threshold, txlo likewise. A 0.65 V threshold gave
-* a switching time of 20.6 ns at ss_cold against the 20 ns stretch row.
+XCTX rtx VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14         $ 0.40 pF, TX arm C_g ~0.33 pF
+* Sense inverters trip near 0.8 V, below VRF + V_t (1.13 V at ff_hot_hv); 0.65 V cost 20.6 ns of
+* switching time at ss_cold
 XMSRP rxlo rrx VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
 XMSRN rxlo rrx VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
 XMSTP txlo rtx VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
 XMSTN txlo rtx VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-* Series enables: c = !(ta & rxlo), d = !(tb & txlo).
+* c = !(ta & rxlo), d = !(tb & txlo)
 XMC1 c ta VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
 XMC2 c rxlo VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
 XMC3 c ta nc VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
@@ -49,12 +39,13 @@ XMD1 d tb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 
 XMD2 d txlo VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
 XMD3 d tb nd VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
 XMD4 nd txlo VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
-* ce = ta & rxlo and de = tb & txlo, so that each shunt output switches with its series output.
+* Each shunt output switches with its own series output
 XMEP ce c VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
 XMEN ce c VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XMFP de d VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
 XMFN de d VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-* Output inverters, 1 / 2 um: ~1 kohm out at ss_cold, against 10 kohm of gate resistor at each arm.
+* OUTPUTS
+* ~1 kohm at ss_cold, against 10 kohm of gate resistor at each arm
 XMO1P G_TXS c VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.15 nrs=0.15
 XMO1N G_TXS c VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 XMO2P G_TXH ce VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.15 nrs=0.15

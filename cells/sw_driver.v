@@ -1,5 +1,4 @@
-// sw_driver: the decode of Serwell's gate drivers (architecture plan, pins and modes).
-// EN = 0 isolates: both series arms off, both shunt arms on.
+// The gate drivers' decode; EN low isolates, with both shunt arms on.
 module sw_driver (
     input  wire MODE,
     input  wire EN,

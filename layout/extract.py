@@ -1,0 +1,140 @@
+#!/usr/bin/env python3
+import hashlib
+import os
+import subprocess
+import sys
+from collections import defaultdict
+
+GDS = "build/layout/sw_core.gds"
+MAGIC = "build/magic/sw_core.spice"
+OUT = "build/layout/sw_core_extracted.spice"
+NFET = "sky130_fd_pr__nfet_01v8"
+DEVICES = ("ts", "rs1", "rs2", "th1", "th2", "rh")
+
+
+def lines_of(path):
+    """SPICE lines with continuations joined and comments dropped."""
+    out = []
+    for raw in open(path):
+        line = raw.split("$")[0].rstrip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:]
+        else:
+            out.append(line)
+    return out
+
+
+def subcircuits(path, found=None):
+    found = {} if found is None else found
+    name = None
+    for line in lines_of(path):
+        tok = line.split()
+        if tok[0].lower() == ".include":
+            subcircuits(os.path.join(os.path.dirname(path), tok[1].strip('"')), found)
+        elif tok[0].lower() == ".subckt":
+            name = tok[1]
+            found[name] = ([t for t in tok[2:] if "=" not in t], [])
+        elif tok[0].lower() == ".ends":
+            name = None
+        elif name:
+            found[name][1].append(tok)
+    return found
+
+
+def schematic_fets(subs, cell, prefix="", nets=None):
+    """Every nfet of the schematic, flattened as signoff names it (xts_g1): (name, d, g, s, b, nf)."""
+    ports, body = subs[cell]
+    nets = nets or {p: p for p in ports}
+    fets = []
+    for tok in body:
+        args = [t for t in tok[1:] if "=" not in t]
+        where = [nets.get(n, prefix + n) for n in args[:-1]]
+        if args[-1] in subs:
+            inner = dict(zip(subs[args[-1]][0], where))
+            fets += schematic_fets(subs, args[-1], prefix + tok[0].lower() + "_", inner)
+        elif args[-1] == NFET:
+            nf = int(dict(t.split("=") for t in tok if "=" in t).get("nf", 1))
+            fets.append((prefix + tok[0].lower(), *where, nf))
+    return fets
+
+
+def magic_netlist():
+    """Magic's netlist of the GDS, through signoff with the project's own extraction taken away."""
+    cmd = ["signoff", "extract", "signoff/sw_core.toml", "sw_core", "-D", "extracted=",
+           "--to", os.path.dirname(MAGIC), "--out", "build/magic/log"]
+    if subprocess.run(cmd).returncode != 0 or not os.path.exists(MAGIC):
+        sys.exit("extract.py: signoff extract failed")
+    if os.path.getmtime(MAGIC) < os.path.getmtime(GDS):
+        sys.exit(f"extract.py: {MAGIC} is older than {GDS}")
+    return lines_of(MAGIC)
+
+
+def main():
+    fets = schematic_fets(subcircuits("cells/sw_core.spice"), "sw_core")
+    text = magic_netlist()
+    head = [l for l in text if l.lower().startswith(".subckt")][0]
+
+    # FINGERS
+    fingers = defaultdict(list)
+    others, caps = [], []
+    for line in text:
+        tok = line.split()
+        if tok[0][0] in "Xx" and NFET in tok:
+            p = dict(t.split("=") for t in tok if "=" in t)
+            fingers[(tok[2], tok[4])].append((tok[1], tok[3], {k: float(v) for k, v in p.items()}))
+        elif tok[0][0] in "Cc":
+            caps.append(tok)
+        elif tok[0][0] in "Xx":
+            others.append(line)
+    merged = []
+    for name, d, g, s, b, nf in fets:
+        group = fingers.pop((g, b), [])
+        if len(group) != nf or any({fd, fs} != {d, s} for fd, fs, _ in group):
+            sys.exit(f"extract.py: {name} has {len(group)} fingers between {d} and {s}, "
+                     f"the schematic {nf}")
+        area, perim = defaultdict(float), defaultdict(float)
+        for fd, fs, p in group:
+            area[fd] += p["ad"]
+            area[fs] += p["as"]
+            perim[fd] += p["pd"]
+            perim[fs] += p["ps"]
+        w = sum(p["w"] for _, _, p in group)
+        lg = group[0][2]["l"]
+        # Strip length from area and perimeter (Magic's perimeter takes in the gate edge); nrd
+        # and nrs in squares over the whole width, as the cells give them.
+        strip = {n: 2 / (perim[n] / area[n] - 2 * nf / w) for n in (d, s)}
+        merged.append(f"X{name} {d} {g} {s} {b} {NFET} w={w:g} l={lg:g} nf={nf} "
+                      f"ad={area[d]:.6g} as={area[s]:.6g} pd={perim[d]:.6g} ps={perim[s]:.6g} "
+                      f"nrd={strip[d] / w:.3g} nrs={strip[s] / w:.3g}")
+    if fingers:
+        sys.exit(f"extract.py: fingers of no schematic device: {sorted(fingers)}")
+
+    # WELL CAPACITORS
+    wells = {frozenset((f"b_{k}", f"w_{k}")): f"p-well {k}" for k in DEVICES}
+    wells.update({frozenset((f"w_{k}", "VSS")): f"deep n-well {k}" for k in DEVICES})
+    kept, dropped = [], {}
+    for tok in caps:
+        pair = frozenset(tok[1:3])
+        if pair in wells:
+            dropped[wells[pair]] = float(tok[3])
+        else:
+            kept.append(" ".join(tok))
+    if len(dropped) != len(wells):
+        sys.exit(f"extract.py: found {len(dropped)} of {len(wells)} well capacitors")
+
+    digest = hashlib.sha256(open(GDS, "rb").read()).hexdigest()[:16]
+    with open(OUT, "w") as f:
+        f.write(f"* Generated by layout/extract.py from {GDS} (sha256 {digest}): Magic's netlist "
+                "with fingers merged and well capacitors removed\n")
+        f.write("\n".join([head] + merged + others + kept + [".ends sw_core"]) + "\n")
+    for name, c in sorted(dropped.items()):
+        print(f"removed {name}: {c * 1e15:.2f} fF")
+    total = sum(float(t[3]) for t in caps)
+    print(f"capacitance kept {sum(float(l.split()[3]) for l in kept) * 1e15:.1f} fF "
+          f"of Magic's {total * 1e15:.1f} fF")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,24 @@
+#!/usr/bin/env python3
+import os
+
+import klayout.lay as lay
+
+GDS = "build/layout/sw_core.gds"
+PNG = "doc/sw_core_layout.png"
+LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+# drawn layers shown; cuts and implants would only cover the wiring at this scale
+SHOWN = {(64, 18), (64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20),
+         (71, 20), (89, 44), (86, 20)}
+
+view = lay.LayoutView()
+view.load_layout(GDS, True)
+view.load_layer_props(LYP)
+it = view.begin_layers()
+while not it.at_end():
+    node = it.current()
+    node.visible = (node.source_layer, node.source_datatype) in SHOWN
+    it.next()
+view.max_hier()
+view.zoom_fit()
+view.save_image(PNG, 1200, 680)
+print(f"{PNG}: {os.path.getsize(PNG) // 1024} kB")

@@ -1,10 +1,23 @@
 # Serwell
 
 Serwell is a single-pole double-throw transmit/receive switch for the 3.1 to 4.8 GHz band of a
-short-range UWB radio, on SKY130 (transistor-level IP on the open kit). It is a series-shunt switch
-whose every device is an nfet_01v8 in its own deep n-well: body, deep n-well and gate each return
-through a res_high_po resistor, so body and gate follow the RF swing and no junction forward-biases
-on the negative half-cycle. The specification asks for at least 14 dBm of TX-mode input P1dB.
+short-range UWB radio, on SKY130. It is a series-shunt switch whose every device is an nfet_01v8 in
+its own deep n-well. Body, deep n-well and gate each return through a res_high_po resistor, so body
+and gate follow the RF swing and no junction forward-biases on the negative half-cycle. That holds
+the TX-mode input P1dB far above the 14 dBm that the specification asks for, where a plain bulk switch
+compresses.
+
+## Getting started
+
+On a fresh machine with the SKY130 kit, ngspice, Magic, netgen, KLayout and the `signoff` command,
+two commands do all the set-up and the work:
+
+    make          # every bench at the typical corner (installs scikit-rf and gdstk if missing)
+    make test     # the whole sign-off of both configurations, then the pending list
+
+`make` draws the core, extracts it, and runs each bench once at tt. `make test` runs
+`signoff run` on signoff/sw_core.toml and signoff/serwell.toml, and before them the benches that no
+row reads. Only a last line of SIGNOFF PASS from `signoff run` is signed off (see Sign-off below).
 
 ## Block diagram
 
@@ -36,65 +49,68 @@ on the negative half-cycle. The specification asks for at least 14 dBm of TX-mod
 | EN | 1: the mode above; 0: isolate (both series arms off, both shunt arms on) |
 | VDD, VSS | 1.62 to 1.98 V; VSS is the substrate and RF ground |
 
-## Results at the typical corner
+The core (sw_core: the six switch devices, their resistors, the DC blocks and bypasses) is drawn by
+layout/sw_core.py and signed off extracted; the driver and the ladder stay schematic.
 
-Figures from the whole sign-off (`make test` on a clean clone of commit 00da770, 2026-12-23; 14 min 56 s on 8 cores), schematic netlist (no core is drawn yet). Worst of the band 3.1 to 4.8 GHz.
+![sw_core](doc/sw_core_layout.png)
 
-| row (limit) | tt | worst corner | status |
-|---|---|---|---|
-| TX-to-ANT insertion loss (<= 2.0 dB) | 1.10 dB | 1.37 dB, ss_hot | met |
-| ANT-to-RX insertion loss (<= 2.5 dB) | 1.45 dB | 1.84 dB, ss_hot | met |
-| TX-to-RX isolation, TX mode (>= 25 dB) | 38.3 dB | 35.9 dB, ss_hot | met |
-| ANT reflection, TX mode (<= -9 dB) | -11.7 dB | -11.6 dB, ss_hot | met |
-| TX-mode input P1dB at 4 GHz (>= 14 dBm) | not printed (24.5 dBm, unsettled) | 23.4 dBm settled at ff_hot; 23.3 dBm unsettled at ss_cold | open: review R3, bias drift at the last step |
-| P1dB over the shorted netlist (>= 3 dB) | not printed (4.2 dB, unsettled) | 4.0 to 5.1 dB, unsettled | open: review R3 |
-| supply current, tt, 1.62/1.98 V, -40/85 C (<= 40 uA) | 17.5 to 22.8 uA | 22.8 uA at 1.98 V, -40 C | met |
-| model against transistors (<= 0.3 dB) | - | - | not built (pending) |
-| stretch: P1dB (>= 16 dBm) | as P1dB | as P1dB | open: review R3 |
-| stretch: switching time to 90 % (<= 20 ns) | 11.9 ns | 19.7 ns, ss_cold | met |
+## Results
 
-"Unsettled": the sweep measured a 1 dB crossing, but the bias at its last step still moved more than
-2 mV over the step's last third (design review R3), so the bench does not print P1dB and the row
-stands on signoff/pending; the crossing is printed under another name for information only. In the
-30 mismatch samples at tt the unsettled crossings read 24.46 to 24.57 dBm. doc/review.md has the
-review's findings. The project's own rows decode and decode_checked (the driver's truth table at
-every corner, standing in for signoff's logic check, which a configuration of kind models without
-Liberty does not run) were added after that run; they are met at all five corners, no output wrong of 16 (make test on
-a clean clone of commit 195508e, 2026-12-23, 14 min 26 s).
+Figures from single benches on the extracted core (`signoff sim`, 2026-12-24, before the whole
+sign-off run): TX loss 1.16 dB at tt and 1.43 dB at ss_hot, ANT reflection -11.1 dB, P1dB 21.0 to
+23.1 dBm at the five corners, 7.6 to 8.8 dB above the shorted netlist.
 
 ## Sign-off
 
-The project's sign-off is the machine's `signoff` command, a tool this project needs (it is not part
-of the repository). `make test` runs `signoff run signoff/serwell.toml` and prints signoff/pending;
-only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands
-on signoff/pending, the list of every figure not met and every part not built yet. `.ci/run`
-installs what the benches use (scikit-rf from PyPI) and calls `make test`.
+The project's sign-off is the machine's `signoff` command, a tool this project needs and does not
+contain. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that
+everything that failed stands on signoff/pending, the list of every figure not met and every part not
+built yet, which `make test` prints. `.ci/run` installs what the project uses (scikit-rf and gdstk from
+PyPI) and calls `make test`.
+
+There are two configurations. signoff/serwell.toml (kind models) holds every row of the specification
+on the whole switch, with sw_core extracted and the driver and ladder as schematics.
+signoff/sw_core.toml (kind analog) holds the drawn core: DRC in the kit's KLayout deck and Magic's
+full rules, LVS against cells/sw_core.spice, and one row on the core alone. Both include their locked
+limits files.
+
+The extraction signed off is the project's own. layout/extract.py takes Magic's netlist of the GDS,
+merges each device's fingers into one nf instance and removes the well capacitors, since every deck
+places the kit's well diodes at the drawn wells (benches/wells.inc and the include that the layout
+script writes). Extraction is capacitance only. The RF paths are wide stacked metal, and the layout
+script prints their resistance from the drawn squares (doc/layout.md): 0.19 ohm from txi to anti
+through M_TS and 0.28 ohm from anti to rxi, against 10 and 15 ohm of on-resistance, so about 0.02 dB
+of TX loss and 0.02 dB of RX loss that the loss rows do not see.
+
+Serwell has no synthesised logic (the driver's decode is two NAND2 and three inverters at transistor
+level), so it has no logic fault and no OpenROAD flow; the decode bench checks the driver against
+cells/sw_driver.v at every corner. It has no feedback amplifier and no self-biased block, so there is
+no stability or start-up row.
 
 | command | what it does |
 |---|---|
-| `make` | every bench at tt (no mismatch samples), then each bench's table |
-| `make test` | the whole sign-off: five corners, 30 mismatch samples for P1dB, then the pending list |
-| `make models` | writes build/models/serwell_wells.spice, the kit's well diodes with rs = 0 (scripts/well_diodes.py) |
+| `make` | the layout, its extraction and every bench once at tt (no mismatch samples) |
+| `make test` | the benches that no row reads, then `signoff run` on both configurations and the pending list |
+| `make layout` | build/layout: the GDS, the wells include and the extracted netlist |
+| `make hold` | the constant-power check of P1dB at tt and ss_hot (doc/p1db_hold.md), outside CI |
+| `make plot` | doc/sw_core_layout.png, with KLayout's Python module ($PYTHON_EXE) |
 
-## Layout of the repository
+## Repository
 
-- `cells/`: one block a file, hand-written SPICE with the reason for each size beside its device:
-  sw_tx_series, sw_rx_series, sw_tx_shunt, sw_rx_shunt, sw_driver (+ sw_driver.v, the decode),
-  sw_bias, and the parents sw_core and serwell.
-- `benches/`: plain ngspice decks, one for each row: sparam_tx, sparam_rx (+ sparam.py, scikit-rf),
-  p1db and body_float (compress_net.inc, compress_sweep.inc), idd, switching (+ switching.py),
-  device (R_on, C_off, threshold and junction figures for sizing), decode (the driver's truth table),
-  figures.py (the post scripts' printing).
-- `signoff/`: serwell.toml (kind models), the locked serwell.limits.toml, pending.
-- `doc/`: review.md (the design review's findings R1 to R8 and where each stands),
-  design_review.rst (cases of the second plan review), failures/ (one short note per design failure).
-- `scripts/well_diodes.py`: the generated well-diode models (see doc/failures/05_well_diode_rs.md).
+- `cells/`: one block a file, hand-written SPICE: the arms sw_tx_series, sw_rx_series, sw_tx_shunt,
+  sw_rx_shunt, their parent sw_core, sw_driver (with sw_driver.v), sw_bias and the top level serwell.
+- `layout/`: sw_core.py (gdstk), extract.py (the extraction signed off), plot.py.
+- `benches/`: plain ngspice decks: sparam_tx, sparam_rx, core (with sparam.py), p1db and body_float
+  (compress_net.inc, compress_sweep.inc), p1db_hold, idd, switching (switching.py), decode, device.
+- `signoff/`: the two configurations, their locked limits files and the pending list.
+- `records/`: configurations for runs outside CI (the corner crossings).
+- `tests/faults/`: the planted faults, each a patch that signoff applies to a copy.
+- `doc/`: design_review.rst (the review table), layout.md, crossings.md, p1db_hold.md, failures/
+  (one short note for each design failure).
+- `scripts/well_diodes.py`: the kit's well diodes with rs = 0, written at build time
+  (doc/failures/05_well_diode_rs.md).
 
 ## Not built yet
 
-The drawn core (gdstk layout, Magic DRC and extraction, netgen LVS, and every row on the extracted
-core), the Python model (model_il row), the datasheet, and the differential variant. Each stands on
-signoff/pending. Rules the drawn core must follow (doc/design_review.rst): extract wire resistance as
-well as capacitance on the RF and ground nets and judge the RF rows on that netlist; run p1db and
-body_float with both well models (Magic's and the kit's diodes) and judge on the worse, with no 20 %
-switch between them.
+The Python model (the model_il row), the datasheet and the differential variant. Each stands on
+signoff/pending.

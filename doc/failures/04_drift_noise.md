@@ -1,16 +1,16 @@
-# Bias drift read from the solver's noise, not from the bias
+# Bias drift read from the solver's noise, and a solver setting that read P1dB high
 
-**Seen.** p1db at tt and ff_hot: the drift of the outer bodies over the last third of a step read 2 to
-20 mV above about 16 dBm, in no order from step to step, so the 2 mV test of design review R3 would
-have voided P1dB.
+**Seen.** p1db at tt and ff_hot, first cut: the drift of the outer bodies over the last third of a 110 ns
+step read 2 to 20 mV above about 16 dBm, in no order from step to step. Later, with the settled sweep
+on the extracted core, the sweep printed 22.61 dBm at tt while a 5 us constant-power run at that power
+dropped only 0.88 dB from small signal.
 
-**Cause.** Not the bias. At 18 dBm, ff_hot, a 260 ns run at constant power showed the low-passed body
-means of b_th1 and b_rs1 wandering by several mV at 12.5 ps steps whatever reltol (1e-3, 3e-4, 1e-4)
-or method (trapezoidal, gear); at 5 ps steps the wander fell to about 1 mV. The floating bodies
-integrate the junctions' narrow conduction at the peaks, which coarse steps sample unevenly.
-Separately, a reltol of 1e-4 in the configuration had made every step five times slower than needed
-(the gain moves by 0.01 dB between 1e-4 and 1e-3).
+**Cause.** The floating bodies integrate the junctions' narrow conduction at the peaks, which 12.5 ps
+steps sample unevenly, so a 2 ns mean wanders by several mV whatever the tolerance. Separately, the
+reltol of 3e-3 that the compression decks had set to save time moved the held gain near the 1 dB fall
+by about 0.1 dB.
 
-**Fix.** The sweep keeps 12.5 ps steps (gain agrees within 0.01 dB); its last step is rerun at the final
-power from the operating point, a harder start than the sweep's, sampled at 4 ps, and the drift is
-read there. reltol is the default again, and the compression decks set bypass (0.014 dB at 20 dBm).
+**Fix.** The drift is read between two windows, each half the corner's bias time constant (0.25 to
+0.4 us), so the sampling noise averages out at the same 12.5 ps step. The decks keep bypass and use
+the default reltol, at about the same speed. The hold check then agrees within 0.02 dB at tt and
+ss_hot (doc/p1db_hold.md).
