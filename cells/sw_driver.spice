@@ -20,7 +20,7 @@ XMUN tb b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 
 * A series gate turns on only once the other series arm's gate is low, read from an RC replica of
 * that arm's gate (its own R_g into ~1.2x its gate capacitance). Plain inverters let RX see -22 dB
 * of the TX input during a MODE edge at ff_hot_hv.
-XRRX G_RXS rrx VSS sky130_fd_pr__res_high_po w=0.35 l=5.85
+XRRX G_RXS rrx VSS sky130_fd_pr__res_high_po w=0.35 l=4.65
 XCRX rrx VSS sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5     $ 0.61 pF, RX arm C_g <= 0.5 pF
 XRTX G_TXS rtx VSS sky130_fd_pr__res_high_po w=0.35 l=9.06
 XCTX rtx VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14         $ 0.40 pF, TX arm C_g ~0.33 pF

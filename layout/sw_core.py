@@ -297,7 +297,7 @@ class Path:
 ROW = 64.5
 TRACKS = {"VRF": 59.6, "VDNW": 60.8, "VSS": 62.0}
 LANE_TOP = 58.8                     # lanes from below leave met2 here for their track
-R_G, R_G_RS, R_B, R_W, R_DS, R_FEED = 9.06, 5.85, 9.06, 19.1, 19.1, 4.05
+R_G, R_G_RS, R_B, R_W, R_DS, R_FEED = 9.06, 4.65, 9.06, 19.1, 19.1, 4.05
 
 
 def track_drop(d, x, y, net, from_below):
