@@ -93,7 +93,8 @@ stands. Figures quoted here are from the runs named in the README's results.
      - extraction stays capacitance only; the RF paths and shunt returns are wide stacked metal, and
        layout/sw_core.py prints each path's metal and via resistance from its drawn squares
      - the README states them beside the loss rows (0.19 ohm on the TX path, 0.28 ohm on the RX
-       path). Met; the pending row that asked for resistance extraction is replaced by this
+       path, and the diffusion contacts' 1.4 and 2.1 ohm, which the model does not carry either).
+       Met; the pending row that asked for resistance extraction is replaced by this
    * - R14, P2
      - Magic's well capacitors have no diode for LVS, and adding the kit's diodes counts the wells
        twice; a switch between well models picks the favourable one
@@ -101,8 +102,8 @@ stands. Figures quoted here are from the runs named in the README's results.
      - one well model, the kit's diodes, in one bench include written by the layout script at the
        drawn areas and perimeters; the extraction signed off drops Magic's well capacitors
      - doc/layout.md compares the two models at the drawn wells (the kit's is 1.5 to 2.5 times
-       Magic's, so the body share is judged on the larger). Met; the pending row that asked for both
-       models is replaced by this
+       Magic's, so the body share is judged on the larger, which is the worse for it). Met; the
+       pending row that asked for both models is replaced by this
    * - R15
      - probes into the arms vanish in the flat extraction; sw_core's schematic is incomplete
      - high

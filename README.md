@@ -56,9 +56,44 @@ layout/sw_core.py and signed off extracted; the driver and the ladder stay schem
 
 ## Results
 
-Figures from single benches on the extracted core (`signoff sim`, 2026-12-24, before the whole
-sign-off run): TX loss 1.16 dB at tt and 1.43 dB at ss_hot, ANT reflection -11.1 dB, P1dB 21.0 to
-23.1 dBm at the five corners, 7.6 to 8.8 dB above the shorted netlist.
+The whole sign-off, `make test` (through `.ci/run`) on a clean clone of commit 84e7816, 2026-12-24,
+26 min 31 s on 8 cores: sw_core ended SIGNOFF PASS, and serwell SIGNOFF OPEN with only the model's
+row open. Every figure below is on the extracted core, with the driver and the ladder as schematics;
+signoff marks each row "met on the schematic" because those two blocks are not drawn. Band figures
+are the worst point of 3.1 to 4.8 GHz.
+
+| row (limit) | tt | worst | where |
+|---|---|---|---|
+| TX-to-ANT insertion loss (<= 2.0 dB) | 1.17 dB | 1.43 dB | ss_hot |
+| ANT-to-RX insertion loss (<= 2.5 dB) | 1.58 dB | 1.98 dB | ss_hot |
+| TX-to-RX isolation, TX mode (>= 25 dB) | 32.3 dB | 30.3 dB | ss_hot |
+| ANT reflection, TX mode (<= -9 dB) | -11.1 dB | -11.0 dB | ss_hot |
+| TX-mode input P1dB at 4 GHz (>= 14 dBm) | 22.49 dBm, 22.44 to 22.54 in 30 samples | 20.96 dBm | ss_hot |
+| P1dB over the shorted netlist (>= 3 dB) | 8.34 dB | 7.59 dB | ss_cold |
+| supply current, tt at 1.62/1.98 V and -40/85 C (<= 40 uA) | 17.5 to 22.8 uA | 22.8 uA | 1.98 V, -40 C |
+| route TX, level at ANT after a MODE edge (>= -2.0 dB) | -1.13 dB | -1.38 dB | ss_hot |
+| route RX, level at RX after a MODE edge (>= -2.5 dB) | -1.54 dB | -1.93 dB | ss_hot |
+| drawn core alone, TX loss (<= 2.0 dB, sw_core.toml) | 1.16 dB | 1.43 dB | ss_hot |
+| model against transistors (<= 0.3 dB) | | | not built |
+| stretch: P1dB (>= 16 dBm) | 22.49 dBm | 20.96 dBm | ss_hot |
+| stretch: switching time to 90 % (<= 20 ns) | 12.0 ns | 19.9 ns | ss_cold |
+
+P1dB is printed only from a settled pair of 0.25 dB steps that straddle the 1 dB fall. The staircase
+runs up to its first 1 dB fall, then each step near the fall is held until the means of txi, txb and
+the outer bodies move less than 2 mV between two windows of half the corner's bias time constant
+(0.50 us at ff to 0.78 us at ss_hot, measured in the deck). The staircase's own crossing reads 0.2 to
+0.4 dB higher (p1db_staircase_dbm). A 5 us constant-power run at the printed P1dB drops 1.00 to 1.02 dB
+from small signal at tt and ss_hot (doc/p1db_hold.md). At 14 dBm the outer off devices' body shares
+are 0.85 to 0.90 and their stack splits 0.49 to 0.52.
+
+Each RF node carries 100 to 136 fF to ground on the extracted core (c_txi_ff, c_anti_ff, c_rxi_ff),
+under the 150 fF budget. The capacitance-only extraction leaves out the RF paths' wiring resistance:
+0.19 ohm of metal and vias from txi to anti and 0.28 ohm from anti to rxi, from the drawn squares
+(doc/layout.md), worth about 0.02 dB on each loss row. The diffusion contacts, at the tech file's
+185 ohm a licon, add 1.4 and 2.1 ohm that the device model does not carry either, about 0.12 and
+0.17 dB, which still leaves both loss rows met. The CPU time of the run is mostly compression: 35 p1db
+sweeps of 3.5 to 5 minutes each and five body_float runs of 5 to 7.5 minutes; the S-parameter, supply,
+decode and switching benches take under 5 minutes together.
 
 ## Sign-off
 
@@ -78,9 +113,7 @@ The extraction signed off is the project's own. layout/extract.py takes Magic's 
 merges each device's fingers into one nf instance and removes the well capacitors, since every deck
 places the kit's well diodes at the drawn wells (benches/wells.inc and the include that the layout
 script writes). Extraction is capacitance only. The RF paths are wide stacked metal, and the layout
-script prints their resistance from the drawn squares (doc/layout.md): 0.19 ohm from txi to anti
-through M_TS and 0.28 ohm from anti to rxi, against 10 and 15 ohm of on-resistance, so about 0.02 dB
-of TX loss and 0.02 dB of RX loss that the loss rows do not see.
+script prints their resistance from the drawn squares (see Results).
 
 Serwell has no synthesised logic (the driver's decode is two NAND2 and three inverters at transistor
 level), so it has no logic fault and no OpenROAD flow; the decode bench checks the driver against

@@ -26,10 +26,12 @@ the low or high resistor and capacitor files, .temp and vdd.
 
 ## Results on the extracted core
 
-Run on 2026-12-24 with sw_core extracted (build/layout/sw_core_extracted.spice from the GDS that
-layout/sw_core.py draws), `signoff sim records/crossings.toml BENCH --corner CROSSINGS --samples 0 -j 2`
+Run on 2026-12-24 on the circuit of commit ce8331d, with sw_core extracted
+(build/layout/sw_core_extracted.spice from the GDS that layout/sw_core.py draws), `signoff sim records/crossings.toml BENCH --corner CROSSINGS --samples 0 -j 2`
 for sparam_tx, sparam_rx and switching, and `signoff sim records/crossings_core.toml core` likewise.
-Each figure is the worst point of 3.1 to 4.8 GHz where the bench gives a band.
+Each figure is the worst point of 3.1 to 4.8 GHz where the bench gives a band. The RX series gate
+resistors have since gone from 6.8 to 5.6 kohm (doc/failures/07), which at the locked corners moved
+the S-parameters by under 0.01 dB and the switching time by 0.4 ns.
 
 | corner | TX loss (<= 2.0 dB) | isolation (>= 25 dB) | ANT reflection (<= -9 dB) | RX loss (<= 2.5 dB) | core alone (<= 2.0 dB) | route TX (>= -2.0 dB) | route RX (>= -2.5 dB) | t90 (stretch, <= 20 ns) |
 |---|---|---|---|---|---|---|---|---|
