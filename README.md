@@ -13,11 +13,11 @@ On a fresh machine with the SKY130 kit, ngspice, Magic, netgen, KLayout and the 
 two commands do all the set-up and the work:
 
     make          # every bench at the typical corner (installs scikit-rf and gdstk if missing)
-    make test     # the whole sign-off of both configurations, then the pending list
+    make test     # the pending list, then the whole sign-off of both configurations
 
-`make` draws the core, extracts it, and runs each bench once at tt. `make test` runs
-`signoff run` on signoff/sw_core.toml and signoff/serwell.toml, and before them the benches that no
-row reads. Only a last line of SIGNOFF PASS from `signoff run` is signed off (see Sign-off below).
+`make` draws the core, extracts it, and runs each bench once at tt. `make test` runs the benches
+that no row reads, prints signoff/pending, and then runs `signoff run` on signoff/sw_core.toml and
+signoff/serwell.toml. Only a last line of SIGNOFF PASS from `signoff run` is signed off (see Sign-off below).
 
 ## Block diagram
 
@@ -115,15 +115,20 @@ places the kit's well diodes at the drawn wells (benches/wells.inc and the inclu
 script writes). Extraction is capacitance only. The RF paths are wide stacked metal, and the layout
 script prints their resistance from the drawn squares (see Results).
 
-Serwell has no synthesised logic (the driver's decode is two NAND2 and three inverters at transistor
-level), so it has no logic fault and no OpenROAD flow; the decode bench checks the driver against
+Two planted faults, each a patch that signoff applies to a copy, show that the checks catch a
+designer's slip: tests/faults/ladder_top_copied.patch (the ladder's top resistor copied from the
+bottom one) fails the supply-current row, and tests/faults/layout_slip.patch (the resistors' rpm
+implant left out) fails LVS while both DRC decks pass.
+
+Serwell has no synthesised logic (the driver's decode is a few NAND2 gates and inverters at
+transistor level), so it has no logic fault and no OpenROAD flow; the decode bench checks the driver against
 cells/sw_driver.v at every corner. It has no feedback amplifier and no self-biased block, so there is
 no stability or start-up row.
 
 | command | what it does |
 |---|---|
 | `make` | the layout, its extraction and every bench once at tt (no mismatch samples) |
-| `make test` | the benches that no row reads, then `signoff run` on both configurations and the pending list |
+| `make test` | the benches that no row reads, the pending list, then `signoff run` on both configurations |
 | `make layout` | build/layout: the GDS, the wells include and the extracted netlist |
 | `make hold` | the constant-power check of P1dB at tt and ss_hot (doc/p1db_hold.md), outside CI |
 | `make plot` | doc/sw_core_layout.png, with KLayout's Python module ($PYTHON_EXE) |
