@@ -1,13 +1,17 @@
 SERWELL := signoff/serwell.toml
 CORE := signoff/sw_core.toml
-BENCHES := device sparam_tx sparam_rx p1db body_float idd switching decode p1db_hold
+BENCHES := device sparam_tx sparam_rx p1db body_float idd switching decode p1db_hold model sparam_modes
 LAYOUT := build/layout
 GDS := $(LAYOUT)/sw_core.gds
 WELLS := build/models/serwell_wells.spice
 EXTRACTED := $(LAYOUT)/sw_core_extracted.spice
 PYTHON_EXE ?= python3
+CORNERS := tt ss_cold ss_hot ff_hot ff_hot_hv
+CORNER_LIST := tt,ss_cold,ss_hot,ff_hot,ff_hot_hv
+RECORDS := build/records
 
-.PHONY: all tt test setup layout core plot hold clean $(BENCHES)
+.PHONY: all tt test test-model setup layout core plot hold records records-model \
+	records-transistors sparams datasheet setup-datasheet clean $(BENCHES)
 
 # P1dB printed by the last whole run, for the constant-power check
 HOLD_TT ?= 22.48
@@ -54,10 +58,38 @@ test: layout
 	signoff run $(SERWELL) || status=1; \
 	exit $$status
 
+test-model: setup
+	python3 -m unittest discover -s tests -p 'test_model.py'
+
 # RECORDS OUTSIDE CI
+records: records-model records-transistors
+
+sparams: layout
+	signoff sim $(SERWELL) sparam_modes --corner $(CORNER_LIST) --samples 0 -j 3
+
+# About 23 CPU-minutes a corner
+records-transistors: layout
+	signoff sim $(SERWELL) compress_curve --corner tt,ss_hot --samples 0 -j 2
+
+records-model: layout
+	signoff sim $(SERWELL) model --corner $(CORNER_LIST) -j 3 --out $(RECORDS)/model
+	python3 model/serwell_model.py sweep records/model_sweep.csv \
+		$(foreach c,$(CORNERS),$(RECORDS)/model/spec/model/$(c)/model_params.json)
+
 hold: layout
 	signoff sim $(SERWELL) p1db_hold --corner tt --samples 0 --at pin=$(HOLD_TT)
 	signoff sim $(SERWELL) p1db_hold --corner ss_hot --samples 0 --at pin=$(HOLD_SS_HOT)
+
+# DATASHEET
+# From the last whole run; DATASHEET_RUN and DATASHEET_CORE can point at a saved one.
+DATASHEET_RUN ?= build/signoff/serwell
+DATASHEET_CORE ?= build/signoff/sw_core
+
+setup-datasheet: setup
+	@python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
+
+datasheet: setup-datasheet
+	python3 scripts/datasheet.py --signoff $(DATASHEET_RUN) --core $(DATASHEET_CORE)
 
 plot: $(GDS)
 	$(PYTHON_EXE) layout/plot.py

@@ -1,9 +1,8 @@
-* Compression sweep: staircase to the first 1 dB fall, then settled holds
 .control
 set num_threads=1
 
 * LIMITS
-* step_len: three times the slowest single node (R_feed * C_DC = 36 ns)
+* step_len is three times the slowest single node (R_feed * C_DC = 36 ns)
 set step_len = 110n
 set p_cap = 27
 set stair_cap = 30
@@ -93,7 +92,9 @@ if ($stack_split eq 1) and ($phase eq 0)
 end
 
 * SWEEP
-* one transient, stopped at the end of each step or window; its length only bounds the counts
+* A staircase runs up to the first 1 dB fall, then held steps walk toward it until a settled pair
+* straddles it. One transient, stopped at the end of each step or window, carries the whole sweep,
+* and its length only bounds the counts.
 if $phase eq 0
   let tmax = $stair_cap * $step_len + $held_cap * (2 + $extension_cap) * $halfw
   set tmax = "$&tmax"

@@ -1,18 +1,17 @@
-* decode: the gate drivers' decode at transistor level, against the truth table of the architecture
-* plan (pins and modes) and cells/sw_driver.v. signoff's logic check does not run in a configuration
-* of kind models without Liberty, so this bench stands in for it.
-* Method: one transient through the four input states (EN, MODE) = 11, 10, 0x, 01, 00 ... each held
-* 100 ns (the series outputs wait for the replica RC, ~10 ns); each output's level at the end of
-* each state must lie within 10 % of the rail that the truth table gives. Prints decode_errors (the
-* count of wrong outputs, of 16) and decode_checked (16 when every measure ran).
+* decode: gate drivers against their truth table
 .option num_threads=1
 .include cells/serwell.spice
+
+* INPUTS
+* (EN, MODE) = 11, 10, 00, 01 for 100 ns each, ample for the series outputs' ~10 ns replica wait
 Vdd vdd 0 {vdd}
-* states: 0-100 ns EN=1 MODE=1; 100-200 EN=1 MODE=0; 200-300 EN=0 MODE=0; 300-400 EN=0 MODE=1
 Vmode mode 0 pwl(0 {vdd} 99.9n {vdd} 100n 0 299.9n 0 300n {vdd})
 Ven en 0 pwl(0 {vdd} 199.9n {vdd} 200n 0)
+
 Xdrv mode en g_txs g_rxs g_txh g_rxh vdd 0 sw_driver
-* the arms' gate loads: 10 kohm into the arms' gate capacitance
+
+* GATE LOADS
+* each arm's gate capacitance behind 10 kohm
 Rl1 g_txs l1 10k
 Cl1 l1 0 330f
 Rl2 g_rxs l2 10k
@@ -21,12 +20,14 @@ Rl3 g_txh l3 10k
 Cl3 l3 0 290f
 Rl4 g_rxh l4 10k
 Cl4 l4 0 90f
+
 .control
 set num_threads=1
 save v(g_txs) v(g_rxs) v(g_txh) v(g_rxh) v(vdd)
 tran 0.1n 400n 0 0.5n
 let vd = v(vdd)[0]
-* expected levels (1 = VDD) of G_TXS G_RXS G_TXH G_RXH in the four states
+
+* expected levels (1 = VDD) of G_TXS G_RXS G_TXH G_RXH in the four states, as in sw_driver.v
 let exp = vector(16)
 let exp[0] = 1
 let exp[1] = 0
@@ -44,12 +45,15 @@ let exp[12] = 0
 let exp[13] = 0
 let exp[14] = 1
 let exp[15] = 1
+
+* Each output must lie within 10 % of its rail at the end of each state. decode_checked counts the
+* outputs measured, 16 when every measure ran.
 let errs = 0
 let checked = 0
 foreach k 0 1 2 3
   let t = ($k + 1) * 100n - 1n
   set tm = "$&t"
-* a failed meas would keep the value before: start each from an impossible level
+* start each from an impossible level, since a failed meas keeps the value before
   let o0 = -1
   let o1 = -1
   let o2 = -1

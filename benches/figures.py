@@ -1,9 +1,8 @@
-"""Shared by the benches' post scripts: prints figures as signoff reads them, 'name = number'."""
 import numpy as np
 
 
 def print_figures(fig):
-    """Prints each figure; a figure that is not finite stops the script, so the run fails."""
+    """Prints 'name = value' as signoff reads it, and fails the run on a figure that is not finite."""
     for name, value in fig.items():
         if not np.isfinite(value):
             raise SystemExit(f"{name} is not finite")

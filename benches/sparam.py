@@ -1,11 +1,3 @@
-"""Post script of the sparam_tx and sparam_rx benches: reads the S-matrix that ngspice's .sp analysis
-wrote, with scikit-rf, and prints the figures of the specification's S-parameter rows.
-
-Usage: python3 benches/sparam.py tx|rx   (in the project's root; the run's files are in $SIGNOFF_DIR)
-Ports: 1 = TX, 2 = ANT, 3 = RX. Every figure is the worst point of 3.1 to 4.8 GHz.
-  tx: il_db = max -|S21| dB, iso_db = min -|S31| dB, s_ant_db = max |S22| dB, s_tx_db = max |S11| dB
-  rx: il_db = max -|S32| dB, iso_db = min -|S31| dB (TX to RX), s_ant_db = max |S22| dB, s_rx_db
-"""
 import os
 import sys
 
@@ -16,7 +8,7 @@ from figures import print_figures
 
 
 def read_network(path):
-    """ngspice's wrdata gives, for each vector, a frequency column then real and imaginary parts."""
+    """wrdata writes, for each vector, a frequency column, then its real and imaginary parts."""
     data = np.loadtxt(path)
     if data.ndim != 2 or data.shape[1] != 27:
         raise SystemExit(f"{path}: expected 27 columns of 9 complex S-parameters, got {data.shape}")
@@ -36,6 +28,8 @@ def main():
     if band.sum() < 18:
         raise SystemExit(f"only {band.sum()} points in 3.1 to 4.8 GHz")
     db = net.s_db[band]
+
+    # worst point in the band, ports 1 TX, 2 ANT, 3 RX
     if mode == "core":
         fig = {"il_tx_db": -db[:, 1, 0].min()}
     elif mode == "tx":
@@ -44,8 +38,11 @@ def main():
     else:
         fig = {"il_db": -db[:, 2, 1].min(), "iso_db": -db[:, 2, 0].max(),
                "s_ant_db": db[:, 1, 1].max(), "s_rx_db": db[:, 2, 2].max()}
+
+    # through loss at 4 GHz
     k4 = int(np.argmin(abs(f - 4.0e9)))
     fig["il4_db"] = -(db[:, 2, 1] if mode == "rx" else db[:, 1, 0])[k4 - int(np.argmax(band))]
+
     print_figures(fig)
 
 

@@ -1,18 +1,22 @@
-* sparam_net.inc: the circuit shared by the sparam_tx and sparam_rx benches, which set .param mode
-* (1: TX, 0: RX) before including it. Ports TX = 1, ANT = 2, RX = 3 at 50 ohm, EN = 1.
-* Review R1: a second copy, xcp, has its ports and its RF nodes txi, anti and rxi each moved by one AC
-* source of the same 1 V, so that the current into an RF node is that node's admittance to ground
-* alone (the row sum of the nodal admittance), bottom plates, junctions and wells included.
 .include cells/serwell.spice
 .include benches/wells.inc
 .param vrf={0.4*vdd/1.8}
+
+* SWITCH
+* mode is set by the including deck, 1 for TX and 0 for RX
 Vdd vdd 0 {vdd}
 Vmode mode 0 {mode*vdd}
 Ven en 0 {vdd}
 Xdut tx ant rx mode en vdd 0 serwell
+
+* PORTS
 V1 tx 0 dc 0 ac 1 portnum 1 z0 50
 V2 ant 0 dc 0 ac 1 portnum 2 z0 50
 V3 rx 0 dc 0 ac 1 portnum 3 z0 50
+
+* NODE CAPACITANCE COPY
+* The copy's ports and its nodes txi, anti and rxi all move by the same 1 V AC, so the current into
+* each node is its admittance to ground alone, bottom plates, junctions and wells included.
 Xcp ctx cant crx mode en vdd 0 serwell
 Vcp1 ctx 0 dc 0 ac 1
 Vcp2 cant 0 dc 0 ac 1

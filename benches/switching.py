@@ -1,12 +1,3 @@
-"""Post script of the switching bench: RF envelopes from the deck's two transients, switching time to
-90 % and the RX level during the MODE edges. Method and figures: the header of benches/switching.sp.
-
-Usage: python3 benches/switching.py   (in the project's root; the run's files are in $SIGNOFF_DIR)
-Envelope: each node voltage is resampled to 32 points a carrier period, multiplied by cos and sin of
-the carrier, and averaged over a centred window of four periods (1 ns); the amplitude is twice the
-magnitude of that mean. The window's nulls at every harmonic of 4 GHz remove the 2f and harmonic terms;
-the gate-edge kick at baseband (reported as kick_rx_mv) is attenuated, not used.
-"""
 import os
 
 import numpy as np
@@ -14,7 +5,7 @@ import numpy as np
 from figures import print_figures
 
 F_C = 4e9                 # carrier, as the deck's sources
-A_INC = 0.632456 / 2      # peak incident wave at 0 dBm available in 50 ohm: the deck's atx / 2
+A_INC = 0.632456 / 2      # the deck's atx / 2, peak incident wave at 0 dBm in 50 ohm
 EDGES_TX_RUN = (150e-9, 300e-9)   # run 1: MODE 1 -> 0, then 0 -> 1 (50 % points)
 EDGE_RX_RUN = 150e-9              # run 2: MODE 1 -> 0
 LEAK_SPAN = 40e-9         # an edge's leakage window, from the edge
@@ -24,7 +15,7 @@ OVERSAMPLE = 32
 
 
 def read(path, names, t_end):
-    """wrdata with wr_singlescale and wr_vecnames: a header, then time and one column a vector."""
+    """wrdata with wr_singlescale and wr_vecnames, a header, then time and one column a vector."""
     with open(path) as f:
         header = f.readline().split()
     data = np.loadtxt(path, skiprows=1)
@@ -37,7 +28,10 @@ def read(path, names, t_end):
 
 
 def envelope(t, v):
-    """RF amplitude at F_C and the baseband mean, both on a uniform grid, over a centred window."""
+    """RF amplitude at F_C and the baseband mean over a centred window of PERIODS carrier periods.
+
+    The window has nulls at every harmonic of the carrier, so I and Q lose the 2f and harmonic terms
+    and the gate-edge kick at baseband is attenuated."""
     dt = 1 / (F_C * OVERSAMPLE)
     tg = np.arange(t[0], t[-1], dt)
     vg = np.interp(tg, t, v)
@@ -84,11 +78,13 @@ def main():
     _, env_rx1, base_rx1 = envelope(t1, v1["v(rx)"])
     tc2, env_rx2, _ = envelope(t2, v2["v(rx)"])
 
+    # switching time, from the 50 % point of each edge
     fig = {}
     fig["t90_tx_ns"], fin_tx, drift_tx = t90(tc1, env_ant, EDGES_TX_RUN[1])
     fig["t90_rx_ns"], fin_rx, drift_rx = t90(tc2, env_rx2, EDGE_RX_RUN)
     fig["t90_ns"] = max(fig["t90_tx_ns"], fig["t90_rx_ns"])
 
+    # RX level from each edge of the first run to LEAK_SPAN after it
     leaks = []
     kick = 0.0
     for edge in EDGES_TX_RUN:
@@ -97,11 +93,19 @@ def main():
         kick = max(kick, abs(base_rx1[w]).max())
     fig["leak_to_rx_db"], fig["leak_to_tx_db"] = leaks
     fig["leak_db"] = max(leaks)
+
+    # Static floors, 10 ns before each edge: TX-to-RX in TX mode, and in RX mode, where the leakage
+    # after the 1 -> 0 edge settles.
     static = (tc1 >= EDGES_TX_RUN[0] - FINAL_SPAN) & (tc1 < EDGES_TX_RUN[0])
     fig["leak_static_db"] = db(env_rx1[static].mean())
     rxmode = (tc1 >= EDGES_TX_RUN[1] - FINAL_SPAN) & (tc1 < EDGES_TX_RUN[1])
     fig["leak_rxmode_db"] = db(env_rx1[rxmode].mean())
+
+    # Gate-charge kick at RX, at baseband. The detector rejects it: with the carrier off it reads
+    # below -50 dB at tt.
     fig["kick_rx_mv"] = kick * 1e3
+
+    # final levels (-IL at 4 GHz and 0 dBm), change over the last 10 ns
     fig["gain_tx_db"] = db(fin_tx)
     fig["gain_rx_db"] = db(fin_rx)
     fig["drift_tx_pct"] = drift_tx

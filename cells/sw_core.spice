@@ -4,7 +4,8 @@
 .include sw_rx_shunt.spice
 
 .subckt sw_core TX ANT RX G_TXS G_RXS G_TXH G_RXH VRF VDNW VSS
-* DC blocks: 4 units of 30 x 30 um, 7.2 pF, 7.1 ohm at 3.1 GHz; top plate on the port
+* DC BLOCKS
+* 4 units of 30 x 30 um, 7.2 pF, 7.1 ohm at 3.1 GHz, top plate on the port
 XCTX TX txi sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
 XCANT ANT anti sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
 XCRX RX rxi sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4

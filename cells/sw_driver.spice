@@ -24,8 +24,8 @@ XRRX G_RXS rrx VSS sky130_fd_pr__res_high_po w=0.35 l=4.65
 XCRX rrx VSS sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5     $ 0.61 pF, RX arm C_g <= 0.5 pF
 XRTX G_TXS rtx VSS sky130_fd_pr__res_high_po w=0.35 l=9.06
 XCTX rtx VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14         $ 0.40 pF, TX arm C_g ~0.33 pF
-* Sense inverters trip near 0.8 V, below VRF + V_t (1.13 V at ff_hot_hv); 0.65 V cost 20.6 ns of
-* switching time at ss_cold
+* Sense inverters trip near 0.8 V, below VRF + V_t (1.13 V at ff_hot_hv). A trip point of 0.65 V
+* cost 20.6 ns of switching time at ss_cold.
 XMSRP rxlo rrx VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
 XMSRN rxlo rrx VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
 XMSTP txlo rtx VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
@@ -45,7 +45,7 @@ XMEN ce c VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 
 XMFP de d VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
 XMFN de d VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 * OUTPUTS
-* ~1 kohm at ss_cold, against 10 kohm of gate resistor at each arm
+* ~1 kohm at ss_cold, against the arms' gate resistors of 5.6 and 10 kohm
 XMO1P G_TXS c VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.15 nrs=0.15
 XMO1N G_TXS c VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 XMO2P G_TXH ce VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.15 nrs=0.15

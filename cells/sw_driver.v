@@ -1,4 +1,4 @@
-// The gate drivers' decode; EN low isolates, with both shunt arms on.
+// Gate driver decode, with both shunt arms on while EN is low.
 module sw_driver (
     input  wire MODE,
     input  wire EN,

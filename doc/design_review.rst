@@ -43,8 +43,9 @@ stands. Figures quoted here are from the runs named in the README's results.
    * - R5
      - a model bench on the arms can't follow the drawn core
      - medium
-     - the model bench lists sw_core and reads the netlist signed off
-     - pending until the model is built (model_il)
+     - the model bench fits R_on, C_off and node capacitances to the netlist signed off, with the
+       driver and ladder that the S-parameter rows use, so a slip in the bias moves the model too
+     - benches/model.py, model_il: 0.001 to 0.005 dB at the five corners (doc/model.md). Met
    * - R6
      - both series arms conduct during a MODE edge; isolation falls to ~16 dB at ff_hot
      - medium

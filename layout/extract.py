@@ -102,8 +102,8 @@ def main():
             perim[fs] += p["ps"]
         w = sum(p["w"] for _, _, p in group)
         lg = group[0][2]["l"]
-        # Strip length from area and perimeter (Magic's perimeter takes in the gate edge); nrd
-        # and nrs in squares over the whole width, as the cells give them.
+        # Read the strip length back from area and perimeter, where Magic's perimeter takes in the
+        # gate edge. nrd and nrs are squares over the whole width, as in the cells.
         strip = {n: 2 / (perim[n] / area[n] - 2 * nf / w) for n in (d, s)}
         merged.append(f"X{name} {d} {g} {s} {b} {NFET} w={w:g} l={lg:g} nf={nf} "
                       f"ad={area[d]:.6g} as={area[s]:.6g} pd={perim[d]:.6g} ps={perim[s]:.6g} "

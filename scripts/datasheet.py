@@ -1,0 +1,803 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import datetime
+import io
+import json
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import skrf
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+from matplotlib.lines import Line2D
+from PIL import Image
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.dont_write_bytecode = True
+sys.path.insert(0, str(ROOT / "benches"))
+import switching  # the switching bench's own envelope detector
+
+# MODEL BENCH FIGURES
+# Every name that the datasheet reads from the model bench's log is in this list and nowhere else.
+MODEL_FIGURES = [
+    ("il_err_db", "insertion loss against the transistors, 4 GHz, worse path", "dB"),
+    ("il_tx_db", "TX-to-ANT insertion loss, 4 GHz, model", "dB"),
+    ("il_tx_ref_db", "TX-to-ANT insertion loss, 4 GHz, transistors", "dB"),
+    ("il_rx_db", "ANT-to-RX insertion loss, 4 GHz, model", "dB"),
+    ("il_rx_ref_db", "ANT-to-RX insertion loss, 4 GHz, transistors", "dB"),
+    ("iso_tx_db", "TX-to-RX isolation, TX mode, 4 GHz, model", "dB"),
+    ("iso_tx_ref_db", "TX-to-RX isolation, TX mode, 4 GHz, transistors", "dB"),
+    ("rl_ant_db", "ANT reflection, TX mode, 4 GHz, model", "dB"),
+    ("rl_ant_ref_db", "ANT reflection, TX mode, 4 GHz, transistors", "dB"),
+    ("ron_ts_ohm", "on-resistance of M_TS", "ohm"),
+    ("coff_rs1_ff", "off-capacitance of M_RS1", "fF"),
+    ("c_anti_ff", "capacitance of anti to ground", "fF"),
+    ("p1db_est_dbm", "TX-mode input P1dB estimate, 4 GHz", "dBm"),
+]
+
+# RECORD FORMATS
+SPARAM_MODES = ("tx", "rx", "iso")
+COMPRESSION_CORNERS = ("tt", "ss_hot")
+COMPRESSION_COLUMNS = ["pin_dbm", "pout_dbm", "gain_db", "drop_db", "settled", "vds_max_v", "vgs_max_v",
+                       "vgd_max_v", "vjf_max_v", "vds_device", "vgs_device", "vgd_device", "vjf_device",
+                       "within_rating"]
+COMPRESSION_TEXT = ("settled", "vds_device", "vgs_device", "vgd_device", "vjf_device")
+STRESS = {"vds": "drain-source", "vgs": "gate-source", "vgd": "gate-drain"}
+MODEL_SWEEP_COLUMNS = ["corner", "freq_ghz", "il_tx_db", "il_rx_db", "iso_tx_db", "iso_rx_db", "rl_ant_tx_db",
+                       "rl_ant_rx_db", "p1db_est_dbm"]
+VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+RECORD_CHECKS = [("il_tx", "tx", (1, 0), -1), ("il_rx", "rx", (2, 1), -1), ("iso_tx", "tx", (2, 0), -1),
+                 ("rl_ant", "tx", (1, 1), 1)]
+RECORD_TOLERANCE_DB = 0.05
+SWEEP_GHZ = (1.0, 10.0)
+BAND_GHZ = (3.1, 4.8)
+
+PLACES = {"dB": 2, "dBm": 2, "uA": 1, "ns": 1, "ohm": 2, "fF": 1, "um²": 0, "V": 2}
+COLOURS = ["#1f4e9a", "#2f9e44", "#d9480f", "#a61e4d", "#5f3dc4", "#0b7285", "#e67700"]
+PICTURE_BYTES = 60000
+DASH = "–"
+
+
+class InputError(Exception):
+    pass
+
+
+def fail(path, message):
+    raise InputError(f"{path}: {message}")
+
+
+def number(text, path, where):
+    try:
+        value = float(text)
+    except ValueError:
+        fail(path, f"{where}: '{text}' is not a number")
+    if not np.isfinite(value):
+        fail(path, f"{where}: '{text}' is not finite")
+    return value
+
+
+def formatted(value, unit):
+    return f"{value:.{PLACES.get(unit, 2)}f}"
+
+
+def relative(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+# SIGN-OFF RUN
+class Run:
+    """One folder of signoff run: report.json, spec/values.csv and each bench's logs."""
+
+    NAME_VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
+
+    def __init__(self, folder, config, rows):
+        self.folder = Path(folder)
+        self.config = config
+        self.rows = rows
+        self.report_path = self.folder / "report.json"
+        if not self.report_path.is_file():
+            fail(self.report_path, "missing")
+        try:
+            self.report = json.loads(self.report_path.read_text())
+        except json.JSONDecodeError as error:
+            fail(self.report_path, f"cannot be parsed ({error})")
+        for key in ("version", "verdict", "name", "figures"):
+            if key not in self.report:
+                fail(self.report_path, f"has no '{key}'")
+        self.logs = {}
+        self.values = self.read_values()
+        self.check_values()
+
+    # values.csv
+    def read_values(self):
+        path = self.folder / "spec" / "values.csv"
+        if not path.is_file():
+            fail(path, "missing")
+        with open(path, newline="") as handle:
+            lines = list(csv.reader(handle))
+        if not lines or lines[0] != VALUES_COLUMNS:
+            fail(path, f"header is not {','.join(VALUES_COLUMNS)}")
+        values = []
+        for line_number, line in enumerate(lines[1:], 2):
+            if len(line) != len(VALUES_COLUMNS):
+                fail(path, f"line {line_number} has {len(line)} fields, not {len(VALUES_COLUMNS)}")
+            entry = dict(zip(VALUES_COLUMNS, line))
+            entry["value"] = number(entry["value"], path, f"line {line_number}")
+            if entry["row"] not in self.rows:
+                fail(path, f"line {line_number}: row '{entry['row']}' is in no limits or configuration file")
+            values.append(entry)
+        return values
+
+    def check_values(self):
+        """Each judged value must be one that its bench printed, so that no two runs are mixed."""
+        for entry in self.values:
+            bench, name = self.rows[entry["row"]]["figure"].split(".")
+            logged = self.printed(bench, self.folder_of(entry["where"]), name)
+            if not any(abs(value - entry["value"]) <= 6e-4 + 1e-5 * abs(value) for value in logged):
+                shown = ", ".join(f"{value:g}" for value in sorted(logged))
+                fail(self.folder / "spec" / "values.csv",
+                     f"{entry['row']} at {entry['where']} is {entry['value']:g}, its bench printed {shown}")
+
+    @staticmethod
+    def folder_of(where):
+        return re.sub(r"[ =]", "_", where)
+
+    # bench logs
+    def log(self, bench, where):
+        key = (bench, where)
+        if key not in self.logs:
+            folder = self.folder / "spec" / bench / where
+            if not folder.is_dir():
+                fail(folder, "missing: the run has no such bench or corner")
+            files = [folder / name for name in ("run.log", "post.log", "command.log")]
+            files = [path for path in files if path.is_file()]
+            if not files:
+                fail(folder, "holds no run.log, post.log or command.log")
+            figures = {}
+            for path in files:
+                for line_number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+                    match = self.NAME_VALUE.match(line)
+                    if match:
+                        figures.setdefault(match[1], []).append((path, line_number, match[2]))
+            self.logs[key] = (folder, figures)
+        return self.logs[key]
+
+    def printed(self, bench, where, name):
+        folder, figures = self.log(bench, where)
+        if name not in figures:
+            fail(folder, f"no '{name} = number' line in its logs")
+        return {number(raw, path, f"line {line_number}") for path, line_number, raw in figures[name]}
+
+    def figure(self, bench, where, name, worst=None):
+        """A figure printed once; one printed more than once (signoff judges each) needs worst, min or max."""
+        found = self.printed(bench, where, name)
+        if len(found) > 1 and worst is None:
+            path, line_number, _ = self.log(bench, where)[1][name][-1]
+            fail(path, f"'{name}' is printed with {len(found)} different values (last at line {line_number})")
+        return worst(found) if worst else found.pop()
+
+    # what the run says about itself
+    def wheres(self, row, corners):
+        listed = [entry["where"] for entry in self.values if entry["row"] == row]
+        return [self.folder_of(where) for where in listed] or list(corners)
+
+    def open_items(self):
+        items = []
+        for check, result in self.report.get("checks", {}).items():
+            for item in result.get("items", []):
+                if item.get("status") not in ("pass", "n/a"):
+                    reason = item.get("pending") or item.get("text", "")
+                    items.append(f"{check} {item.get('name')} ({reason})")
+        return items
+
+    def netlist(self):
+        """The run simulated the drawn core if the configuration names its extraction and the run read it."""
+        inputs = self.report.get("inputs", {})
+        drawn = [cell for cell in self.config.get("cell", []) if cell.get("extracted")]
+        library = self.config.get("library", {})
+        if library.get("extracted"):
+            drawn.append({"name": library["cells"][0], "extracted": library["extracted"]})
+        for cell in drawn:
+            path = cell["extracted"].replace("$extracted", self.config.get("vars", {}).get("extracted", ""))
+            if path in inputs:
+                return cell["name"]
+        return None
+
+    def identity(self):
+        recorded = self.report.get("commit")
+        if recorded:
+            commit, how = str(recorded)[:7], "recorded in report.json"
+        else:
+            match = re.search(r"_([0-9a-f]{7,40})$", self.folder.resolve().name)
+            known = match and subprocess.run(["git", "-C", str(ROOT), "cat-file", "-e", f"{match[1]}^{{commit}}"],
+                                             capture_output=True).returncode == 0
+            if known:
+                commit, how = match[1][:7], "from the run folder's name"
+            else:
+                head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"],
+                                      capture_output=True, text=True)
+                if head.returncode != 0:
+                    fail(self.folder, "records no commit, and git rev-parse --short HEAD failed")
+                commit, how = head.stdout.strip(), "the work tree's HEAD, as the run records none"
+        if self.report.get("date"):
+            date, date_how = str(self.report["date"])[:10], "recorded in report.json"
+        else:
+            stamp = self.report_path.stat().st_mtime
+            date = datetime.datetime.fromtimestamp(stamp, datetime.timezone.utc).strftime("%Y-%m-%d")
+            date_how = "the time report.json was written"
+        return commit, how, date, date_how
+
+
+# LIMITS AND CONFIGURATION
+def read_toml(path):
+    path = Path(path)
+    if not path.is_file():
+        fail(path, "missing")
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        fail(path, f"cannot be parsed ({error})")
+
+
+def spec_rows(*tables):
+    rows = {}
+    for table in tables:
+        for row in table.get("spec", []):
+            rows[row["name"]] = row
+    return rows
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"≥ {row['min']:g}")
+    if "max" in row:
+        parts.append(f"≤ {row['max']:g}")
+    text = " and ".join(parts)
+    return f"{text} (stretch)" if row.get("stretch") else text
+
+
+# RECORDS
+def read_touchstone(path):
+    if not path.is_file():
+        fail(path, "missing")
+    try:
+        network = skrf.Network(str(path))
+    except Exception as error:
+        fail(path, f"cannot be read as Touchstone ({type(error).__name__}: {error})")
+    if network.nports != 3:
+        fail(path, f"has {network.nports} ports, not 3 (TX, ANT, RX)")
+    if not np.allclose(network.z0, 50):
+        fail(path, "reference impedance is not 50 ohm")
+    ghz = network.frequency.f / 1e9
+    if ghz[0] > SWEEP_GHZ[0] * 1.001 or ghz[-1] < SWEEP_GHZ[1] * 0.999:
+        fail(path, f"covers {ghz[0]:g} to {ghz[-1]:g} GHz, not {SWEEP_GHZ[0]:g} to {SWEEP_GHZ[1]:g}")
+    if not np.all(np.isfinite(network.s)):
+        fail(path, "holds values that are not finite")
+    if np.count_nonzero(in_band(ghz)) < 2:
+        fail(path, "has fewer than two points in the band")
+    return network
+
+
+def in_band(ghz):
+    return (ghz >= BAND_GHZ[0] - 1e-6) & (ghz <= BAND_GHZ[1] + 1e-6)
+
+
+def read_table(path, columns, text_columns=()):
+    """A CSV record: comment lines (#), a header, then one row a line."""
+    if not path.is_file():
+        fail(path, "missing")
+    lines = [(k, line) for k, line in enumerate(path.read_text().splitlines(), 1)
+             if line.strip() and not line.startswith("#")]
+    if not lines:
+        fail(path, "holds no header")
+    header = next(csv.reader([lines[0][1]]))
+    lacking = [column for column in columns if column not in header]
+    if lacking:
+        fail(path, f"header lacks {', '.join(lacking)}")
+    table = []
+    for line_number, line in lines[1:]:
+        fields = next(csv.reader([line]))
+        if len(fields) != len(header):
+            fail(path, f"line {line_number} has {len(fields)} fields, not {len(header)}")
+        entry = dict(zip(header, fields))
+        for column in columns:
+            if column not in text_columns:
+                entry[column] = number(entry[column], path, f"line {line_number}, {column}")
+        table.append(entry)
+    if not table:
+        fail(path, "holds no rows")
+    return table
+
+
+def read_compression(path):
+    table = read_table(path, COMPRESSION_COLUMNS, COMPRESSION_TEXT)
+    pin = np.array([entry["pin_dbm"] for entry in table])
+    if np.any(np.diff(pin) <= 0):
+        fail(path, "pin_dbm does not rise from line to line")
+    if any(entry["within_rating"] not in (0, 1) for entry in table):
+        fail(path, "within_rating holds a value other than 0 or 1")
+
+    # settled is empty for a step that was not held
+    if any(entry["settled"] not in ("", "0", "1") for entry in table):
+        fail(path, "settled holds a value other than 0, 1 or nothing")
+    return table
+
+
+def rated_input(table, path):
+    """The highest input below the first one at which a device exceeds its rating, and that first step."""
+    rated = []
+    for entry in table:
+        if entry["within_rating"] != 1:
+            break
+        rated.append(entry)
+    if not rated:
+        fail(path, "no device is within its rating even at the first power")
+    over = table[len(rated)] if len(rated) < len(table) else None
+    return rated[-1]["pin_dbm"], over
+
+
+def read_model_sweep(path, corners):
+    table = read_table(path, MODEL_SWEEP_COLUMNS, text_columns=("corner",))
+    sweep = {}
+    for corner in corners:
+        entries = sorted((entry for entry in table if entry["corner"] == corner), key=lambda e: e["freq_ghz"])
+        if not entries:
+            fail(path, f"has no rows for corner {corner}")
+        ghz = np.array([entry["freq_ghz"] for entry in entries])
+        if ghz[0] > SWEEP_GHZ[0] * 1.001 or ghz[-1] < SWEEP_GHZ[1] * 0.999:
+            fail(path, f"{corner} covers {ghz[0]:g} to {ghz[-1]:g} GHz, not {SWEEP_GHZ[0]:g} to {SWEEP_GHZ[1]:g}")
+        sweep[corner] = {column: np.array([entry[column] for entry in entries])
+                         for column in MODEL_SWEEP_COLUMNS if column != "corner"}
+        if np.any(sweep[corner]["il_tx_db"] < 0) or np.any(sweep[corner]["il_rx_db"] < 0):
+            fail(path, f"{corner}: insertion loss must be a positive number of dB")
+    return sweep
+
+
+# PICTURES
+def save_picture(figure, path):
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=100)
+    plt.close(figure)
+    buffer.seek(0)
+    image = Image.open(buffer).convert("RGB").convert("P", palette=Image.Palette.ADAPTIVE, colors=64)
+    image.save(path, optimize=True)
+    size = path.stat().st_size
+    if size > PICTURE_BYTES:
+        fail(path, f"{size} bytes, over {PICTURE_BYTES}")
+
+
+def new_axes(columns=1):
+    figure, axes = plt.subplots(1, columns, figsize=(6.4, 4.0), sharey=True, squeeze=False)
+    for each in axes[0]:
+        each.grid(True, color="#dddddd", linewidth=0.6)
+    return figure, axes[0] if columns > 1 else axes[0][0]
+
+
+def shade_band(axes):
+    axes.axvspan(*BAND_GHZ, color="#fff3bf", zorder=0)
+
+
+LIMIT_STYLE = {"color": "black", "linestyle": (0, (4, 2)), "linewidth": 1.4}
+
+
+def limit_line(axes, value):
+    axes.hlines(value, *BAND_GHZ, colors=LIMIT_STYLE["color"], linestyles=[LIMIT_STYLE["linestyle"]],
+                linewidth=LIMIT_STYLE["linewidth"])
+
+
+def legend_below(figure, entries):
+    """One legend under the axes: entries of (label, line style keywords)."""
+    handles = [Line2D([], [], **style) for _, style in entries]
+    columns = min(len(entries), 4 if len(entries) > 6 else len(entries))
+    figure.legend(handles, [label for label, _ in entries], loc="lower center", ncol=columns, fontsize=7,
+                  frameon=False)
+    rows = -(-len(entries) // columns)
+    figure.tight_layout(rect=(0, 0.045 * rows + 0.01, 1, 1))
+
+
+def corner_entries(corners, colour):
+    return [(corner, {"color": colour[corner]}) for corner in corners]
+
+
+def plot_sparams(networks, corners, limits, folder):
+    colour = dict(zip(corners, COLOURS))
+    pictures = {}
+
+    # insertion loss
+    figure, axes = new_axes()
+    shade_band(axes)
+    for corner in corners:
+        tx, rx = networks["tx", corner], networks["rx", corner]
+        axes.plot(tx.frequency.f / 1e9, tx.s_db[:, 1, 0], color=colour[corner])
+        axes.plot(rx.frequency.f / 1e9, rx.s_db[:, 2, 1], color=colour[corner], linestyle="--")
+    limit_line(axes, -limits["il_tx"]["max"])
+    limit_line(axes, -limits["il_rx"]["max"])
+    axes.set(xlabel="frequency (GHz)", ylabel="S21 (dB)", xlim=SWEEP_GHZ, title="Insertion loss")
+    legend_below(figure, corner_entries(corners, colour) + [
+        ("TX to ANT, TX mode", {"color": "grey"}), ("ANT to RX, RX mode", {"color": "grey", "linestyle": "--"}),
+        ("limits in the band", LIMIT_STYLE)])
+    pictures["loss"] = folder / "datasheet_loss.png"
+    save_picture(figure, pictures["loss"])
+
+    # ANT reflection
+    figure, axes = new_axes()
+    shade_band(axes)
+    for corner in corners:
+        for mode, style in (("tx", "-"), ("rx", "--")):
+            network = networks[mode, corner]
+            axes.plot(network.frequency.f / 1e9, network.s_db[:, 1, 1], color=colour[corner], linestyle=style)
+    limit_line(axes, limits["rl_ant"]["max"])
+    axes.set(xlabel="frequency (GHz)", ylabel="S22 (dB)", xlim=SWEEP_GHZ, title="Reflection at ANT")
+    legend_below(figure, corner_entries(corners, colour) + [
+        ("TX mode", {"color": "grey"}), ("RX mode", {"color": "grey", "linestyle": "--"}),
+        ("limit in the band, TX mode", LIMIT_STYLE)])
+    pictures["reflection"] = folder / "datasheet_reflection.png"
+    save_picture(figure, pictures["reflection"])
+
+    # isolation
+    figure, axes = new_axes()
+    shade_band(axes)
+    for corner in corners:
+        network = networks["tx", corner]
+        axes.plot(network.frequency.f / 1e9, network.s_db[:, 2, 0], color=colour[corner])
+    limit_line(axes, -limits["iso_tx"]["min"])
+    axes.set(xlabel="frequency (GHz)", ylabel="S31 (dB)", xlim=SWEEP_GHZ, title="TX-to-RX isolation, TX mode")
+    legend_below(figure, corner_entries(corners, colour) + [("limit in the band", LIMIT_STYLE)])
+    pictures["isolation"] = folder / "datasheet_isolation.png"
+    save_picture(figure, pictures["isolation"])
+    return pictures
+
+
+def plot_compression(tables, p1db, folder):
+    colour = dict(zip(tables, COLOURS))
+    figure, power = new_axes()
+    gain = power.twinx()
+    for corner, table in tables.items():
+        pin = np.array([entry["pin_dbm"] for entry in table])
+        power.plot(pin, [entry["pout_dbm"] for entry in table], color=colour[corner], marker=".", markersize=3)
+        gain.plot(pin, [entry["gain_db"] for entry in table], color=colour[corner], linestyle="--")
+        power.axvline(p1db[corner], color=colour[corner], linestyle=":", linewidth=1)
+    power.set(xlabel="input power at TX (dBm)", ylabel="output power at ANT (dBm)",
+              title="TX-mode compression at 4 GHz")
+    gain.set_ylabel("gain (dB)")
+    legend_below(figure, corner_entries(tables, colour) + [
+        ("output power", {"color": "grey", "marker": ".", "markersize": 3}),
+        ("gain", {"color": "grey", "linestyle": "--"}), ("P1dB of the sign-off run", {"color": "grey", "linestyle": ":"})])
+    path = folder / "datasheet_compression.png"
+    save_picture(figure, path)
+    return path
+
+
+def envelope_db(path, names, column, edge, span):
+    if not path.is_file():
+        fail(path, "missing")
+    try:
+        time, voltages = switching.read(str(path), names, edge + span[1])
+    except SystemExit as error:
+        raise InputError(str(error.code))
+    except ValueError as error:
+        fail(path, f"cannot be parsed ({error})")
+    centre, amplitude, _ = switching.envelope(time, voltages[column])
+    window = (centre >= edge + span[0]) & (centre <= edge + span[1])
+    return (centre[window] - edge) * 1e9, switching.db(amplitude[window])
+
+
+def plot_switching(run, corners, folder):
+    span = (-10e-9, 50e-9)
+    colour = dict(zip(corners, COLOURS))
+    figure, (tx_axes, rx_axes) = new_axes(2)
+    for corner in corners:
+        where = run.folder / "spec" / "switching" / corner
+        time, level = envelope_db(where / "switching_tx.dat", ["v(ant)", "v(rx)"], "v(ant)",
+                                  switching.EDGES_TX_RUN[1], span)
+        tx_axes.plot(time, level, color=colour[corner])
+        tx_axes.axvline(run.figure("switching", corner, "t90_tx_ns"), color=colour[corner], linestyle=":")
+        time, level = envelope_db(where / "switching_rx.dat", ["v(rx)"], "v(rx)", switching.EDGE_RX_RUN, span)
+        rx_axes.plot(time, level, color=colour[corner])
+        rx_axes.axvline(run.figure("switching", corner, "t90_rx_ns"), color=colour[corner], linestyle=":")
+    for axes, title in ((tx_axes, "at ANT, MODE 0 to 1"), (rx_axes, "at RX, MODE 1 to 0")):
+        axes.set(xlabel="time from the MODE edge (ns)", title=title, xlim=(span[0] * 1e9, span[1] * 1e9))
+    tx_axes.set_ylabel("level against 0 dBm available (dB)")
+    tx_axes.set_ylim(-40, 1)
+    legend_below(figure, corner_entries(corners, colour) + [
+        ("4 GHz envelope", {"color": "grey"}), ("time to 90 %", {"color": "grey", "linestyle": ":"})])
+    path = folder / "datasheet_switching.png"
+    save_picture(figure, path)
+    return path
+
+
+def plot_model(networks, sweep, corners, folder):
+    colour = dict(zip(corners, COLOURS))
+    figure, (tx_axes, rx_axes) = new_axes(2)
+    for corner in corners:
+        tx, rx = networks["tx", corner], networks["rx", corner]
+        tx_axes.plot(tx.frequency.f / 1e9, -tx.s_db[:, 1, 0], color=colour[corner])
+        tx_axes.plot(sweep[corner]["freq_ghz"], sweep[corner]["il_tx_db"], color=colour[corner], linestyle="--")
+        rx_axes.plot(rx.frequency.f / 1e9, -rx.s_db[:, 2, 1], color=colour[corner])
+        rx_axes.plot(sweep[corner]["freq_ghz"], sweep[corner]["il_rx_db"], color=colour[corner], linestyle="--")
+    for axes, title in ((tx_axes, "TX to ANT, TX mode"), (rx_axes, "ANT to RX, RX mode")):
+        shade_band(axes)
+        axes.set(xlabel="frequency (GHz)", title=title, xlim=SWEEP_GHZ)
+    tx_axes.set_ylabel("insertion loss (dB)")
+    legend_below(figure, corner_entries(corners, colour) + [
+        ("transistors", {"color": "grey"}), ("model", {"color": "grey", "linestyle": "--"})])
+    path = folder / "datasheet_model.png"
+    save_picture(figure, path)
+    return path
+
+
+# FIGURES FOR THE TEMPLATE
+def row_fields(run, key, row, wheres, source, fields, typical=None):
+    bench, name = row["figure"].split(".")
+    worst = max if "max" in row else min
+    values = {where: run.figure(bench, where, name, worst) for where in wheres}
+    unit = row.get("unit", "")
+    low = min(values, key=values.get)
+    high = max(values, key=values.get)
+    if typical is None:
+        typical = values.get("tt")
+    fields[f"{key}.limit"] = limit_text(row)
+    fields[f"{key}.unit"] = unit
+    fields[f"{key}.min"] = formatted(values[low], unit)
+    fields[f"{key}.max"] = formatted(values[high], unit)
+    fields[f"{key}.typ"] = DASH if typical is None else formatted(typical, unit)
+    fields[f"{key}.worst_where"] = high if "max" in row else low
+    fields[f"{key}.source"] = source
+    fields[f"{key}.count"] = str(len(values))
+    return values
+
+
+def fill(template, fields, path):
+    def substitute(match):
+        key = match[1]
+        if key not in fields:
+            fail(path, f"placeholder {{{{{key}}}}} has no value")
+        return fields[key]
+
+    text = re.sub(r"\{\{\s*([\w.]+)\s*\}\}", substitute, template)
+    if "{{" in text or "}}" in text:
+        fail(path, "holds a malformed placeholder")
+    return text
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="datasheet.py")
+    parser.add_argument("--signoff", default="build/signoff/serwell", help="serwell's sign-off folder")
+    parser.add_argument("--core", default="build/signoff/sw_core", help="sw_core's sign-off folder")
+    parser.add_argument("--sparams", default="build/sparams", help="folder of serwell_MODE_CORNER.s3p")
+    parser.add_argument("--records", default="records", help="folder of compression_CORNER.csv, model_sweep.csv")
+    parser.add_argument("--layout", default="doc/sw_core_layout.png")
+    parser.add_argument("--template", default="doc/datasheet.md.in")
+    parser.add_argument("--output", default="doc/datasheet.md")
+    arguments = parser.parse_args()
+    try:
+        generate(arguments)
+    except InputError as error:
+        sys.exit(f"datasheet.py: {error}")
+
+
+def generate(arguments):
+    output = ROOT / arguments.output
+    folder = output.parent
+    template_path = ROOT / arguments.template
+    if not template_path.is_file():
+        fail(template_path, "missing")
+    template = template_path.read_text()
+
+    # limits, configurations and runs
+    limits = read_toml(ROOT / "signoff/serwell.limits.toml")
+    config = read_toml(ROOT / "signoff/serwell.toml")
+    core_limits = read_toml(ROOT / "signoff/sw_core.limits.toml")
+    core_config = read_toml(ROOT / "signoff/sw_core.toml")
+    rows = spec_rows(limits, config)
+    core_rows = spec_rows(core_limits, core_config)
+    corners = [corner["name"] for corner in limits["corner"]]
+    serwell = Run(ROOT / arguments.signoff, config, rows)
+    core = Run(ROOT / arguments.core, core_config, core_rows)
+
+    fields = {}
+    runs = []
+    for key, run in (("serwell", serwell), ("sw_core", core)):
+        commit, how, date, date_how = run.identity()
+        open_items = run.open_items()
+        fields[f"run.{key}.tag"] = f"{key} run {commit}"
+        fields[f"run.{key}"] = (f"`signoff run signoff/{key}.toml`, signoff {run.report['version']}, "
+                                f"commit {commit} ({how}), {date} ({date_how}), "
+                                f"verdict SIGNOFF {run.report['verdict']}")
+        fields[f"run.{key}.open"] = ("nothing is open" if not open_items
+                                     else "open: " + ", ".join(open_items))
+        runs.append(f"{key} {relative(run.folder)} (commit {commit}, {date})")
+
+    drawn = serwell.netlist()
+    serwell_source = "extracted core, schematic driver and ladder" if drawn == "sw_core" else "schematic"
+    fields["netlist.note"] = (
+        "signoff's values.csv marks every serwell row as schematic, because the driver and the ladder are not "
+        "drawn; the switch core in each of those benches is the extracted netlist of the drawn core, as the run's "
+        "inputs show" if drawn == "sw_core" else
+        "the serwell run did not read the extracted core, so every serwell figure is on the schematic")
+    serwell_source += f"; {fields['run.serwell.tag']}"
+    model_source = f"model; {fields['run.serwell.tag']}"
+    core_drawn = core.netlist()
+    core_source = ("extracted core alone" if core_drawn else "schematic core alone")
+    core_source += f"; {fields['run.sw_core.tag']}"
+
+    # ratings
+    vdd = [corner["vdd"] for corner in limits["corner"]]
+    temp = [corner["temp"] for corner in limits["corner"]]
+    fields["supply.min"], fields["supply.max"] = f"{min(vdd):g}", f"{max(vdd):g}"
+    fields["temp.min"], fields["temp.max"] = f"{min(temp):g}", f"{max(temp):g}"
+    fields["corners"] = ", ".join(corners)
+    typical = [corner for corner in limits["corner"] if corner["name"] == "tt"]
+    if not typical:
+        fail(ROOT / "signoff/serwell.limits.toml", "has no corner tt")
+    fields["tt.vdd"], fields["tt.temp"] = f"{typical[0]['vdd']:g}", f"{typical[0]['temp']:g}"
+    for name, row in rows.items():
+        for bound in ("min", "max"):
+            if bound in row:
+                fields[f"limit.{name}"] = f"{row[bound]:g}"
+
+    # electrical characteristics
+    for key in ("il_tx", "il_rx", "iso_tx", "rl_ant", "p1db_body_float", "route_tx", "route_rx", "t_switch"):
+        row_fields(serwell, key, rows[key], serwell.wheres(key, corners), serwell_source, fields)
+    p1db = row_fields(serwell, "p1db", rows["p1db_stretch"], serwell.wheres("p1db_stretch", corners),
+                      serwell_source, fields)
+    fields["p1db.limit"] = f"{limit_text(rows['p1db'])}, {limit_text(rows['p1db_stretch'])}"
+    samples = serwell.wheres("p1db", corners)
+    if len(samples) != rows["p1db"].get("samples", len(samples)):
+        fail(serwell.folder / "spec" / "values.csv", f"p1db has {len(samples)} samples, not {rows['p1db']['samples']}")
+    sample_values = row_fields(serwell, "p1db_samples", rows["p1db"], samples, serwell_source, fields)
+    fields["p1db_samples.typ"] = formatted(np.mean(list(sample_values.values())), "dBm")
+    row_fields(serwell, "idd", rows["idd"], serwell.wheres("idd", corners), serwell_source, fields)
+    at = rows["idd"].get("at", {})
+    fields["idd.at"] = " and ".join(f"{' and '.join(f'{v:g}' for v in at[name])} {'V' if name == 'vdd' else 'C'}"
+                                    for name in sorted(at, reverse=True))
+    model = row_fields(serwell, "model", rows["model_il"], serwell.wheres("model_il", corners), model_source, fields)
+    row_fields(core, "core", core_rows["il_tx_core"], core.wheres("il_tx_core", corners), core_source, fields)
+
+    # core area against the project's goal
+    area = core.report["figures"].get("sw_core.area_um2")
+    if area is None:
+        fail(core.report_path, "has no figure sw_core.area_um2")
+    goal = [g for g in core_config.get("goal", []) if g.get("figure") == "sw_core.area_um2"]
+    fields["area.value"] = f"{area:,.0f}"
+    fields["area.goal"] = f"≤ {goal[0]['max']:,.0f} (project goal)" if goal else DASH
+    fields["area.source"] = core_source
+    for check in ("drc", "lvs"):
+        items = core.report.get("checks", {}).get(check, {}).get("items", [])
+        if not items:
+            fail(core.report_path, f"has no {check} result")
+        statuses = {item["status"] for item in items}
+        fields[f"core.{check}_status"] = {"pass": "passed", "fail": "failed"}.get(statuses.pop(), "is open") \
+            if len(statuses) == 1 else "is mixed"
+        fields[f"core.{check}"] = "; ".join(item["text"] for item in items)
+
+    # more figures from the logs
+    def spread(bench, name, unit, wheres=corners):
+        values = [serwell.figure(bench, where, name) for where in wheres]
+        return f"{formatted(min(values), unit)} to {formatted(max(values), unit)}"
+
+    fields["il4.tx"] = spread("sparam_tx", "il4_db", "dB")
+    fields["il4.rx"] = spread("sparam_rx", "il4_db", "dB")
+    fields["iso_rx"] = spread("sparam_rx", "iso_db", "dB")
+    fields["rl_ant_rx"] = spread("sparam_rx", "s_ant_db", "dB")
+    fields["gain_ss"] = spread("p1db", "gain_ss_db", "dB")
+    fields["p1db_shorted"] = spread("body_float", "p1db_shorted_dbm", "dBm")
+    fields["leak"] = spread("switching", "leak_db", "dB")
+    fields["idd.isolate"] = spread("idd", "idd_iso_ua", "uA", serwell.wheres("idd", corners))
+    fields["decode.errors"] = f"{max(serwell.figure('decode', c, 'decode_errors') for c in corners):g}"
+    fields["decode.checked"] = f"{min(serwell.figure('decode', c, 'decode_checked') for c in corners):g}"
+    t90 = {corner: serwell.figure("switching", corner, "t90_ns") for corner in corners}
+    slowest = max(t90, key=t90.get)
+    switching_corners = ["tt"] if slowest == "tt" else ["tt", slowest]
+    fields["switching.corners"] = "tt" if slowest == "tt" else f"tt and {slowest} (the slowest corner)"
+
+    # model table
+    header = "| figure | unit | " + " | ".join(corners) + " |"
+    lines = [header, "|---|---|" + "---|" * len(corners)]
+    judged = rows["model_il"]["figure"].split(".")[1]
+    for name, label, unit in MODEL_FIGURES:
+        worst = (max if "max" in rows["model_il"] else min) if name == judged else None
+        values = [formatted(serwell.figure("model", corner, name, worst), unit) for corner in corners]
+        lines.append(f"| {label} | {unit} | " + " | ".join(values) + " |")
+    fields["model.table"] = "\n".join(lines)
+
+    # S-parameter records
+    sparams = ROOT / arguments.sparams
+    networks = {(mode, corner): read_touchstone(sparams / f"serwell_{mode}_{corner}.s3p")
+                for mode in SPARAM_MODES for corner in corners}
+    # the records must be of the netlist that the run signed off
+    largest = 0.0
+    for corner in corners:
+        for key, mode, (i, j), sign in RECORD_CHECKS:
+            network = networks[mode, corner]
+            band = sign * network.s_db[in_band(network.frequency.f / 1e9), i, j]
+            worst = max if "max" in rows[key] else min
+            bench, name = rows[key]["figure"].split(".")
+            record = worst(band)
+            signed_off = serwell.figure(bench, corner, name, worst)
+            largest = max(largest, abs(record - signed_off))
+            if abs(record - signed_off) > RECORD_TOLERANCE_DB:
+                fail(sparams / f"serwell_{mode}_{corner}.s3p",
+                     f"gives {key} {record:.3f} dB in the band, the serwell run {signed_off:.3f} dB: "
+                     "the record and the run are not of the same netlist")
+    fields["records.agreement"] = ("to 0.001 dB or better" if largest < 0.001
+                                   else f"within {largest:.3f} dB")
+    isolate = {"tx_ant": [], "ant_rx": [], "tx_rx": []}
+    for corner in corners:
+        network = networks["iso", corner]
+        band = in_band(network.frequency.f / 1e9)
+        for key, (i, j) in (("tx_ant", (1, 0)), ("ant_rx", (2, 1)), ("tx_rx", (2, 0))):
+            isolate[key].append(-network.s_db[band, i, j].max())
+    for key, values in isolate.items():
+        fields[f"isolate.{key}"] = formatted(min(values), "dB")
+    fields["records.sparams"] = relative(sparams)
+
+    # compression records
+    records = ROOT / arguments.records
+    compression, rated = {}, {}
+    for corner in COMPRESSION_CORNERS:
+        path = records / f"compression_{corner}.csv"
+        compression[corner] = read_compression(path)
+        rated[corner] = rated_input(compression[corner], path)
+    worst = min(rated, key=lambda corner: rated[corner][0])
+    rating, over = rated[worst]
+    fields["rating.pin"] = formatted(rating, "dBm")
+    fields["rating.corner"] = worst
+    fields["rating.record"] = relative(records / f"compression_{worst}.csv")
+    fields["rating.other"] = "; ".join(f"{corner} {formatted(rated[corner][0], 'dBm')} dBm" for corner in rated)
+    if over is None:
+        fields["rating.note"] = " No device reached its rating up to the top of the sweep, so the true figure is higher."
+    else:
+        stress = max(STRESS, key=lambda quantity: over[f"{quantity}_max_v"])
+        device = "M_" + over[f"{stress}_device"].upper()
+        fields["rating.note"] = (f" At the next step, {formatted(over['pin_dbm'], 'dBm')} dBm, the {STRESS[stress]} "
+                                 f"voltage of {device} reaches {formatted(over[f'{stress}_max_v'], 'V')} V.")
+    with open(records / f"compression_{worst}.csv") as handle:
+        first = handle.readline().strip()
+    fields["rating.record_line"] = first.lstrip("#").strip() if first.startswith("#") else "none"
+    fields["compression.corners"] = " and ".join(COMPRESSION_CORNERS)
+    fields["records.compression"] = ", ".join(relative(records / f"compression_{c}.csv") for c in COMPRESSION_CORNERS)
+
+    # model sweep record
+    sweep_path = records / "model_sweep.csv"
+    sweep = read_model_sweep(sweep_path, corners)
+    fields["records.model_sweep"] = relative(sweep_path)
+
+    # layout picture
+    layout = ROOT / arguments.layout
+    if not layout.is_file():
+        fail(layout, "missing")
+    fields["picture.layout"] = os.path.relpath(layout, folder)
+
+    # pictures
+    folder.mkdir(parents=True, exist_ok=True)
+    pictures = plot_sparams(networks, corners, rows, folder)
+    pictures["compression"] = plot_compression(compression, {c: p1db[c] for c in COMPRESSION_CORNERS}, folder)
+    pictures["switching"] = plot_switching(serwell, switching_corners, folder)
+    model_corners = ["tt", max(model, key=model.get)] if max(model, key=model.get) != "tt" else ["tt"]
+    pictures["model"] = plot_model(networks, sweep, model_corners, folder)
+    fields["model.corners"] = " and ".join(model_corners)
+    for key, path in pictures.items():
+        fields[f"picture.{key}"] = path.name
+
+    # datasheet
+    inputs = "; ".join(runs + [f"records {relative(sparams)}, {relative(records)}"])
+    first = (f"<!-- scripts/datasheet.py writes this file from {relative(template_path)}; "
+             f"runs: {inputs} -->\n")
+    output.write_text(first + fill(template, fields, template_path))
+    print(f"wrote {relative(output)} and {len(pictures)} pictures")
+
+
+if __name__ == "__main__":
+    main()

@@ -12,8 +12,9 @@ compresses.
 On a fresh machine with the SKY130 kit, ngspice, Magic, netgen, KLayout and the `signoff` command,
 two commands do all the set-up and the work:
 
-    make          # every bench at the typical corner (installs scikit-rf and gdstk if missing)
-    make test     # the pending list, then the whole sign-off of both configurations
+    make             # every bench at the typical corner (installs scikit-rf and gdstk if missing)
+    make test-model  # the model's own tests
+    make test        # the pending list, then the whole sign-off of both configurations
 
 `make` draws the core, extracts it, and runs each bench once at tt. `make test` runs the benches
 that no row reads, prints signoff/pending, and then runs `signoff run` on signoff/sw_core.toml and
@@ -38,7 +39,7 @@ signoff/serwell.toml. Only a last line of SIGNOFF PASS from `signoff run` is sig
   sw_bias:   VDD -- 70k -- VRF (0.4 V at 1.8 V, 1.8 pF) -- 20k -- VSS ;  VDNW = VDD through 2k
   sw_core:   VRF -- 5k --> txi, anti, rxi, txb, rxb ;  20k across every switch device
   sw_driver: MODE, EN --> G_TXS, G_RXS, G_TXH, G_RXH (0 V or VDD), each through its arm's R_g to each
-             gate (10k; 6.8k on the RX series arm), with non-overlap: a series gate turns on only
+             gate (10k; 5.6k on the RX series arm), with non-overlap: a series gate turns on only
              once the other series gate is low, and each shunt switches with its own series arm
 ```
 
@@ -86,6 +87,13 @@ the outer bodies move less than 2 mV between two windows of half the corner's bi
 from small signal at tt and ss_hot (doc/p1db_hold.md). At 14 dBm the outer off devices' body shares
 are 0.85 to 0.90 and their stack splits 0.49 to 0.52.
 
+The compression curves (doc/records.md) show where the kit's models stop being valid. Their range for
+nfet_01v8 is 1.95 V across any two terminals and 0.3 V of forward body bias. The outer TX shunt
+device's drain-source peak passes 1.95 V at 20.4 dBm at tt and 19.8 dBm at ss_hot, and the bodies pass
+0.3 V of forward bias from 16 and 15 dBm. The P1dB figures above therefore lie outside that range,
+while at the specification's 14 dBm every device stays inside it (0.81 to 0.85 V across the outer
+shunt device, 0.17 to 0.24 V of forward bias).
+
 Each RF node carries 100 to 136 fF to ground on the extracted core (c_txi_ff, c_anti_ff, c_rxi_ff),
 under the 150 fF budget. The capacitance-only extraction leaves out the RF paths' wiring resistance:
 0.19 ohm of metal and vias from txi to anti and 0.28 ohm from anti to rxi, from the drawn squares
@@ -101,7 +109,7 @@ The project's sign-off is the machine's `signoff` command, a tool this project n
 contain. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that
 everything that failed stands on signoff/pending, the list of every figure not met and every part not
 built yet, which `make test` prints. `.ci/run` installs what the project uses (scikit-rf and gdstk from
-PyPI) and calls `make test`.
+PyPI) and calls `make test-model` and `make test`. `make datasheet` also installs matplotlib.
 
 There are two configurations. signoff/serwell.toml (kind models) holds every row of the specification
 on the whole switch, with sw_core extracted and the driver and ladder as schematics.
@@ -115,22 +123,39 @@ places the kit's well diodes at the drawn wells (benches/wells.inc and the inclu
 script writes). Extraction is capacitance only. The RF paths are wide stacked metal, and the layout
 script prints their resistance from the drawn squares (see Results).
 
-Two planted faults, each a patch that signoff applies to a copy, show that the checks catch a
-designer's slip: tests/faults/ladder_top_copied.patch (the ladder's top resistor copied from the
-bottom one) fails the supply-current row, and tests/faults/layout_slip.patch (the resistors' rpm
-implant left out) fails LVS while both DRC decks pass.
+Three planted faults, each a patch that signoff applies to a copy, show that the checks catch a
+designer's slip:
 
-Serwell has no synthesised logic (the driver's decode is a few NAND2 gates and inverters at
-transistor level), so it has no logic fault and no OpenROAD flow; the decode bench checks the driver against
-cells/sw_driver.v at every corner. It has no feedback amplifier and no self-biased block, so there is
-no stability or start-up row.
+| fault | slip | caught by |
+|---|---|---|
+| tests/faults/ladder_top_copied.patch | the ladder's top resistor copied from the bottom one | supply current (idd) |
+| tests/faults/ladder_upside_down.patch | the ladder drawn upside down, VRF at 1.4 V; the model's R_on of the TX series device goes from 6.8 ohm to 29 kohm at tt | TX loss (il_tx) |
+| tests/faults/layout_slip.patch | the resistors' rpm implant left out | LVS (sw_core.toml), while both DRC decks pass |
+
+Serwell has no synthesised logic, so it has no logic fault and no OpenROAD flow. The driver's decode
+is a few NAND2 gates and inverters at transistor level, and the decode bench checks it against
+cells/sw_driver.v at every corner. Serwell has no feedback amplifier and no self-biased block, so it
+has no stability or start-up row.
+
+## Model
+
+model/serwell_model.py is the switch as a small network of the on devices' R_on, the off devices'
+C_off, each node's capacitance to ground, the DC blocks and the bypasses, in TX and RX mode. It gives
+loss, isolation and return loss over frequency, and a P1dB estimate from the gate and junction limits
+of the outer off devices. The model bench fits it at each corner to the circuit that the S-parameter
+rows judge and compares its losses at 4 GHz with the transistors' (doc/model.md). `make test-model`
+runs its tests on the cases in tests/cases/.
 
 | command | what it does |
 |---|---|
 | `make` | the layout, its extraction and every bench once at tt (no mismatch samples) |
 | `make test` | the benches that no row reads, the pending list, then `signoff run` on both configurations |
 | `make layout` | build/layout: the GDS, the wells include and the extracted netlist |
+| `make test-model` | the model's tests (also run by `.ci/run`) |
 | `make hold` | the constant-power check of P1dB at tt and ss_hot (doc/p1db_hold.md), outside CI |
+| `make sparams` | Touchstone files of the TX, RX and isolate modes at every corner, build/sparams/ |
+| `make records` | the model's sweeps (records/model_sweep.csv) and the transistors' compression curves at tt and ss_hot (records/compression_*.csv), outside CI (doc/records.md) |
+| `make datasheet` | doc/datasheet.md and its curves, from the last whole run and the records |
 | `make plot` | doc/sw_core_layout.png, with KLayout's Python module ($PYTHON_EXE) |
 
 ## Repository
@@ -138,17 +163,21 @@ no stability or start-up row.
 - `cells/`: one block a file, hand-written SPICE: the arms sw_tx_series, sw_rx_series, sw_tx_shunt,
   sw_rx_shunt, their parent sw_core, sw_driver (with sw_driver.v), sw_bias and the top level serwell.
 - `layout/`: sw_core.py (gdstk), extract.py (the extraction signed off), plot.py.
+- `model/`: serwell_model.py, the switch model.
 - `benches/`: plain ngspice decks: sparam_tx, sparam_rx, core (with sparam.py), p1db and body_float
-  (compress_net.inc, compress_sweep.inc), p1db_hold, idd, switching (switching.py), decode, device.
+  (compress_net.inc, compress_sweep.inc), p1db_hold, idd, switching (switching.py), decode, device,
+  the model bench (model.py and its model_*.inc), and the record benches sparam_modes
+  (touchstone.py) and compress_curve (compress_curve.py).
 - `signoff/`: the two configurations, their locked limits files and the pending list.
-- `records/`: configurations for runs outside CI (the corner crossings).
-- `tests/faults/`: the planted faults, each a patch that signoff applies to a copy.
-- `doc/`: design_review.rst (the review table), layout.md, crossings.md, p1db_hold.md, failures/
-  (one short note for each design failure).
+- `records/`: results and configurations of runs outside CI (corner crossings, model sweeps,
+  compression curves).
+- `tests/`: test_model.py with its inputs in cases/, and faults/, the planted faults.
+- `doc/`: datasheet.md (written by scripts/datasheet.py from datasheet.md.in), design_review.rst
+  (the review table), model.md, records.md, layout.md, crossings.md, p1db_hold.md, failures/ (one
+  short note for each design failure).
 - `scripts/well_diodes.py`: the kit's well diodes with rs = 0, written at build time
   (doc/failures/05_well_diode_rs.md).
 
 ## Not built yet
 
-The Python model (the model_il row), the datasheet and the differential variant. Each stands on
-signoff/pending.
+The differential variant, which the specification defers. It stands on signoff/pending.

@@ -26,12 +26,13 @@ the low or high resistor and capacitor files, .temp and vdd.
 
 ## Results on the extracted core
 
-Run on 2026-12-24 on the circuit of commit ce8331d, with sw_core extracted
-(build/layout/sw_core_extracted.spice from the GDS that layout/sw_core.py draws), `signoff sim records/crossings.toml BENCH --corner CROSSINGS --samples 0 -j 2`
-for sparam_tx, sparam_rx and switching, and `signoff sim records/crossings_core.toml core` likewise.
-Each figure is the worst point of 3.1 to 4.8 GHz where the bench gives a band. The RX series gate
-resistors have since gone from 6.8 to 5.6 kohm (doc/failures/07), which at the locked corners moved
-the S-parameters by under 0.01 dB and the switching time by 0.4 ns.
+We ran these on 2026-12-24 on the circuit of commit ce8331d, with sw_core extracted
+(build/layout/sw_core_extracted.spice from the GDS that layout/sw_core.py draws). The commands were
+`signoff sim records/crossings.toml BENCH --corner CROSSINGS --samples 0 -j 2` for sparam_tx,
+sparam_rx and switching, and `signoff sim records/crossings_core.toml core` likewise. Each figure is
+the worst point of 3.1 to 4.8 GHz where the bench gives a band. The RX series gate resistors have
+since gone from 6.8 to 5.6 kohm (see doc/failures/07_switching_drawn.md), which at the locked
+corners moved the S-parameters by under 0.01 dB and the switching time by 0.4 ns.
 
 | corner | TX loss (<= 2.0 dB) | isolation (>= 25 dB) | ANT reflection (<= -9 dB) | RX loss (<= 2.5 dB) | core alone (<= 2.0 dB) | route TX (>= -2.0 dB) | route RX (>= -2.5 dB) | t90 (stretch, <= 20 ns) |
 |---|---|---|---|---|---|---|---|---|
@@ -45,9 +46,10 @@ the S-parameters by under 0.01 dB and the switching time by 0.4 ns.
 | ff_highrc_1v98_hot | 1.13 | 32.1 | -11.58 | 1.54 | 1.12 | -1.09 | -1.49 | 12.2 |
 
 The ladder and the driver stay schematic, so their benches ran on the schematic at commit 67373be
-(2026-12-24, the same commands for idd and decode). The supply current reads 15.1 to 27.6 uA, highest at
-ss_lowrc_1v98_cold, where res_high_po's 277 ohm a square against 325 makes the 90 kohm ladder 15 %
-smaller (the row itself is held at tt only). The driver decodes all 16 outputs at every crossing.
+(2026-12-24, the same commands for idd and decode). The supply current reads 15.1 to 27.6 uA,
+highest at ss_lowrc_1v98_cold, where res_high_po's 277 ohm a square against 325 makes the 90 kohm
+ladder 15 % smaller (the row itself is held at tt only). The driver decodes all 16 outputs at every
+crossing.
 
 ## Findings
 
@@ -55,8 +57,8 @@ smaller (the row itself is held at tt only). The driver decodes all 16 outputs a
 - ss_lowrc_1v62_hot reads more loss than every locked corner: TX loss 1.53 against 1.43 dB (ss_hot),
   RX loss 2.08 against 1.98 dB. Diagnostic runs of its sparam_tx deck with one parameter file swapped
   put about half of the extra loss on the low MIM capacitance (smaller DC blocks) and half on the low
-  resistors hanging on the RF nodes. It is a candidate corner for the lock, though nothing fails
-  there.
+  resistors hanging on the RF nodes. It is a candidate for the locked corners, though nothing
+  fails there.
 - In RX mode the TX-to-RX isolation, which no row reads, falls to 25.2 dB at ss_lowrc_1v62_hot, and
   the RX level during a MODE edge follows it (-26.2 dB). It is set by the off M_TS, whose drawn
   strips add about 40 fF across the device (doc/layout.md).

@@ -1,10 +1,7 @@
 # The drawn switch core
 
-`layout/sw_core.py` draws sw_core with gdstk and writes `build/layout/sw_core.gds` (top cell
-sw_core, one flat cell) and `build/layout/sw_core_wells.spice`, the kit's well diodes at the drawn
-wells, which every bench includes. `layout/extract.py` turns Magic's netlist of that GDS into the
-netlist that signoff simulates, `build/layout/sw_core_extracted.spice`. `layout/plot.py` makes the
-picture below. All figures here come from the runs listed at the end, on 2026-12-24.
+sw_core is drawn as one flat cell of 224.10 x 125.10 um, 28,035 um² against the project goal of
+60,000 um². Every figure in this note comes from the runs listed at the end, on 2026-12-24.
 
 ![sw_core](sw_core_layout.png)
 
@@ -12,8 +9,8 @@ picture below. All figures here come from the runs listed at the end, on 2026-12
 
 The three DC blocks (four 30 x 30 um cap_mim_m3_1 units each) sit on the top row, TX on the left,
 ANT in the middle and RX on the right. Their bottom plates are the RF nodes txi, anti and rxi, so
-the series devices stand in the gaps between them and reach each plate directly. M_TS stands
-between the TX and ANT blocks, and the RX stack between the ANT and RX blocks. The two bypasses (three units
+the series devices stand in the gaps between them and reach each plate directly. M_TS stands between
+the TX and ANT blocks, and the RX stack between the ANT and RX blocks. The two bypasses (three units
 each, bottom plate on VSS) sit at the bottom corners, with the TX shunt stack above the left one and
 M_RH above the right one. The DC nets VRF, VDNW and VSS run as three met2 tracks between the rows.
 
@@ -27,8 +24,8 @@ and well resistors, drawn right beside it so that those high-impedance nets stay
 
 The two stacks are mirror images about their mid node. M_RS1 and M_RS2 mirror each other about a
 vertical line through rxm, and M_TH1 and M_TH2 about a horizontal line through txm, each with the
-outer set of strips on the mid node and its resistors mirrored too. This puts the outer strips of M_RS2 and
-M_TH2 on their drains, so the cells give those two devices ad and pd of the outer set.
+outer set of strips on the mid node and its resistors mirrored too. This puts the outer strips of
+M_RS2 and M_TH2 on their drains, so the cells give those two devices ad and pd of the outer set.
 
 | device | fingers | net of the outer strips | p-well area, perimeter (um², um) | deep n-well area, perimeter (um², um) |
 |---|---|---|---|---|
@@ -40,17 +37,16 @@ M_TH2 on their drains, so the cells give those two devices ad and pd of the oute
 | M_RH | 10 | rxb (source) | 45.43, 27.00 | 78.19, 35.40 |
 
 The 29 res_high_po bars are straight, 0.35 um wide, drawn as the kit's own cell draws them (poly,
-poly.res over the body, rpm, psdm, npc, a 2 um licon slot, li, mcon and met1 at each head). The
-cell measures 224.10 x 125.10 um, 28,035 um² against the project goal of 60,000 um².
+poly.res over the body, rpm, psdm, npc, a 2 um licon slot, li, mcon and met1 at each head).
 
 ## Resistance of the RF paths
 
-Extraction is capacitance only, so the script adds up the metal and vias of each RF path from its
-drawn squares and cut counts, with the nominal sheet and cut resistances of Magic's tech file
-(`sky130A/libs.tech/magic/sky130A.tech`, extract style ngspice). Where a strap or a strip gathers
-current along its length it counts a third of its squares (a twenty-fourth for a strip collected
-over half its length). The diffusion contacts are listed apart, at the tech file's 185 ohm a
-licon, since the simulations carry the diffusion as the model's own rsh·nrd.
+Extraction is capacitance only, so `layout/sw_core.py` adds up the metal and vias of each RF path
+from its drawn squares and cut counts, with the nominal sheet and cut resistances of Magic's tech
+file (`sky130A/libs.tech/magic/sky130A.tech`, extract style ngspice). Where a strap or a strip
+gathers current along its length it counts a third of its squares (a twenty-fourth for a strip
+collected over half its length). The diffusion contacts are listed apart, at the tech file's
+185 ohm a licon, since the simulations carry the diffusion as the model's own rsh·nrd.
 
 | path | metal (ohm) | vias (ohm) | of which mcon, via1, via2, via3 | licon, apart (ohm) |
 |---|---|---|---|---|
@@ -63,15 +59,16 @@ Against M_TS's 10 ohm of on-resistance at ss_hot, the 0.19 ohm of its path is ab
 
 ## Wells
 
-Magic gives each well as a linear capacitor, and the kit gives diodes. `extract.py` removes Magic's
-p-well to deep n-well and deep n-well to substrate capacitors, and the bench include supplies the
-kit's diodes at the same wells instead. At their bias (body at 0 V, deep n-well at 1.8 V) the kit
-gives about two and a half times Magic's p-well capacitance and 1.5 to 1.9 times its deep n-well
-capacitance. The two models differ in kind. For the p-well the kit's area term alone is 1.7 times
-Magic's whole capacitor and its sidewall adds 40 to 50 % more, while for the deep n-well the kit's
-area term is a quarter of Magic's and its sidewall (about 0.6 fF/um at 1.8 V) carries most of the
-total, which is why the small wells differ most. We read the two terms apart by rerunning the deck
-below with every perimeter set to 0.001 um. Magic's figures are the capacitors that extract.py
+Magic gives each well as a linear capacitor, and the kit gives diodes. We keep one model, the kit's.
+`extract.py` removes Magic's p-well to deep n-well and deep n-well to substrate capacitors, and
+`build/layout/sw_core_wells.spice`, which the layout script writes and every bench includes,
+supplies the kit's diodes at the same wells instead. At their bias (body at 0 V, deep n-well at
+1.8 V) the kit gives about two and a half times Magic's p-well capacitance and 1.5 to 1.9 times its
+deep n-well capacitance. The two models differ in kind. For the p-well the kit's area term alone is
+1.7 times Magic's whole capacitor and its sidewall adds 40 to 50 % more, while for the deep n-well
+the kit's area term is a quarter of Magic's and its sidewall (about 0.6 fF/um at 1.8 V) carries most
+of the total, which is why the small wells differ most. We read the two terms apart by rerunning the
+deck below with every perimeter set to 0.001 um. Magic's figures are the capacitors that extract.py
 removed, so they also hold the little metal of each deep n-well's wire to its resistor.
 
 | device | p-well, Magic (fF) | p-well, kit at 1.8 V (fF) | deep n-well, Magic (fF) | deep n-well, kit at 1.8 V (fF) |
@@ -108,16 +105,17 @@ end
 
 ## The extraction signed off
 
-`extract.py` takes Magic's netlist with `signoff extract signoff/sw_core.toml sw_core -D
-extracted= --to build/magic --out build/magic/log`. The empty entry takes the configuration's own
-`extracted` key away, so signoff runs Magic instead of handing back the project's file. The script
-merges each device's fingers into one instance with w the total, nf the number of fingers, and
-ad, as, pd and ps summed over the fingers' drains and sources, and it stops if a device's fingers
-differ from the schematic's nf. Magic's perimeters take in the gate edge, as the kit's nfet_01v8
-(permod = 1) takes them, and as the cells now give them (doc/failures/06). The nrd and nrs follow the cells' rule, the
-strip length over the whole width, with the strip length read back from the merged area and
-perimeter. It then removes the twelve well capacitors and keeps every other one, 2075.4 fF of
-Magic's 2306.0 fF. The file's first line names the GDS it came from, with that file's checksum.
+`extract.py` takes Magic's netlist with `signoff extract signoff/sw_core.toml sw_core -D extracted=
+--to build/magic --out build/magic/log`. The empty entry takes the configuration's own `extracted`
+key away, so signoff runs Magic instead of handing back the project's file. The script merges each
+device's fingers into one instance with w the total, nf the number of fingers, and ad, as, pd and ps
+summed over the fingers' drains and sources, and it stops if a device's fingers differ from the
+schematic's nf. Magic's perimeters take in the gate edge, as the kit's nfet_01v8 (permod = 1) takes
+them, and as the cells now give them (see doc/failures/06_gate_edge_perimeter.md). The nrd and nrs
+follow the cells' rule, the strip length over the whole width, with the strip length read back from
+the merged area and perimeter. It then removes the twelve well capacitors and keeps every other one,
+2075.4 fF of Magic's 2306.0 fF. The file's first line names the GDS it came from, with that file's
+checksum.
 
 Magic's netlist also shows the wiring across each device. There are 40.5 fF across M_TS, 62.7 and
 49.3 fF across M_RS1 and M_RS2, 22.5 and 13.8 fF across M_TH1 and M_TH2, and 11.4 fF across M_RH,
@@ -126,10 +124,14 @@ took off only 8 %). Each DC block's bottom plate adds 62 to 68 fF from its RF no
 
 ## Sign-off
 
-`signoff run signoff/sw_core.toml` ended SIGNOFF PASS. DRC is clean in the kit's KLayout deck and
-in Magic's full rules, LVS matched 40 devices and 10 ports (parallel MIM units merged), pex ran on
-the project's extraction with 2075 fF of wiring, the core row is met at all five corners, and the
-area goal is met. On the schematic the same bench reads 0.25 to 0.30 dB less.
+`signoff run signoff/sw_core.toml` ended SIGNOFF PASS.
+
+- DRC is clean in the kit's KLayout deck and in Magic's full rules.
+- LVS matched 40 devices and 10 ports (parallel MIM units merged).
+- pex ran on the project's extraction with 2075 fF of wiring.
+- The core row is met at all five corners, and the area goal is met.
+
+On the schematic the same bench reads 0.25 to 0.30 dB less.
 
 | corner | core.il_tx_db, extracted (dB) | the schematic (dB) |
 |---|---|---|
@@ -140,10 +142,15 @@ area goal is met. On the schematic the same bench reads 0.25 to 0.30 dB less.
 | ff_hot_hv | 1.209 | 0.954 |
 
 The planted fault `tests/faults/layout_slip.patch` leaves the rpm implant out of every resistor.
-Applied by hand to a copy, with the GDS rebuilt, both DRC decks still passed and LVS failed with
+Applied to a copy, with the GDS rebuilt, both DRC decks still passed and LVS failed with
 29 res_generic_po in the layout against 29 res_high_po in the schematic. The clean copy passed.
 
-## Runs (2026-12-24)
+## Scripts and runs
+
+`layout/sw_core.py` draws the core with gdstk and writes `build/layout/sw_core.gds` and the wells
+include. `layout/extract.py` turns Magic's netlist of that GDS into the netlist that signoff
+simulates, `build/layout/sw_core_extracted.spice`. `layout/plot.py` makes the picture above. These
+runs, on 2026-12-24, gave the figures in this note.
 
 | command | gives |
 |---|---|

@@ -1,9 +1,9 @@
 # Bias drift read from the solver's noise, and a solver setting that read P1dB high
 
-**Seen.** p1db at tt and ff_hot, first cut: the drift of the outer bodies over the last third of a 110 ns
-step read 2 to 20 mV above about 16 dBm, in no order from step to step. Later, with the settled sweep
-on the extracted core, the sweep printed 22.61 dBm at tt while a 5 us constant-power run at that power
-dropped only 0.88 dB from small signal.
+**Seen.** In the first cut of p1db at tt and ff_hot, the drift of the outer bodies over the last third
+of a 110 ns step read 2 to 20 mV above about 16 dBm, in no order from step to step. Later, with the
+settled sweep on the extracted core, the sweep printed 22.61 dBm at tt, while a 5 us constant-power
+run at that power dropped only 0.88 dB from small signal.
 
 **Cause.** The floating bodies integrate the junctions' narrow conduction at the peaks, which 12.5 ps
 steps sample unevenly, so a 2 ns mean wanders by several mV whatever the tolerance. Separately, the

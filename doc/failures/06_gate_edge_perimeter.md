@@ -3,7 +3,7 @@
 **Seen.** The first extraction of the drawn core gave M_TS pd = 190.44 um where the cell had 10.44 um,
 and the same gap of one device width on every switch device.
 
-**Cause.** The kit's nfet_01v8 sets permod = 1, so its pd and ps include the edge under the gate and
+**Cause.** The kit's nfet_01v8 sets permod = 1, so its pd and ps include the edge under the gate, and
 the model takes that edge out itself. The cells had been written without it, so the schematic lost
 most of each junction's sidewall (M_TS drain-body capacitance 74.1 fF against 80.8 fF at 0 V, tt). The
 device bench had the same slip.

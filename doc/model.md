@@ -1,0 +1,68 @@
+# Switch model
+
+model/serwell_model.py describes the switch as ten nodes (the three ports, txi, anti, rxi, the stack
+mid nodes txm and rxm, and the bypass nodes txb and rxb) joined by lumped elements. Each element is a
+resistor in parallel with a capacitor:
+
+- an on device is its R_on (with the small capacitance of its drawn strips beside it),
+- an off device is its C_off (with the large resistance of its body and gate paths beside it),
+- the DC blocks are series capacitors, and each node has its own capacitance and loss to ground,
+  the bypass capacitors included.
+
+The model stamps these elements into a nodal admittance matrix with numpy, eliminates the inner nodes,
+and hands the port admittance to scikit-rf for S-parameters and Touchstone files. Each mode has its
+own element values, since a device's state also changes its nodes' capacitance.
+
+## Parameters
+
+The model bench (benches/model.py, bench `model` in signoff/serwell.toml) fits the parameters at each
+corner from the circuit the S-parameter rows judge: the extracted core with its driver and ladder.
+
+- A 10-port .sp run at 4 GHz puts a port on each node, the inner ones through 1 uF so that the
+  circuit keeps its own bias. scikit-rf turns the S-matrix into the nodal admittance. Each element is
+  the negative off-diagonal term between its two nodes, and each node's shunt is its row sum.
+- Couplings between nodes that share no element are left out. The largest is 0.33 to 0.43 fF.
+- A second 9-port run reads the bodies of the outer off devices (M_TH1 and M_RS1) in TX mode. Their
+  body share is a = C_j / (C_j + C_body), with C_j to drain and source and C_body to everything else.
+- A DC run of the two devices alone gives the threshold (100 nA a square, source at VRF above the
+  body) and the drain junction's turn-on (1 uA forward, 10 mV across a body resistor).
+- The transistors' S-parameters of the same netlist, 3.1 to 4.8 GHz, are run beside it, and the bench
+  prints il_err_db, the larger of the TX and RX losses' |model - transistors| at 4 GHz.
+
+ngspice 45's .sp analysis does not finish with 11 or more ports, so the bodies have a run of their own.
+
+## Compression
+
+The model drives TX from 50 ohm with ANT and RX in 50 ohm, and takes each outer off device's stack
+split s from the node voltages. Two limits follow, as swings of the stack:
+
+- junction limit: V (1 - a (1 - s/2)) = VRF + V_on, where the outer drain junction starts to conduct,
+- gate limit: s V / 2 - VRF = V_t, where the outer gate reaches threshold.
+
+With a floating body, the junction limit is only where the body starts to rectify and take up a
+negative bias, which compresses little. The model therefore gives the gate limit as its P1dB estimate
+(p1db_est_dbm) and prints the junction limit beside it (p_junction_dbm).
+
+## Agreement
+
+`make records-model`, 2026-12-24, on the circuit of commit dfeaa1e (build/records/model):
+
+| corner | model TX loss, 4 GHz | transistors | model RX loss | transistors | il_err_db | P1dB estimate | transistors' P1dB | junction limit |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.113 dB | 1.116 dB | 1.501 dB | 1.502 dB | 0.003 | 23.04 dBm | 22.49 dBm | 16.43 dBm |
+| ss_cold | 1.184 | 1.185 | 1.616 | 1.616 | 0.001 | 23.07 | 21.18 | 16.64 |
+| ss_hot | 1.366 | 1.370 | 1.882 | 1.882 | 0.004 | 22.24 | 20.96 | 14.96 |
+| ff_hot | 1.364 | 1.368 | 1.846 | 1.845 | 0.005 | 22.18 | 21.06 | 15.08 |
+| ff_hot_hv | 1.180 | 1.184 | 1.582 | 1.582 | 0.004 | 23.06 | 23.06 | 16.29 |
+
+The transistors' P1dB is the p1db row of the whole sign-off on commit 6199218, the same circuit. Loss
+agrees to 0.005 dB at 4 GHz and to 0.009 dB across the band. The P1dB estimate reads 0 to 1.9 dB
+high, worst at ss_cold, so it serves as a guide across frequency and never replaces the transient
+sweep. Isolation agrees to 0.02 dB and ANT reflection to 0.02 dB at 4 GHz.
+
+At tt the parameters are R_on 6.8 ohm (TS), 4.4 + 5.6 ohm (RS), 24.5 ohm (RH) and 12.2 + 20.4 ohm
+(TH), C_off 144 + 113 fF (RS) and 51 + 31 fF (TH), 85 to 90 fF on each RF node, 7.6 pF DC blocks,
+a = 0.86 (M_TH1) and 0.90 (M_RS1), and s = 0.50 and 0.51.
+
+`make records-model` also writes records/model_sweep.csv: loss, isolation and ANT reflection in both
+modes from 1 to 10 GHz at every corner, with the P1dB estimate at each frequency.
