@@ -10,7 +10,7 @@ CORNERS := tt ss_cold ss_hot ff_hot ff_hot_hv
 CORNER_LIST := tt,ss_cold,ss_hot,ff_hot,ff_hot_hv
 RECORDS := build/records
 
-.PHONY: all tt test test-model setup layout core plot hold records records-model \
+.PHONY: all tt test test-model test-scripts setup layout core plot hold records records-model \
 	records-transistors sparams datasheet setup-datasheet clean $(BENCHES)
 
 # P1dB printed by the last whole run, for the constant-power check
@@ -59,7 +59,10 @@ test: layout
 	exit $$status
 
 test-model: setup
-	python3 -m unittest discover -s tests -p 'test_model.py'
+	python3 -m unittest tests.test_model
+
+test-scripts: setup-datasheet
+	python3 -m unittest tests.test_records tests.test_datasheet
 
 # RECORDS OUTSIDE CI
 records: records-model records-transistors

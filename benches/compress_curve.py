@@ -94,14 +94,13 @@ def main():
     out_path = os.path.join("records", f"compression_{corner}.csv")
     with open(out_path, "w") as out:
         out.write(f"# {corner}, written by benches/compress_curve.py after signoff sim signoff/serwell.toml "
-                  f"compress_curve --samples 0 (make records-transistors), {datetime.date.today()}\n")
+                  f"compress_curve --samples 0 (make records-transistors), {datetime.date.today()}"
+                  + (f"; the sweep stopped early: {stopped}" if stopped else "") + "\n")
         out.write(",".join(columns) + "\n")
         for row in rows:
             out.write(",".join(f"{row[c]:.4f}" if isinstance(row[c], float) else str(row[c])
                                for c in columns) + "\n")
     print(f"{out_path}: {len(rows)} steps, 0 to {rows[-1]['pin_dbm']:g} dBm")
-    if stopped:
-        print(f"the sweep stopped early: {stopped}")
 
     # P1dB FROM THE CURVE
     fig = {}
@@ -132,6 +131,10 @@ def main():
               f"|{quantity}| of {above[quantity + '_device']}, {above[quantity + '_max_v']:.3f} V")
     fig["curve_top_dbm"] = rows[-1]["pin_dbm"]
     print_figures(fig)
+
+    # A partial curve is kept, marked, and fails the run.
+    if stopped:
+        raise SystemExit(f"the sweep stopped early: {stopped}")
 
 
 if __name__ == "__main__":

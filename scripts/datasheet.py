@@ -85,7 +85,10 @@ def number(text, path, where):
 
 
 def formatted(value, unit):
-    return f"{value:.{PLACES.get(unit, 2)}f}"
+    places = PLACES.get(unit, 2)
+    if 0 < abs(value) < 0.1:  # a small difference keeps a significant digit
+        places = max(places, 3)
+    return f"{value:.{places}f}"
 
 
 def relative(path):

@@ -10,11 +10,12 @@ compresses.
 ## Getting started
 
 On a fresh machine with the SKY130 kit, ngspice, Magic, netgen, KLayout and the `signoff` command,
-two commands do all the set-up and the work:
+these commands do all the set-up and the work:
 
-    make             # every bench at the typical corner (installs scikit-rf and gdstk if missing)
-    make test-model  # the model's own tests
-    make test        # the pending list, then the whole sign-off of both configurations
+    make               # every bench at the typical corner (installs scikit-rf and gdstk if missing)
+    make test-model    # the model's own tests
+    make test-scripts  # the record scripts' and the datasheet generator's tests
+    make test          # the pending list, then the whole sign-off of both configurations
 
 `make` draws the core, extracts it, and runs each bench once at tt. `make test` runs the benches
 that no row reads, prints signoff/pending, and then runs `signoff run` on signoff/sw_core.toml and
@@ -57,9 +58,9 @@ layout/sw_core.py and signed off extracted; the driver and the ladder stay schem
 
 ## Results
 
-The whole sign-off, `make test` (through `.ci/run`) on a clean clone of commit 84e7816, 2026-12-24,
-26 min 31 s on 8 cores: sw_core ended SIGNOFF PASS, and serwell SIGNOFF OPEN with only the model's
-row open. Every figure below is on the extracted core, with the driver and the ladder as schematics;
+The whole sign-off, `.ci/run` on a clean clone of commit b460225, 2026-12-24, 29 min 54 s on 8
+cores: sw_core and serwell both ended SIGNOFF PASS, with all three faults caught. Every figure but the
+model's equals the run of commit 84e7816, since the circuit has not changed. Every figure below is on the extracted core, with the driver and the ladder as schematics;
 signoff marks each row "met on the schematic" because those two blocks are not drawn. Band figures
 are the worst point of 3.1 to 4.8 GHz.
 
@@ -75,7 +76,7 @@ are the worst point of 3.1 to 4.8 GHz.
 | route TX, level at ANT after a MODE edge (>= -2.0 dB) | -1.13 dB | -1.38 dB | ss_hot |
 | route RX, level at RX after a MODE edge (>= -2.5 dB) | -1.54 dB | -1.93 dB | ss_hot |
 | drawn core alone, TX loss (<= 2.0 dB, sw_core.toml) | 1.16 dB | 1.43 dB | ss_hot |
-| model against transistors (<= 0.3 dB) | | | not built |
+| model against transistors, 4 GHz (<= 0.3 dB) | 0.0031 dB | 0.0045 dB | ff_hot |
 | stretch: P1dB (>= 16 dBm) | 22.49 dBm | 20.96 dBm | ss_hot |
 | stretch: switching time to 90 % (<= 20 ns) | 12.0 ns | 19.9 ns | ss_cold |
 
@@ -108,8 +109,8 @@ decode and switching benches take under 5 minutes together.
 The project's sign-off is the machine's `signoff` command, a tool this project needs and does not
 contain. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that
 everything that failed stands on signoff/pending, the list of every figure not met and every part not
-built yet, which `make test` prints. `.ci/run` installs what the project uses (scikit-rf and gdstk from
-PyPI) and calls `make test-model` and `make test`. `make datasheet` also installs matplotlib.
+built yet, which `make test` prints. `.ci/run` installs what the project uses (scikit-rf, gdstk and
+matplotlib from PyPI) and calls `make test-model`, `make test-scripts` and `make test`.
 
 There are two configurations. signoff/serwell.toml (kind models) holds every row of the specification
 on the whole switch, with sw_core extracted and the driver and ladder as schematics.
@@ -152,6 +153,7 @@ runs its tests on the cases in tests/cases/.
 | `make test` | the benches that no row reads, the pending list, then `signoff run` on both configurations |
 | `make layout` | build/layout: the GDS, the wells include and the extracted netlist |
 | `make test-model` | the model's tests (also run by `.ci/run`) |
+| `make test-scripts` | the tests of the record scripts and the datasheet generator (also run by `.ci/run`) |
 | `make hold` | the constant-power check of P1dB at tt and ss_hot (doc/p1db_hold.md), outside CI |
 | `make sparams` | Touchstone files of the TX, RX and isolate modes at every corner, build/sparams/ |
 | `make records` | the model's sweeps (records/model_sweep.csv) and the transistors' compression curves at tt and ss_hot (records/compression_*.csv), outside CI (doc/records.md) |
@@ -171,8 +173,10 @@ runs its tests on the cases in tests/cases/.
 - `signoff/`: the two configurations, their locked limits files and the pending list.
 - `records/`: results and configurations of runs outside CI (corner crossings, model sweeps,
   compression curves).
-- `tests/`: test_model.py with its inputs in cases/, and faults/, the planted faults.
-- `doc/`: datasheet.md (written by scripts/datasheet.py from datasheet.md.in), design_review.rst
+- `tests/`: the tests of the model (test_model.py), of the record scripts (test_records.py) and of
+  the datasheet generator (test_datasheet.py), their inputs in cases/, and faults/, the planted
+  faults.
+- `doc/`: datasheet.md and its curves (written by scripts/datasheet.py from datasheet.md.in), design_review.rst
   (the review table), model.md, records.md, layout.md, crossings.md, p1db_hold.md, failures/ (one
   short note for each design failure).
 - `scripts/well_diodes.py`: the kit's well diodes with rs = 0, written at build time

@@ -114,8 +114,8 @@ schematic's nf. Magic's perimeters take in the gate edge, as the kit's nfet_01v8
 them, and as the cells now give them (see doc/failures/06_gate_edge_perimeter.md). The nrd and nrs
 follow the cells' rule, the strip length over the whole width, with the strip length read back from
 the merged area and perimeter. It then removes the twelve well capacitors and keeps every other one,
-2075.4 fF of Magic's 2306.0 fF. The file's first line names the GDS it came from, with that file's
-checksum.
+2075.3 fF of Magic's 2306.0 fF (make layout in the CI run of commit b460225). The file's first
+line names the GDS it came from, with that file's checksum.
 
 Magic's netlist also shows the wiring across each device. There are 40.5 fF across M_TS, 62.7 and
 49.3 fF across M_RS1 and M_RS2, 22.5 and 13.8 fF across M_TH1 and M_TH2, and 11.4 fF across M_RH,
@@ -131,15 +131,17 @@ took off only 8 %). Each DC block's bottom plate adds 62 to 68 fF from its RF no
 - pex ran on the project's extraction with 2075 fF of wiring.
 - The core row is met at all five corners, and the area goal is met.
 
-On the schematic the same bench reads 0.25 to 0.30 dB less.
+On the schematic the same bench reads 0.25 to 0.30 dB less. The extracted column is the
+whole sign-off on a clean clone of commit b460225; the schematic column is `signoff sim
+signoff/sw_core.toml core --schematic` on the same circuit, both on 2026-12-24.
 
 | corner | core.il_tx_db, extracted (dB) | the schematic (dB) |
 |---|---|---|
-| tt | 1.153 | 0.881 |
-| ss_cold | 1.233 | 0.945 |
-| ss_hot | 1.424 | 1.123 |
-| ff_hot | 1.397 | 1.132 |
-| ff_hot_hv | 1.209 | 0.954 |
+| tt | 1.157 | 0.887 |
+| ss_cold | 1.236 | 0.949 |
+| ss_hot | 1.427 | 1.129 |
+| ff_hot | 1.401 | 1.139 |
+| ff_hot_hv | 1.213 | 0.961 |
 
 The planted fault `tests/faults/layout_slip.patch` leaves the rpm implant out of every resistor.
 Applied to a copy, with the GDS rebuilt, both DRC decks still passed and LVS failed with

@@ -116,6 +116,10 @@ The bodies do forward-bias. The outer shunt body b_th1 rises above its drain or 
 At tt the gain rises by about 0.04 dB at 18.5 dBm before it falls, on a settled step. We have not
 looked into it further.
 
+The first run of the deck was voided by signoff: it passed sample indices through strings, which keep
+six digits, and past about a million samples the rounded index overran the vector. The deck now keeps
+them as vectors, and a case of 1.29 million samples runs with no warning.
+
 ## Model records
 
 `make records-model` runs the model bench at the five corners into build/records/model and sweeps the

@@ -1,0 +1,183 @@
+<!-- scripts/datasheet.py writes this file from doc/datasheet.md.in; runs: serwell build/runs/serwell_b460225 (commit b460225, 2026-12-24); sw_core build/runs/sw_core_b460225 (commit b460225, 2026-12-24); records build/sparams, records -->
+# Serwell: SPDT T/R switch, 3.1 to 4.8 GHz
+
+Serwell is a single-pole double-throw transmit/receive switch for the 3.1 to 4.8 GHz band of a
+short-range UWB radio, on SKY130. It connects the antenna port ANT to the transmitter port TX or to the
+receiver port RX, and isolates all three ports when it is disabled. Every switch device is an nfet_01v8
+in its own deep n-well, and its p-well body, its deep n-well and its gate each return through a
+res_high_po resistor. Body and gate therefore follow the RF swing, and no junction forward-biases on the
+negative half-cycle, which is what compresses a plain bulk switch early. The TX-mode input P1dB is
+guaranteed at 14 dBm or more, and the sign-off run reads 20.96 dBm at its worst corner
+(ss_hot).
+
+| block | cell | contents |
+|---|---|---|
+| TX series arm | sw_core | one device from TX to ANT |
+| RX series arm | sw_core | two stacked devices from ANT to RX |
+| TX shunt arm | sw_core | two stacked devices from TX to a MIM bypass |
+| RX shunt arm | sw_core | one device from RX to a MIM bypass |
+| DC blocks | sw_core | a cap_mim_m3_1 capacitor in series with each RF port |
+| gate drivers | sw_driver | the decode of MODE and EN, and four CMOS inverters that feed the gate resistors |
+| bias ladder | sw_bias | a res_high_po divider that biases the RF nodes at a fixed fraction of VDD, and the deep n-wells at VDD |
+
+The switch core (sw_core) is drawn and signed off as its extracted netlist. The gate drivers and the
+bias ladder are schematics.
+
+## Pins
+
+| pin | type | description |
+|---|---|---|
+| TX | RF, 50 ohm | transmitter port, DC-blocked inside |
+| ANT | RF, 50 ohm | antenna port, DC-blocked inside |
+| RX | RF, 50 ohm | receiver port, DC-blocked inside |
+| MODE | CMOS input, VDD domain | 1 connects TX to ANT, 0 connects ANT to RX |
+| EN | CMOS input, VDD domain | 1 enables the path that MODE selects, 0 isolates every port |
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | ground | substrate and RF ground |
+
+## Modes
+
+| EN | MODE | mode | TX series | RX series | TX shunt | RX shunt |
+|---|---|---|---|---|---|---|
+| 1 | 1 | TX, TX to ANT | on | off | off | on |
+| 1 | 0 | RX, ANT to RX | off | on | on | off |
+| 0 | x | isolate | off | off | on | on |
+
+The decode holds no state and the switch has no trim, so every figure in this sheet is untrimmed. A
+series arm turns on only once the other series arm's gate is low, so the two series arms are not on
+together, even during a MODE edge. The decode bench compared 16 driver outputs with this
+table at every corner and found 0 in error.
+
+## Ratings
+
+The switch is characterised over the supply and temperature ranges below and was not simulated outside
+them.
+
+| parameter | min | max | unit | condition |
+|---|---|---|---|---|
+| supply, VDD to VSS | 1.62 | 1.98 | V | |
+| temperature | -40 | 85 | C | |
+| RF input power at TX | | 19.50 | dBm | TX mode, 4 GHz, from 50 ohm, worst of tt and ss_hot (ss_hot) |
+
+The RF input rating is the highest input power at which no switch device exceeds its rated voltage,
+read from the compression records at tt and ss_hot (tt 20.00 dBm; ss_hot 19.50 dBm). Each step of those
+records compares every device's peak drain-source, gate-source and gate-drain voltages with 1.95 V,
+the range in which the kit's models of nfet_01v8 are valid (SkyWater SKY130 PDK documentation,
+Device Details, 1.8V NMOS FET, Operating Voltages where SPICE models are valid). The figure in the
+table is the lower of the two, from records/compression_ss_hot.csv. At the next step, 20.00 dBm, the drain-source voltage of M_TH1 reaches 2.03 V. The record's first line names
+its run: "ss_hot, written by benches/compress_curve.py after signoff sim signoff/serwell.toml compress_curve --samples 0 (make records-transistors), 2026-12-24".
+
+The same section of the kit's documentation allows 0.3 V of forward body bias, which the bodies pass
+below P1dB (doc/records.md). The P1dB figures below therefore lie outside the range of the models,
+while at the guaranteed 14 dBm every device stays inside it.
+
+## Electrical characteristics
+
+Unless stated otherwise, the ports are 50 ohm, EN is 1, and a band figure is the worst point of 3.1 to
+4.8 GHz. Min and max are taken over the corners tt, ss_cold, ss_hot, ff_hot, ff_hot_hv, and typ is the tt corner (1.8 V,
+27 C).
+
+| parameter | condition | limit | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|---|
+| TX-to-ANT insertion loss | TX mode, band | ≤ 2 | 1.17 | 1.17 | 1.43 | dB | extracted core, schematic driver and ladder; serwell run b460225 |
+| ANT-to-RX insertion loss | RX mode, band | ≤ 2.5 | 1.58 | 1.58 | 1.98 | dB | extracted core, schematic driver and ladder; serwell run b460225 |
+| TX-to-RX isolation | TX mode, band | ≥ 25 | 30.29 | 32.32 | 32.32 | dB | extracted core, schematic driver and ladder; serwell run b460225 |
+| ANT reflection (S22) | TX mode, band | ≤ -9 | -11.14 | -11.14 | -11.01 | dB | extracted core, schematic driver and ladder; serwell run b460225 |
+| input P1dB | TX mode, 4 GHz, from 50 ohm | ≥ 14, ≥ 16 (stretch) | 20.96 | 22.49 | 23.06 | dBm | extracted core, schematic driver and ladder; serwell run b460225 |
+| input P1dB, mismatch | as above, tt, 30 samples (typ is their mean) | ≥ 14 | 22.44 | 22.49 | 22.54 | dBm | extracted core, schematic driver and ladder; serwell run b460225 |
+| P1dB above the netlist with body and well resistors shorted | as above | ≥ 3 | 7.59 | 8.34 | 8.81 | dB | extracted core, schematic driver and ladder; serwell run b460225 |
+| supply current | typical process at 1.62 and 1.98 V and -40 and 85 C, largest of the three modes | ≤ 40 | 17.5 | – | 22.8 | uA | extracted core, schematic driver and ladder; serwell run b460225 |
+| TX route level at ANT | whole switch in transient after a MODE edge, 4 GHz, 0 dBm available | ≥ -2 | -1.38 | -1.13 | -1.13 | dB | extracted core, schematic driver and ladder; serwell run b460225 |
+| RX route level at RX | as above, from ANT | ≥ -2.5 | -1.93 | -1.54 | -1.54 | dB | extracted core, schematic driver and ladder; serwell run b460225 |
+| switching time | MODE edge to 90 % of the final RF envelope, larger of both directions | ≤ 20 (stretch) | 9.2 | 12.0 | 19.9 | ns | extracted core, schematic driver and ladder; serwell run b460225 |
+| model against transistors | insertion loss, 4 GHz, larger of both paths | ≤ 0.3 | 0.001 | 0.003 | 0.004 | dB | model; serwell run b460225 |
+| core alone, TX-to-ANT insertion loss | sw_core, gates at the rails, band | ≤ 2 | 1.16 | 1.16 | 1.43 | dB | extracted core alone; sw_core run b460225 |
+| core area | sw_core as drawn | ≤ 60,000 (project goal) | | 28,035 | | um² | extracted core alone; sw_core run b460225 |
+
+The figures come from two runs of the sign-off:
+
+- serwell: `signoff run signoff/serwell.toml`, signoff 1.6c, commit b460225 (from the run folder's name), 2026-12-24 (the time report.json was written), verdict SIGNOFF PASS, nothing is open
+- sw_core: `signoff run signoff/sw_core.toml`, signoff 1.6c, commit b460225 (from the run folder's name), 2026-12-24 (the time report.json was written), verdict SIGNOFF PASS, nothing is open
+
+Note that signoff's values.csv marks every serwell row as schematic, because the driver and the ladder are not drawn; the switch core in each of those benches is the extracted netlist of the drawn core, as the run's inputs show. The stretch limits are printed by the sign-off and gate nothing.
+
+The same runs give the following figures over the corners. At 4 GHz the TX-to-ANT loss is 1.12 to 1.37 dB
+and the ANT-to-RX loss is 1.50 to 1.88 dB. In RX mode, the TX-to-RX isolation is 25.09 to 26.94 dB and the
+reflection at ANT is -10.25 to -9.91 dB at the worst point of the band. The small-signal gain of the
+compression bench at 4 GHz is -1.37 to -1.12 dB, and with the body and well resistors shorted the P1dB falls
+to 12.15 to 14.62 dBm. During a MODE edge, RX sees a peak of -28.15 to -26.09 dB against 0 dBm available at TX.
+
+## Typical curves
+
+The S-parameter curves are read from the Touchstone records in build/sparams, one a mode and
+corner, made on transistors with the extracted core. Their worst points in the band agree with the
+serwell run's loss, isolation and reflection rows to 0.001 dB or better at every corner. The band
+is shaded, and the dashed black lines are the specification's limits within it.
+
+![Insertion loss](datasheet_loss.png)
+
+![Reflection at ANT](datasheet_reflection.png)
+
+![TX-to-RX isolation](datasheet_isolation.png)
+
+The compression curves come from the TX-mode records at 4 GHz (records/compression_tt.csv, records/compression_ss_hot.csv). The dotted
+lines mark the P1dB that the sign-off run printed at the same corners.
+
+![Compression](datasheet_compression.png)
+
+The switching curves are the envelope of the 4 GHz carrier after a MODE edge at tt and ss_cold (the slowest corner),
+demodulated from the serwell run's switching waveforms by the switching bench's own detector. The dotted
+lines mark the time to 90 % that the bench printed.
+
+![Switching](datasheet_switching.png)
+
+## Layout
+
+The drawn core measures 28,035 um². In the sw_core run, DRC passed (no violation) and LVS
+passed (40 devices and 10 ports match).
+
+![sw_core](sw_core_layout.png)
+
+## Model
+
+The Python model is a network of each switch device's on-resistance or off-capacitance, the capacitance
+of each RF node to ground, the DC blocks and the shunt bypasses. Its values are taken at each corner from
+the extracted core's port impedances in the same run as the transistors, and it gives loss, isolation,
+reflection and an estimate of the compression point. Its insertion loss at 4 GHz agrees with the
+transistors' within 0.004 dB at every corner, the largest difference being at ff_hot, against
+the specification's 0.3 dB.
+The table lists the model bench's figures at each corner, with the transistors' own from the same bench.
+
+| figure | unit | tt | ss_cold | ss_hot | ff_hot | ff_hot_hv |
+|---|---|---|---|---|---|---|
+| insertion loss against the transistors, 4 GHz, worse path | dB | 0.003 | 0.001 | 0.004 | 0.004 | 0.004 |
+| TX-to-ANT insertion loss, 4 GHz, model | dB | 1.11 | 1.18 | 1.37 | 1.36 | 1.18 |
+| TX-to-ANT insertion loss, 4 GHz, transistors | dB | 1.12 | 1.19 | 1.37 | 1.37 | 1.18 |
+| ANT-to-RX insertion loss, 4 GHz, model | dB | 1.50 | 1.62 | 1.88 | 1.85 | 1.58 |
+| ANT-to-RX insertion loss, 4 GHz, transistors | dB | 1.50 | 1.62 | 1.88 | 1.85 | 1.58 |
+| TX-to-RX isolation, TX mode, 4 GHz, model | dB | 33.78 | 32.95 | 31.78 | 32.46 | 33.65 |
+| TX-to-RX isolation, TX mode, 4 GHz, transistors | dB | 33.77 | 32.93 | 31.76 | 32.45 | 33.64 |
+| ANT reflection, TX mode, 4 GHz, model | dB | -11.61 | -11.69 | -11.55 | -11.44 | -11.51 |
+| ANT reflection, TX mode, 4 GHz, transistors | dB | -11.63 | -11.68 | -11.57 | -11.45 | -11.52 |
+| on-resistance of M_TS | ohm | 6.79 | 7.86 | 10.13 | 9.46 | 7.28 |
+| off-capacitance of M_RS1 | fF | 144.2 | 148.9 | 150.8 | 140.5 | 138.9 |
+| capacitance of anti to ground | fF | 89.8 | 94.1 | 95.2 | 85.8 | 85.0 |
+| TX-mode input P1dB estimate, 4 GHz | dBm | 23.04 | 23.07 | 22.24 | 22.18 | 23.06 |
+
+The model's sweep from 1 to 10 GHz (records/model_sweep.csv) is drawn against the Touchstone records at
+tt and ff_hot.
+
+![Model against transistors](datasheet_model.png)
+
+## Application notes
+
+- Each RF port is DC-blocked inside by a MIM capacitor, so it connects straight to a 50 ohm line at 0 V
+  DC. The switch needs no external bias or blocking capacitor.
+- With EN low, both series arms are off and both shunt arms are on. Over the band and every corner the
+  records then show at least 18.31 dB from TX to ANT, 24.06 dB from ANT to RX and
+  47.21 dB from TX to RX.
+- The bias ladder draws its current in every mode. With EN low the supply current is 17.5 to 22.8 uA at
+  typical process, 1.62 and 1.98 V and -40 and 85 C.
+- Allow at least 19.9 ns, the switching time at the slowest corner, between a MODE edge and the
+  start of a burst.
+- Keep the RF input at TX at or below 19.50 dBm in TX mode, the rating above.
