@@ -47,7 +47,7 @@ core: layout
 	signoff sim $(CORE) core --corner tt
 
 # SIGN-OFF
-# device and p1db_hold have no row; they run here so that make cannot break unseen.
+# device and p1db_hold have no row, so they run here to keep them from breaking unseen.
 test: layout
 	@status=0; \
 	signoff sim $(SERWELL) device --corner tt --samples 0 || status=1; \
@@ -84,7 +84,7 @@ hold: layout
 	signoff sim $(SERWELL) p1db_hold --corner ss_hot --samples 0 --at pin=$(HOLD_SS_HOT)
 
 # DATASHEET
-# From the last whole run; DATASHEET_RUN and DATASHEET_CORE can point at a saved one.
+# Last whole run, or a saved one
 DATASHEET_RUN ?= build/signoff/serwell
 DATASHEET_CORE ?= build/signoff/sw_core
 

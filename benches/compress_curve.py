@@ -4,9 +4,9 @@ import os
 
 from figures import print_figures
 
-# SkyWater SKY130 PDK documentation, Device Details, "1.8V NMOS FET": the section "Operating
-# Voltages where SPICE models are valid" gives VDS and VGS from 0 to 1.95 V. The kit's pages give
-# no other rating for the device, so that range is the rating here.
+# The SkyWater SKY130 PDK documentation (Device Details, "1.8V NMOS FET", section "Operating
+# Voltages where SPICE models are valid") gives VDS and VGS from 0 to 1.95 V. The kit gives no
+# other rating for the device, so that range is used as its rating.
 RATED_V = 1.95
 
 POWERS = [0, 2, 4, 6, 8, 10, 12, 14] + [15 + 0.5 * k for k in range(19)]
@@ -132,7 +132,7 @@ def main():
     fig["curve_top_dbm"] = rows[-1]["pin_dbm"]
     print_figures(fig)
 
-    # A partial curve is kept, marked, and fails the run.
+    # A partial curve is kept and marked, and it fails the run.
     if stopped:
         raise SystemExit(f"the sweep stopped early: {stopped}")
 

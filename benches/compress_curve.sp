@@ -5,7 +5,7 @@
 .control
 set num_threads=1
 
-* LIMITS
+* POWER STEPS AND WINDOWS
 * 24.5 dBm from the operating point stops the solver, so the list is climbed in one transient,
 * each step starting from the state that the step below left.
 set powers = ( 0 2 4 6 8 10 12 14 15 15.5 16 16.5 17 17.5 18 18.5 19 19.5 20 20.5 21 21.5 22 22.5 23 23.5 24 )
@@ -37,7 +37,8 @@ save v(xdut.xcore.xth_g2) v(xdut.xcore.xrh_g1)
 save v(xdut.xcore.b_ts) v(xdut.xcore.b_rs1) v(xdut.xcore.b_rs2) v(xdut.xcore.b_th1)
 save v(xdut.xcore.b_th2) v(xdut.xcore.b_rh)
 
-* one transient, stopped at the end of each window; its length only bounds the counts
+* One transient, stopped at the end of each window. tmax only leaves room for every step and
+* extension.
 let tmax = 8 * $step_len + 20 * (2 + $extension_cap) * $window
 set tmax = "$&tmax"
 
@@ -59,7 +60,7 @@ foreach pin $powers
   end
 
 * RUN TO THE END OF EACH WINDOW
-* A short step stops once before its gain window; a held step runs two windows, then one more
+* A short step stops once before its gain window. A held step runs two windows, then one more
 * for each extension until the bias means agree.
 * Sample indices stay vectors, since a string keeps only six digits.
   while $phase eq 0
@@ -95,7 +96,7 @@ foreach pin $powers
         end
 
 * BIAS MEANS
-* txi, txb and the outer bodies, over the last window and the one before
+* txi, txb and outer bodies, last two windows
         let ta = $te - 2 * $window
         let tb = $te - $window
         set ta = "$&ta"
@@ -139,7 +140,7 @@ foreach pin $powers
   end
 
 * OUTPUT POWER
-* from the phasor products over the last window
+* Phasor products, last window
   if $phase eq 0
     if $held eq 1
       let tw = $te - $window
@@ -165,8 +166,8 @@ foreach pin $powers
     set line = "$line extensions $extensions held_us $&held_us"
 
 * DEVICE PEAKS
-* Over the samples of the last window; a body's forward bias is the larger of body to drain and
-* body to source.
+* Peaks are taken over the samples of the last window. A body's forward bias is the larger of
+* body to drain and body to source.
     let last = nnow - 1
     let k = 1
     while k le 6

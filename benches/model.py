@@ -20,10 +20,9 @@ INNER = ("txi", "anti", "rxi", "txm", "rxm", "txb", "rxb")
 BODY_PORTS = sm.PORTS + ("txi", "txm", "b_th1", "anti", "rxm", "b_rs1")
 CIRCUIT = ("cells/serwell.spice", "benches/wells.inc", "benches/model_net.inc")
 
-# junction turn-on: 1 uA forward, 10 mV across a body resistor
-I_ON = 1e-6
-# threshold: constant current of 100 nA per square
-I_VT_SQUARE = 1e-7
+# Turn-on and threshold currents
+I_ON = 1e-6  # forward, 10 mV across a 10 kohm body resistor
+I_VT_SQUARE = 1e-7  # constant current, 100 nA a square
 SQUARES = {"th1": 100 / 0.15, "rs1": 280 / 0.15}
 
 
@@ -62,7 +61,7 @@ def read_rows(nodes, folder=None):
 
 
 def element(y, omega):
-    """An admittance as r in parallel with c; a conductance that rounds below zero is open."""
+    """An admittance as r in parallel with c. A conductance rounding below zero is open."""
     g = y.real
     return {"r": 1 / g if g > 0 else 1e12, "c": max(y.imag / omega, 0.0)}
 
@@ -85,7 +84,7 @@ def characterise(mode, omega):
 
 
 def body_share(omega):
-    """a = C_j / (C_j + C_body-to-ground) of the outer off devices, TX mode."""
+    """Body share a = C_j / (C_j + C_body-to-ground) of the outer off devices in TX mode."""
     ngspice("bodies", ".param mode=1 en=1\n" + include(*CIRCUIT, "benches/model_bodies.inc"))
     y = read_rows(BODY_PORTS).y[0]
     index = {n: k for k, n in enumerate(BODY_PORTS)}
@@ -114,7 +113,7 @@ def device_limits(vrf):
         jn = np.loadtxt(os.path.join(RUN, f"jn_{dev}.dat"), ndmin=2)
         if vt.shape[1] != 2 or jn.shape[1] != 2 or len(vt) < 100 or len(jn) < 100:
             raise SystemExit(f"{dev}: threshold or junction sweep unreadable")
-        # drain current flows out of the source's + node: i(vd) is negative when on
+        # i(vd) is negative while the device conducts, as the current leaves vd's + node
         vgs = crossing(vt[:, 0], -vt[:, 1], I_VT_SQUARE * SQUARES[dev]) - vrf
         v_on = crossing(-jn[:, 0], jn[:, 1], I_ON)
         out[dev] = {"vt": vgs, "v_on": v_on}

@@ -1,4 +1,4 @@
-* Outer off devices alone: threshold and junction turn-on
+* Outer off devices alone, sized as M_TH1 and M_RS1
 XMTH d1 g1 s1 0 sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 + nrd=0.0029 nrs=0.0029
 XMRS d2 g2 s2 0 sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=56 ad=40.6 as=42.05 pd=296.24 ps=306.82
@@ -12,13 +12,14 @@ Vs2 s2 0 {vrf}
 
 .control
 set num_threads=1
-* threshold with the source vrf above the body
+
+* Threshold, source at vrf above the body
 dc vg1 0 3.3 2m
 wrdata vt_th1.dat i(vd1)
 dc vg2 0 3.3 2m
 wrdata vt_rs1.dat i(vd2)
 
-* drain junction forward bias, gate and source at the body
+* Drain junction, gate and source at the body
 alter vs1 dc=0
 alter vs2 dc=0
 dc vd1 0 -0.9 -2m

@@ -1,7 +1,7 @@
 * Inner ports
-* Each inner node gets a port through 1 uF, which leaves its bias to the circuit and is a short
-* at 4 GHz. ngspice 45's .sp does not finish with 11 or more ports, so the bodies are read in a
-* second run.
+* Each inner node is ported through 1 uF, which leaves its bias to the circuit and is a short at
+* 4 GHz. ngspice 45's .sp analysis does not finish with 11 or more ports, so the bodies are read
+* in a run of their own.
 V4 p4 0 dc 0 ac 1 portnum 4 z0 50
 C4 p4 xdut.xcore.txi 1u
 V5 p5 0 dc 0 ac 1 portnum 5 z0 50
@@ -19,8 +19,12 @@ C10 p10 xdut.xcore.rxb 1u
 
 .control
 set num_threads=1
+
+* BIAS
 op
 echo "bias = $&v(xdut.xcore.txi) $&v(xdut.xcore.anti) $&v(xdut.xcore.rxi) $&v(xdut.xcore.txm) $&v(xdut.xcore.rxm) $&v(xdut.xcore.txb) $&v(xdut.xcore.rxb)"
+
+* S-PARAMETER ROWS AT 4 GHZ
 sp lin 3 3.9e9 4.1e9
 wrdata s_row1.dat S_1_1 S_1_2 S_1_3 S_1_4 S_1_5 S_1_6 S_1_7 S_1_8 S_1_9 S_1_10
 wrdata s_row2.dat S_2_1 S_2_2 S_2_3 S_2_4 S_2_5 S_2_6 S_2_7 S_2_8 S_2_9 S_2_10

@@ -44,7 +44,7 @@ def main():
         net.write_touchstone(filename=name, dir=OUT_DIR)
         print(f"{os.path.join(OUT_DIR, name)}.s3p: {len(net.frequency.f)} points")
 
-    # Ports 1 = TX, 2 = ANT, 3 = RX; isolate mode reports the weaker of its two paths to ANT
+    # Ports 1 TX, 2 ANT, 3 RX. Isolate mode reports the weaker of its two paths to ANT.
     tx, rx, iso = nets["tx"], nets["rx"], nets["iso"]
     print_figures({
         "il_tx_4g_db": -at_4g_db(tx, 1, 0),

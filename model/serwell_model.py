@@ -17,8 +17,8 @@ DEVICES = {"ts": ("txi", "anti"), "rs1": ("anti", "rxm"), "rs2": ("rxm", "rxi"),
 BLOCKS = {"dc_tx": ("TX", "txi"), "dc_ant": ("ANT", "anti"), "dc_rx": ("RX", "rxi")}
 ON = {"tx": ("ts", "rh"), "rx": ("rs1", "rs2", "th1", "th2"), "isolate": ("th1", "th2", "rh")}
 
-# Outer off devices in TX mode: (drain, mid, end of the stack)
-OUTER = {"th1": ("txi", "txm", "txb"), "rs1": ("anti", "rxm", "rxi")}
+# Outer off devices in TX mode
+OUTER = {"th1": ("txi", "txm", "txb"), "rs1": ("anti", "rxm", "rxi")}  # drain, mid, stack end
 
 
 class ParameterError(Exception):
@@ -31,7 +31,7 @@ def admittance(element, omega):
 
 
 def branches(mode_params):
-    """Every element of one mode as (node, node or None for ground, element)."""
+    """Every element of one mode as (node, other node or None for ground, element)."""
     out = []
     for name, (a, b) in {**DEVICES, **BLOCKS}.items():
         out.append((a, b, mode_params["series"][name]))
@@ -56,7 +56,7 @@ def nodal_admittance(elements, nodes, omega):
 
 
 def port_admittance(y, nodes, ports):
-    """Inner nodes eliminated: Y_pp - Y_pi Y_ii^-1 Y_ip."""
+    """Port admittance with the inner nodes eliminated (Y_pp - Y_pi Y_ii^-1 Y_ip)."""
     p = [nodes.index(n) for n in ports]
     i = [k for k in range(len(nodes)) if k not in p]
     if not i:
@@ -90,8 +90,8 @@ def node_voltages(params, mode, freq_hz, emf=1.0):
 
 # COMPRESSION
 def junction_limit(vrf, v_on, a, s):
-    """Stack swing at which the outer drain junction reaches v_on: the body follows the
-    drain-source mean by a, and the DC reverse bias is vrf."""
+    """Stack swing at which the outer drain junction reaches v_on. The body follows the
+    drain-source mean by the share a, and vrf is the DC reverse bias."""
     return (vrf + v_on) / (1 - a * (1 - s / 2))
 
 
@@ -102,9 +102,10 @@ def gate_limit(vrf, vt, s):
 
 def compression(params, freq_hz):
     """Input power (dBm) at which each outer off device reaches its junction and its gate limit.
-    The junction limit is where the floating body starts to rectify and take up a negative bias,
-    which compresses little. The gate limit, where the off stack starts to conduct, is the estimate
-    of P1dB."""
+
+    At the junction limit the floating body only starts to rectify and take up a negative bias,
+    which compresses little. The gate limit, where the off stack starts to conduct, is therefore
+    the P1dB estimate."""
     v = node_voltages(params, "tx", freq_hz)
     vrf = params["bias"]["vrf"]
     out = {}

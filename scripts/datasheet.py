@@ -85,10 +85,9 @@ def number(text, path, where):
 
 
 def formatted(value, unit):
-    places = PLACES.get(unit, 2)
-    if 0 < abs(value) < 0.1:  # a small difference keeps a significant digit
-        places = max(places, 3)
-    return f"{value:.{places}f}"
+    if 0 < abs(value) < 0.1:  # a small difference keeps two significant digits
+        return f"{value:.2g}"
+    return f"{value:.{PLACES.get(unit, 2)}f}"
 
 
 def relative(path):
@@ -98,7 +97,7 @@ def relative(path):
 
 # SIGN-OFF RUN
 class Run:
-    """One folder of signoff run: report.json, spec/values.csv and each bench's logs."""
+    """The folder of one signoff run, with report.json, spec/values.csv and each bench's logs."""
 
     NAME_VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 
@@ -181,7 +180,7 @@ class Run:
         return {number(raw, path, f"line {line_number}") for path, line_number, raw in figures[name]}
 
     def figure(self, bench, where, name, worst=None):
-        """A figure printed once; one printed more than once (signoff judges each) needs worst, min or max."""
+        """A figure printed once. One printed more than once (signoff judges each) needs worst, min or max."""
         found = self.printed(bench, where, name)
         if len(found) > 1 and worst is None:
             path, line_number, _ = self.log(bench, where)[1][name][-1]
@@ -297,7 +296,7 @@ def in_band(ghz):
 
 
 def read_table(path, columns, text_columns=()):
-    """A CSV record: comment lines (#), a header, then one row a line."""
+    """A CSV record of comment lines (#), a header, then one row a line."""
     if not path.is_file():
         fail(path, "missing")
     lines = [(k, line) for k, line in enumerate(path.read_text().splitlines(), 1)
@@ -400,7 +399,7 @@ def limit_line(axes, value):
 
 
 def legend_below(figure, entries):
-    """One legend under the axes: entries of (label, line style keywords)."""
+    """One legend under the axes, from entries of (label, line style keywords)."""
     handles = [Line2D([], [], **style) for _, style in entries]
     columns = min(len(entries), 4 if len(entries) > 6 else len(entries))
     figure.legend(handles, [label for label, _ in entries], loc="lower center", ncol=columns, fontsize=7,

@@ -34,8 +34,9 @@ class Case(unittest.TestCase):
 
 
 # PICKS
-# In the run in cases/datasheet, model_il (a max row) is 0.02 dB at tt and 0.21 dB at ss_hot, ff_hot
-# prints 0.04 then 0.25 and ff_hot_hv 0.25 then 0.04. p1db (a min row) is 22.48 dBm at tt, 20.96 at ss_hot.
+# In the run in cases/datasheet, model_il (a max row) is 0.02 dB at tt and 0.21 dB at ss_hot. ff_hot
+# prints it as 0.04 then 0.25, and ff_hot_hv as 0.25 then 0.04. p1db (a min row) is 22.48 dBm at tt
+# and 20.96 dBm at ss_hot.
 class Picks(Case):
     def setUp(self):
         self.run = datasheet.Run(CASES / "run", {}, ROWS)
@@ -49,7 +50,7 @@ class Picks(Case):
             fields = {}
             datasheet.row_fields(self.run, "model", ROWS["model_il"], wheres, "model", fields)
             self.assertEqual(fields["model.worst_where"], "ss_hot", wheres)
-            self.assertEqual((fields["model.min"], fields["model.typ"], fields["model.max"]), ("0.020", "0.020", "0.21"))
+            self.assertEqual((fields["model.min"], fields["model.typ"], fields["model.max"]), ("0.02", "0.02", "0.21"))
 
     def test_worst_corner_of_a_min_row_both_orders(self):
         for wheres in (["tt", "ss_hot"], ["ss_hot", "tt"]):

@@ -36,13 +36,14 @@ class KnownNetworks(unittest.TestCase):
         self.assertAlmostEqual(net.s_db[0, 1, 0], -0.638, places=2)
 
     def test_shunt_resistor(self):
-        # 25 ohm across a 50 ohm line: S21 = 2 R / (2 R + Z0) = 0.5
+        # 25 ohm across a 50 ohm line gives S21 = 2 R / (2 R + Z0) = 0.5
         net = sm.network([("1", "2", {"r": 1e-6, "c": 0.0}), ("2", None, {"r": 25.0, "c": 0.0})],
                          ["1", "2"], ["1", "2"], 4e9)
         self.assertAlmostEqual(abs(net.s[0, 1, 0]), 0.5, places=4)
 
     def test_switch_ports(self):
-        # TX mode: TS alone, 10 ohm; RX mode: RS1 + RS2, 4 + 6 ohm; all else open, blocks shorted
+        # TS is 10 ohm in TX mode and RS1 + RS2 are 4 + 6 ohm in RX mode. Every other device is
+        # open, and the blocks are shorted.
         params = sm.load(case("series_resistors.json"))
         fig = sm.figures(params, 4e9)
         self.assertAlmostEqual(fig["il_tx_db"][0], 0.8279, places=3)

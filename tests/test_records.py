@@ -32,7 +32,7 @@ def figures(text):
 
 class PostScript(unittest.TestCase):
     def post(self, script, files, corner="tt"):
-        """Runs a post script as signoff does: its run's files in SIGNOFF_DIR, records under the working folder."""
+        """Runs a post script as signoff does, with the run's files in SIGNOFF_DIR and records in the working folder."""
         folder = tempfile.mkdtemp(prefix="serwell_test_")
         self.addCleanup(shutil.rmtree, folder)
         run_folder = os.path.join(folder, "run")
@@ -177,8 +177,8 @@ class CompressionCurve(PostScript):
 
 # TOUCHSTONE
 # Five frequencies, the grid that touchstone.py asks for. Every S-parameter has its own magnitude.
-# At 4 GHz: TX mode S21 -1 dB and S31 -30 dB, RX mode S32 -1.5 dB and S31 -27 dB, isolate mode
-# S21 -20 dB and S32 -22 dB.
+# At 4 GHz, S21 is -1 dB and S31 -30 dB in TX mode, S32 is -1.5 dB and S31 -27 dB in RX mode, and
+# S21 is -20 dB and S32 -22 dB in isolate mode.
 def read_wrdata(text):
     """Complex S-matrices from wrdata's columns, each vector placed by its own name."""
     data = np.array([[float(x) for x in line.split()] for line in text.splitlines() if line.strip()])
@@ -190,7 +190,7 @@ def read_wrdata(text):
 
 
 def read_s3p_text(path):
-    """Touchstone 1.0 in Hz, RI, 50 ohm; three or more ports are written row by row."""
+    """Touchstone 1.0 in Hz, RI and 50 ohm, where three or more ports are written row by row."""
     numbers = []
     with open(path) as handle:
         for line in handle:

@@ -19,7 +19,7 @@ these commands do all the set-up and the work:
 
 `make` draws the core, extracts it, and runs each bench once at tt. `make test` runs the benches
 that no row reads, prints signoff/pending, and then runs `signoff run` on signoff/sw_core.toml and
-signoff/serwell.toml. Only a last line of SIGNOFF PASS from `signoff run` is signed off (see Sign-off below).
+signoff/serwell.toml (see Sign-off below).
 
 ## Block diagram
 
@@ -47,20 +47,22 @@ signoff/serwell.toml. Only a last line of SIGNOFF PASS from `signoff run` is sig
 | pin | meaning |
 |---|---|
 | TX, ANT, RX | RF, 50 ohm, DC-blocked inside (7.2 pF MIM) |
-| MODE | 1: TX to ANT; 0: ANT to RX |
-| EN | 1: the mode above; 0: isolate (both series arms off, both shunt arms on) |
-| VDD, VSS | 1.62 to 1.98 V; VSS is the substrate and RF ground |
+| MODE | 1 connects TX to ANT, 0 connects ANT to RX |
+| EN | 1 enables the mode above, 0 isolates (both series arms off, both shunt arms on) |
+| VDD, VSS | 1.62 to 1.98 V, with VSS as the substrate and RF ground |
 
-The core (sw_core: the six switch devices, their resistors, the DC blocks and bypasses) is drawn by
-layout/sw_core.py and signed off extracted; the driver and the ladder stay schematic.
+The core, sw_core, holds the six switch devices, their resistors, the DC blocks and the bypasses.
+It is drawn by layout/sw_core.py and signed off as extracted, while the driver and the ladder stay
+schematic.
 
 ![sw_core](doc/sw_core_layout.png)
 
 ## Results
 
-The whole sign-off, `.ci/run` on a clean clone of commit b460225, 2026-12-24, 29 min 54 s on 8
-cores: sw_core and serwell both ended SIGNOFF PASS, with all three faults caught. Every figure but the
-model's equals the run of commit 84e7816, since the circuit has not changed. Every figure below is on the extracted core, with the driver and the ladder as schematics;
+The whole sign-off was run by `.ci/run` on a clean clone of commit b460225 on 2026-12-24, and took
+29 min 54 s on 8 cores. sw_core and serwell both ended SIGNOFF PASS, and all three faults were
+caught. Every figure but the model's equals the run of commit 84e7816, since the circuit has not
+changed. Every figure below is on the extracted core, with the driver and the ladder as schematics.
 signoff marks each row "met on the schematic" because those two blocks are not drawn. Band figures
 are the worst point of 3.1 to 4.8 GHz.
 
@@ -96,13 +98,13 @@ while at the specification's 14 dBm every device stays inside it (0.81 to 0.85 V
 shunt device, 0.17 to 0.24 V of forward bias).
 
 Each RF node carries 100 to 136 fF to ground on the extracted core (c_txi_ff, c_anti_ff, c_rxi_ff),
-under the 150 fF budget. The capacitance-only extraction leaves out the RF paths' wiring resistance:
-0.19 ohm of metal and vias from txi to anti and 0.28 ohm from anti to rxi, from the drawn squares
-(doc/layout.md), worth about 0.02 dB on each loss row. The diffusion contacts, at the tech file's
-185 ohm a licon, add 1.4 and 2.1 ohm that the device model does not carry either, about 0.12 and
-0.17 dB, which still leaves both loss rows met. The CPU time of the run is mostly compression: 35 p1db
-sweeps of 3.5 to 5 minutes each and five body_float runs of 5 to 7.5 minutes; the S-parameter, supply,
-decode and switching benches take under 5 minutes together.
+under the 150 fF budget. The capacitance-only extraction leaves out the RF paths' wiring resistance.
+From the drawn squares (doc/layout.md), metal and vias add 0.19 ohm from txi to anti and 0.28 ohm
+from anti to rxi, worth about 0.02 dB on each loss row. The diffusion contacts, at the tech file's
+185 ohm a licon, add 1.4 and 2.1 ohm that the device model does not carry either. That is about 0.12
+and 0.17 dB, which still leaves both loss rows met. Most of the run's CPU time goes to compression,
+in 35 p1db sweeps of 3.5 to 5 minutes each and five body_float runs of 5 to 7.5 minutes. The
+S-parameter, supply, decode and switching benches take under 5 minutes together.
 
 ## Sign-off
 
@@ -130,7 +132,7 @@ designer's slip:
 | fault | slip | caught by |
 |---|---|---|
 | tests/faults/ladder_top_copied.patch | the ladder's top resistor copied from the bottom one | supply current (idd) |
-| tests/faults/ladder_upside_down.patch | the ladder drawn upside down, VRF at 1.4 V; the model's R_on of the TX series device goes from 6.8 ohm to 29 kohm at tt | TX loss (il_tx) |
+| tests/faults/ladder_upside_down.patch | the ladder drawn upside down, which puts VRF at 1.4 V and takes the model's R_on of the TX series device from 6.8 ohm to 29 kohm at tt | TX loss (il_tx) |
 | tests/faults/layout_slip.patch | the resistors' rpm implant left out | LVS (sw_core.toml), while both DRC decks pass |
 
 Serwell has no synthesised logic, so it has no logic fault and no OpenROAD flow. The driver's decode
@@ -162,26 +164,28 @@ runs its tests on the cases in tests/cases/.
 
 ## Repository
 
-- `cells/`: one block a file, hand-written SPICE: the arms sw_tx_series, sw_rx_series, sw_tx_shunt,
-  sw_rx_shunt, their parent sw_core, sw_driver (with sw_driver.v), sw_bias and the top level serwell.
-- `layout/`: sw_core.py (gdstk), extract.py (the extraction signed off), plot.py.
-- `model/`: serwell_model.py, the switch model.
-- `benches/`: plain ngspice decks: sparam_tx, sparam_rx, core (with sparam.py), p1db and body_float
-  (compress_net.inc, compress_sweep.inc), p1db_hold, idd, switching (switching.py), decode, device,
-  the model bench (model.py and its model_*.inc), and the record benches sparam_modes
-  (touchstone.py) and compress_curve (compress_curve.py).
-- `signoff/`: the two configurations, their locked limits files and the pending list.
-- `records/`: results and configurations of runs outside CI (corner crossings, model sweeps,
+- `cells/` holds one block a file in hand-written SPICE: the arms sw_tx_series, sw_rx_series,
+  sw_tx_shunt, sw_rx_shunt, their parent sw_core, sw_driver (with sw_driver.v), sw_bias and the top
+  level serwell.
+- `layout/` holds sw_core.py (gdstk), extract.py (the extraction signed off) and plot.py.
+- `model/` holds serwell_model.py, the switch model.
+- `benches/` holds plain ngspice decks: sparam_tx, sparam_rx, core (with sparam.py), p1db and
+  body_float (compress_net.inc, compress_sweep.inc), p1db_hold, idd, switching (switching.py),
+  decode, device, the model bench (model.py and its model_*.inc), and the record benches
+  sparam_modes (touchstone.py) and compress_curve (compress_curve.py).
+- `signoff/` holds the two configurations, their locked limits files and the pending list.
+- `records/` holds results and configurations of runs outside CI (corner crossings, model sweeps,
   compression curves).
-- `tests/`: the tests of the model (test_model.py), of the record scripts (test_records.py) and of
-  the datasheet generator (test_datasheet.py), their inputs in cases/, and faults/, the planted
-  faults.
-- `doc/`: datasheet.md and its curves (written by scripts/datasheet.py from datasheet.md.in), design_review.rst
-  (the review table), model.md, records.md, layout.md, crossings.md, p1db_hold.md, failures/ (one
-  short note for each design failure).
-- `scripts/well_diodes.py`: the kit's well diodes with rs = 0, written at build time
-  (doc/failures/05_well_diode_rs.md).
+- `tests/` holds the tests of the model (test_model.py), of the record scripts (test_records.py) and
+  of the datasheet generator (test_datasheet.py), their inputs in cases/, and the planted faults in
+  faults/.
+- `doc/` holds datasheet.md and its curves (written by scripts/datasheet.py from datasheet.md.in),
+  design_review.rst (the review table), model.md, records.md, layout.md, crossings.md, p1db_hold.md
+  and failures/ (one short note for each design failure).
+- `scripts/` holds datasheet.py and well_diodes.py, which writes the kit's well diodes with rs = 0
+  at build time (doc/failures/05_well_diode_rs.md).
 
 ## Not built yet
 
-The differential variant, which the specification defers. It stands on signoff/pending.
+The differential variant is not built, since the specification defers it. It stands on
+signoff/pending.

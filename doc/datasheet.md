@@ -90,7 +90,7 @@ Unless stated otherwise, the ports are 50 ohm, EN is 1, and a band figure is the
 | TX route level at ANT | whole switch in transient after a MODE edge, 4 GHz, 0 dBm available | ≥ -2 | -1.38 | -1.13 | -1.13 | dB | extracted core, schematic driver and ladder; serwell run b460225 |
 | RX route level at RX | as above, from ANT | ≥ -2.5 | -1.93 | -1.54 | -1.54 | dB | extracted core, schematic driver and ladder; serwell run b460225 |
 | switching time | MODE edge to 90 % of the final RF envelope, larger of both directions | ≤ 20 (stretch) | 9.2 | 12.0 | 19.9 | ns | extracted core, schematic driver and ladder; serwell run b460225 |
-| model against transistors | insertion loss, 4 GHz, larger of both paths | ≤ 0.3 | 0.001 | 0.003 | 0.004 | dB | model; serwell run b460225 |
+| model against transistors | insertion loss, 4 GHz, larger of both paths | ≤ 0.3 | 0.0013 | 0.0031 | 0.0045 | dB | model; serwell run b460225 |
 | core alone, TX-to-ANT insertion loss | sw_core, gates at the rails, band | ≤ 2 | 1.16 | 1.16 | 1.43 | dB | extracted core alone; sw_core run b460225 |
 | core area | sw_core as drawn | ≤ 60,000 (project goal) | | 28,035 | | um² | extracted core alone; sw_core run b460225 |
 
@@ -142,15 +142,15 @@ passed (40 devices and 10 ports match).
 
 The Python model is a network of each switch device's on-resistance or off-capacitance, the capacitance
 of each RF node to ground, the DC blocks and the shunt bypasses. Its values are taken at each corner from
-the extracted core's port impedances in the same run as the transistors, and it gives loss, isolation,
-reflection and an estimate of the compression point. Its insertion loss at 4 GHz agrees with the
-transistors' within 0.004 dB at every corner, the largest difference being at ff_hot, against
-the specification's 0.3 dB.
-The table lists the model bench's figures at each corner, with the transistors' own from the same bench.
+the node admittances of the extracted core, with its driver and ladder, in the same run as the
+transistors. It gives loss, isolation, reflection and an estimate of the compression point. At 4 GHz
+its insertion loss agrees with the transistors' within 0.0045 dB at every corner, against the
+specification's 0.3 dB, and the largest difference is at ff_hot. The
+table lists the model bench's figures at each corner, with the transistors' own from the same bench.
 
 | figure | unit | tt | ss_cold | ss_hot | ff_hot | ff_hot_hv |
 |---|---|---|---|---|---|---|
-| insertion loss against the transistors, 4 GHz, worse path | dB | 0.003 | 0.001 | 0.004 | 0.004 | 0.004 |
+| insertion loss against the transistors, 4 GHz, worse path | dB | 0.0031 | 0.0013 | 0.0035 | 0.0045 | 0.0037 |
 | TX-to-ANT insertion loss, 4 GHz, model | dB | 1.11 | 1.18 | 1.37 | 1.36 | 1.18 |
 | TX-to-ANT insertion loss, 4 GHz, transistors | dB | 1.12 | 1.19 | 1.37 | 1.37 | 1.18 |
 | ANT-to-RX insertion loss, 4 GHz, model | dB | 1.50 | 1.62 | 1.88 | 1.85 | 1.58 |

@@ -36,8 +36,9 @@ ngspice 45's .sp analysis does not finish with 11 or more ports, so the bodies h
 The model drives TX from 50 ohm with ANT and RX in 50 ohm, and takes each outer off device's stack
 split s from the node voltages. Two limits follow, as swings of the stack:
 
-- junction limit: V (1 - a (1 - s/2)) = VRF + V_on, where the outer drain junction starts to conduct,
-- gate limit: s V / 2 - VRF = V_t, where the outer gate reaches threshold.
+- The junction limit, V (1 - a (1 - s/2)) = VRF + V_on, is where the outer drain junction starts
+  to conduct.
+- The gate limit, s V / 2 - VRF = V_t, is where the outer gate reaches threshold.
 
 With a floating body, the junction limit is only where the body starts to rectify and take up a
 negative bias, which compresses little. The model therefore gives the gate limit as its P1dB estimate
@@ -45,7 +46,8 @@ negative bias, which compresses little. The model therefore gives the gate limit
 
 ## Agreement
 
-`make records-model`, 2026-12-24, on the circuit of commit dfeaa1e (build/records/model):
+The table below is from `make records-model`, run on 2026-12-24 on the circuit of commit dfeaa1e
+(build/records/model).
 
 | corner | model TX loss, 4 GHz | transistors | model RX loss | transistors | il_err_db | P1dB estimate | transistors' P1dB | junction limit |
 |---|---|---|---|---|---|---|---|---|
@@ -55,14 +57,30 @@ negative bias, which compresses little. The model therefore gives the gate limit
 | ff_hot | 1.364 | 1.368 | 1.846 | 1.845 | 0.005 | 22.18 | 21.06 | 15.08 |
 | ff_hot_hv | 1.180 | 1.184 | 1.582 | 1.582 | 0.004 | 23.06 | 23.06 | 16.29 |
 
-The transistors' P1dB is the p1db row of the whole sign-off on commit 6199218, the same circuit. Loss
-agrees to 0.005 dB at 4 GHz and to 0.009 dB across the band. The P1dB estimate reads 0 to 1.9 dB
-high, worst at ss_cold, so it serves as a guide across frequency and never replaces the transient
-sweep. Isolation agrees to 0.02 dB and ANT reflection to 0.02 dB at 4 GHz.
+The transistors' P1dB is the figure that the whole sign-off on commit b460225 printed at each corner.
+Loss agrees to 0.005 dB at 4 GHz and to 0.009 dB across the band. Isolation agrees to 0.02 dB and
+ANT reflection to 0.02 dB at 4 GHz. The P1dB estimate reads 0 to 1.9 dB high, worst at ss_cold, so
+it serves as a guide across frequency and never replaces the transient sweep.
 
-At tt the parameters are R_on 6.8 ohm (TS), 4.4 + 5.6 ohm (RS), 24.5 ohm (RH) and 12.2 + 20.4 ohm
-(TH), C_off 144 + 113 fF (RS) and 51 + 31 fF (TH), 85 to 90 fF on each RF node, 7.6 pF DC blocks,
-a = 0.86 (M_TH1) and 0.90 (M_RS1), and s = 0.50 and 0.51.
+The transistors' held steps point to a bias shift that the model does not carry. In the same run's
+constant-power check at 22.48 dBm and tt, the mean of txi has risen from 0.40 V to 0.78 V and that of
+txb has fallen to 0.20 V. The on TX series device's gate stays at VDD, so its overdrive falls from
+about 0.67 V to 0.3 V or less (its threshold rises with the source too) and its R_on rises. This fits
+the corners, where ff_hot_hv, with the most overdrive, holds 2 dB more than the slow corners. A
+one-off quasi-static check on 2026-12-24, not kept in the project, swung the same device's drain and
+source about VRF with its gate at VDD and took the DC curve's fundamental as its R_on. It did not
+reach a 1 dB drop below 30 dBm at any corner, so the device's own saturation is not the cause.
+
+The same run gives these parameters at tt:
+
+| parameter | value at tt |
+|---|---|
+| R_on | 6.8 ohm (TS), 4.4 + 5.6 ohm (RS), 24.5 ohm (RH), 12.2 + 20.4 ohm (TH) |
+| C_off | 144 + 113 fF (RS), 51 + 31 fF (TH) |
+| each RF node to ground | 85 to 90 fF |
+| DC blocks | 7.6 pF |
+| body share a | 0.86 (M_TH1), 0.90 (M_RS1) |
+| stack split s | 0.50 (M_TH1), 0.51 (M_RS1) |
 
 `make records-model` also writes records/model_sweep.csv: loss, isolation and ANT reflection in both
 modes from 1 to 10 GHz at every corner, with the P1dB estimate at each frequency.

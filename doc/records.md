@@ -42,7 +42,7 @@ series gates are low and both shunt gates are at the supply.
 
 `make records-transistors` runs benches/compress_curve.sp at tt and ss_hot, both at once, and its
 post script benches/compress_curve.py writes records/compression_tt.csv and
-records/compression_ss_hot.csv.
+records/compression_ss_hot.csv. The curve has not been run at ss_cold, ff_hot or ff_hot_hv.
 
 The deck drives TX mode at 4 GHz from a 50 ohm source, up a fixed list in one transient: 0 to 14 dBm
 in 2 dB steps, then 15 to 24 dBm in 0.5 dB steps. Each step starts from the state the step below
@@ -67,9 +67,10 @@ which signoff resolves.
 | vds_device, vgs_device, vgd_device, vjf_device | the device that sets each (ts, rs1, rs2, th1, th2, rh) |
 | within_rating | 1 if no device's \|Vds\|, \|Vgs\| or \|Vgd\| exceeds 1.95 V |
 
-The rated voltage is taken from the SkyWater SKY130 PDK documentation, Device Details, "1.8V NMOS
-FET", section "Operating Voltages where SPICE models are valid": VDS and VGS from 0 to 1.95 V and
-VBS from +0.3 to -1.95 V. The kit's pages give no other rating for the device, so we use 1.95 V.
+The rated voltage comes from the SkyWater SKY130 PDK documentation (Device Details, "1.8V NMOS
+FET", section "Operating Voltages where SPICE models are valid"), which gives VDS and VGS from 0 to
+1.95 V and VBS from +0.3 to -1.95 V. The kit's pages give no other rating for the device, so we use
+1.95 V.
 The post script interpolates the rating power between the last step within it and the first step
 above it, in 20 log10 of the worst voltage. Peaks are taken from samples at most 12.5 ps apart, which
 can read up to 1.2 % low on a 4 GHz sine, so the rating power may be up to about 0.1 dB optimistic.
@@ -116,16 +117,17 @@ The bodies do forward-bias. The outer shunt body b_th1 rises above its drain or 
 At tt the gain rises by about 0.04 dB at 18.5 dBm before it falls, on a settled step. We have not
 looked into it further.
 
-The first run of the deck was voided by signoff: it passed sample indices through strings, which keep
+signoff voided the first run of the deck. The deck passed sample indices through strings, which keep
 six digits, and past about a million samples the rounded index overran the vector. The deck now keeps
 them as vectors, and a case of 1.29 million samples runs with no warning.
 
 ## Model records
 
-`make records-model` runs the model bench at the five corners into build/records/model and sweeps the
-fitted model from 1 to 10 GHz in 0.1 GHz steps into records/model_sweep.csv: TX and RX loss, TX-to-RX
-isolation and ANT reflection in both modes, and the P1dB estimate at each frequency (doc/model.md).
-The run of 2026-12-24 on the circuit of commit dfeaa1e gives, across 3.1 to 4.8 GHz:
+`make records-model` runs the model bench at the five corners into build/records/model. It then
+sweeps the fitted model from 1 to 10 GHz in 0.1 GHz steps into records/model_sweep.csv, with TX and RX
+loss, TX-to-RX isolation, ANT reflection in both modes and the P1dB estimate at each frequency
+(doc/model.md). The run of 2026-12-24 on the circuit of commit dfeaa1e gives these figures across
+3.1 to 4.8 GHz.
 
 | corner | TX loss | RX loss | TX-mode isolation | ANT reflection, TX mode | P1dB estimate |
 |---|---|---|---|---|---|
