@@ -7,7 +7,9 @@ WELLS := build/models/serwell_wells.spice
 EXTRACTED := $(LAYOUT)/sw_core_extracted.spice
 PYTHON_EXE ?= python3
 CORNERS := tt ss_cold ss_hot ff_hot ff_hot_hv
-CORNER_LIST := tt,ss_cold,ss_hot,ff_hot,ff_hot_hv
+comma := ,
+space := $(subst ,, )
+CORNER_LIST := $(subst $(space),$(comma),$(CORNERS))
 RECORDS := build/records
 
 .PHONY: all tt test test-model test-scripts setup layout core plot hold records records-model \

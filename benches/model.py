@@ -167,8 +167,6 @@ def main():
            "iso_tx_db": model["iso_tx_db"][k4], "iso_tx_ref_db": -ref["tx"].s_db[k4, 2, 0],
            "rl_ant_db": model["rl_ant_tx_db"][k4], "rl_ant_ref_db": ref["tx"].s_db[k4, 1, 1]}
     for mode, on in sm.ON.items():
-        if mode not in MODES:
-            continue
         for dev in sm.DEVICES:
             e = params["modes"][mode]["series"][dev]
             if dev in on:

@@ -10,12 +10,13 @@ import skrf
 Z0 = 50.0
 PORTS = ("TX", "ANT", "RX")
 NODES = PORTS + ("txi", "anti", "rxi", "txm", "rxm", "txb", "rxb")
+SWEEP_HZ = np.round(np.arange(1.0, 10.0001, 0.1), 4) * 1e9
 
 # SWITCH NETWORK
 DEVICES = {"ts": ("txi", "anti"), "rs1": ("anti", "rxm"), "rs2": ("rxm", "rxi"),
            "th1": ("txi", "txm"), "th2": ("txm", "txb"), "rh": ("rxi", "rxb")}
 BLOCKS = {"dc_tx": ("TX", "txi"), "dc_ant": ("ANT", "anti"), "dc_rx": ("RX", "rxi")}
-ON = {"tx": ("ts", "rh"), "rx": ("rs1", "rs2", "th1", "th2"), "isolate": ("th1", "th2", "rh")}
+ON = {"tx": ("ts", "rh"), "rx": ("rs1", "rs2", "th1", "th2")}
 
 # Outer off devices in TX mode
 OUTER = {"th1": ("txi", "txm", "txb"), "rs1": ("anti", "rxm", "rxi")}  # drain, mid, stack end
@@ -205,7 +206,7 @@ def main(argv=None):
             for name, value in fig.items():
                 print(f"{name} = {value:.4f}")
         elif args.command == "sweep":
-            freq = np.round(np.arange(1.0, 10.0001, 0.1), 4) * 1e9
+            freq = SWEEP_HZ
             with open(args.csv, "w", newline="") as f:
                 f.write("# written by python3 model/serwell_model.py sweep, from the model bench's "
                         "parameter files\n")
@@ -222,7 +223,7 @@ def main(argv=None):
                                         + [f"{fig[n][k]:.4f}" for n in names] + [f"{p1:.3f}"])
         else:
             params = load(args.params)
-            freq = np.round(np.arange(1.0, 10.0001, 0.1), 4) * 1e9
+            freq = SWEEP_HZ
             for mode in ("tx", "rx"):
                 switch(params, mode, freq).write_touchstone(f"{args.prefix}_{mode}")
     except ParameterError as err:
