@@ -1,10 +1,16 @@
 SERWELL := signoff/serwell.toml
 CORE := signoff/sw_core.toml
+SERWELL_DIFF := signoff/serwell_diff.toml
+CORE_DIFF := signoff/sw_core_diff.toml
 BENCHES := device sparam_tx sparam_rx p1db body_float idd switching decode p1db_hold model sparam_modes
+# the pair's; its decode is the same driver's, run in serwell_diff's sign-off
+BENCHES_DIFF := dsparam_tx dsparam_rx dbalance didd dswitching dp1db dbody_float dmodel dsparam_modes
 LAYOUT := build/layout
 GDS := $(LAYOUT)/sw_core.gds
+GDS_DIFF := $(LAYOUT)/sw_core_diff.gds
 WELLS := build/models/serwell_wells.spice
 EXTRACTED := $(LAYOUT)/sw_core_extracted.spice
+EXTRACTED_DIFF := $(LAYOUT)/sw_core_diff_extracted.spice
 PYTHON_EXE ?= python3
 CORNERS := tt ss_cold ss_hot ff_hot ff_hot_hv
 comma := ,
@@ -12,18 +18,22 @@ space := $(subst ,, )
 CORNER_LIST := $(subst $(space),$(comma),$(CORNERS))
 RECORDS := build/records
 
-.PHONY: all tt test test-model test-scripts setup layout core plot hold records records-model \
-	records-transistors sparams datasheet setup-datasheet clean $(BENCHES)
+.PHONY: all tt test test-model test-scripts setup layout core core_diff plot hold hold-converged records \
+	records-model records-transistors sparams datasheet setup-datasheet clean $(BENCHES) $(BENCHES_DIFF)
 
-# P1dB printed by the last whole run, for the constant-power check
-HOLD_TT ?= 22.48
-HOLD_SS_HOT ?= 20.96
+# P1dB printed by the last whole runs at tt and ss_hot, for the constant-power checks in CI and make hold
+HOLD_TT ?= 22.84
+HOLD_SS_HOT ?= 21.41
+DHOLD_TT ?= 25.73
+DHOLD_SS_HOT ?= 24.23
 
 all: tt
 
-tt: $(BENCHES) core
+tt: $(BENCHES) core $(BENCHES_DIFF) core_diff
 	@for b in $(BENCHES); do echo "== $$b (tt)"; cat build/signoff/serwell.sim.$$b/spec/table.md 2>/dev/null || echo "no table"; done
 	@echo "== core (tt)"; cat build/signoff/sw_core.sim.core/spec/table.md 2>/dev/null || echo "no table"
+	@for b in $(BENCHES_DIFF); do echo "== $$b (tt)"; cat build/signoff/serwell_diff.sim.$$b/spec/table.md 2>/dev/null || echo "no table"; done
+	@echo "== core_diff (tt)"; cat build/signoff/sw_core_diff.sim.core_diff/spec/table.md 2>/dev/null || echo "no table"
 
 # PREREQUISITES
 setup:
@@ -35,11 +45,17 @@ $(WELLS): scripts/well_diodes.py
 $(GDS) $(LAYOUT)/sw_core_wells.spice &: layout/sw_core.py | setup
 	python3 layout/sw_core.py
 
-# The signed-off netlist is remade from Magic's whenever the GDS changes.
+$(GDS_DIFF) $(LAYOUT)/sw_core_diff_wells.spice &: layout/sw_core_diff.py layout/sw_core.py | setup
+	python3 layout/sw_core_diff.py
+
+# The signed-off netlists are remade from Magic's whenever the GDS changes.
 $(EXTRACTED): $(GDS) layout/extract.py $(wildcard cells/sw_*.spice) $(CORE)
 	python3 layout/extract.py
 
-layout: $(WELLS) $(GDS) $(EXTRACTED)
+$(EXTRACTED_DIFF): $(GDS_DIFF) layout/extract.py $(wildcard cells/sw_*.spice) $(CORE_DIFF)
+	python3 layout/extract.py sw_core_diff
+
+layout: $(WELLS) $(GDS) $(EXTRACTED) $(GDS_DIFF) $(EXTRACTED_DIFF)
 
 # ONE BENCH AT TT
 $(BENCHES): layout
@@ -48,29 +64,44 @@ $(BENCHES): layout
 core: layout
 	signoff sim $(CORE) core --corner tt
 
+$(BENCHES_DIFF): layout
+	signoff sim $(SERWELL_DIFF) $@ --corner tt --samples 0
+
+core_diff: layout
+	signoff sim $(CORE_DIFF) core_diff --corner tt
+
 # SIGN-OFF
-# device and p1db_hold have no row, so they run here to keep them from breaking unseen.
+# device, p1db_hold and dp1db_hold have no row, so they run here to keep them from breaking unseen.
+# The two whole-switch configurations run side by side, each into its own log.
 test: layout
-	@status=0; \
+	@mkdir -p build; status=0; \
 	signoff sim $(SERWELL) device --corner tt --samples 0 || status=1; \
 	signoff sim $(SERWELL) p1db_hold --corner tt --samples 0 --at pin=$(HOLD_TT) > build/p1db_hold.log 2>&1 & hold=$$!; \
+	signoff sim $(SERWELL_DIFF) dp1db_hold --corner tt --samples 0 --at pin=$(DHOLD_TT) > build/dp1db_hold.log 2>&1 & dhold=$$!; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	signoff run $(CORE) || status=1; \
+	signoff run $(CORE_DIFF) || status=1; \
+	signoff run $(SERWELL) > build/serwell.log 2>&1 & one=$$!; \
+	signoff run $(SERWELL_DIFF) > build/serwell_diff.log 2>&1 & two=$$!; \
+	wait $$one || status=1; wait $$two || status=1; \
 	wait $$hold || status=1; echo "== p1db_hold (tt)"; tail -n 3 build/p1db_hold.log; \
-	signoff run $(SERWELL) || status=1; \
+	wait $$dhold || status=1; echo "== dp1db_hold (tt)"; tail -n 3 build/dp1db_hold.log; \
+	echo "== signoff run $(SERWELL)"; cat build/serwell.log; \
+	echo "== signoff run $(SERWELL_DIFF)"; cat build/serwell_diff.log; \
 	exit $$status
 
 test-model: setup
 	python3 -m unittest tests.test_model
 
 test-scripts: setup-datasheet
-	python3 -m unittest tests.test_records tests.test_datasheet
+	python3 -m unittest tests.test_records tests.test_datasheet tests.test_dsparam
 
 # RECORDS OUTSIDE CI
 records: records-model records-transistors
 
 sparams: layout
 	signoff sim $(SERWELL) sparam_modes --corner $(CORNER_LIST) --samples 0 -j 3
+	signoff sim $(SERWELL_DIFF) dsparam_modes --corner $(CORNER_LIST) --samples 0 -j 3
 
 # About 23 CPU-minutes a corner
 records-transistors: layout
@@ -84,6 +115,24 @@ records-model: layout
 hold: layout
 	signoff sim $(SERWELL) p1db_hold --corner tt --samples 0 --at pin=$(HOLD_TT)
 	signoff sim $(SERWELL) p1db_hold --corner ss_hot --samples 0 --at pin=$(HOLD_SS_HOT)
+	signoff sim $(SERWELL_DIFF) dp1db_hold --corner tt --samples 0 --at pin=$(DHOLD_TT)
+	signoff sim $(SERWELL_DIFF) dp1db_hold --corner ss_hot --samples 0 --at pin=$(DHOLD_SS_HOT)
+
+# The constant-power check at reltol 1e-4, every corner, at the P1dB that the last whole runs printed;
+# ten runs side by side, 8 (a half) to 18 minutes (the pair) each.
+hold-converged: layout
+	@mkdir -p $(RECORDS)/hold; status=0; pids=""; \
+	for run in serwell:$(SERWELL):p1db_hold serwell_diff:$(SERWELL_DIFF):dp1db_hold; do \
+	  name=$${run%%:*}; rest=$${run#*:}; config=$${rest%%:*}; bench=$${rest#*:}; \
+	  for c in $(CORNERS); do \
+	    p=$$(awk -F, -v c=$$c '$$1 == "p1db_stretch" && $$2 == c {printf "%.2f", $$3}' build/signoff/$$name/spec/values.csv); \
+	    [ -n "$$p" ] || { echo "no P1dB at $$c in build/signoff/$$name/spec/values.csv"; exit 1; }; \
+	    signoff sim $$config $$bench --corner $$c --samples 0 --at pin=$$p --at tol=1e-4 \
+	      --out $(RECORDS)/hold/$$name.$$c > $(RECORDS)/hold/$$name.$$c.log 2>&1 & pids="$$pids $$!"; \
+	  done; \
+	done; \
+	for p in $$pids; do wait $$p || status=1; done; \
+	grep -H "drop_db\|pin_dbm\|gain_change_db" $(RECORDS)/hold/*.log; exit $$status
 
 # DATASHEET
 # Last whole run, or a saved one
@@ -96,8 +145,9 @@ setup-datasheet: setup
 datasheet: setup-datasheet
 	python3 scripts/datasheet.py --signoff $(DATASHEET_RUN) --core $(DATASHEET_CORE)
 
-plot: $(GDS)
+plot: $(GDS) $(GDS_DIFF)
 	$(PYTHON_EXE) layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $(GDS_DIFF) doc/sw_core_diff_layout.png 1600 460
 
 clean:
 	rm -rf build

@@ -2,6 +2,11 @@
 .option num_threads=1
 .include benches/compress_net.inc
 
+* SOLVER
+* reltol 1e-3 prints the signed-off figure
+.param tol=1e-3
+.option reltol={tol}
+
 * SHORTS
 * bodies to VSS, deep n-wells to VDD: open in the first sweep, shorted in the second
 Rsb1 xdut.xcore.b_ts 0 1e12
@@ -25,6 +30,7 @@ set fig_gss = gain_ss_float_db
 set fig_tau = tau_bias_float_us
 set stack_split = 0
 set stair_first = 14
+set hold_below = 0.4
 .endc
 .include benches/compress_sweep.inc
 

@@ -58,14 +58,7 @@ Bb2_c b2_c 0 V = qc(v(xdut.xcore.b_rs1))
 Bb2_s b2_s 0 V = qs(v(xdut.xcore.b_rs1))
 
 * BIAS PROBES
-* Unloading copies into 2 ns + 2 ns low-passes, which leave ~0.3 mV of a 0.8 V swing at 4 GHz
-.subckt lowpass in out
-E1 a 0 in 0 1
-R1 a b 1k
-C1 b 0 2p
-R2 b out 1k
-C2 out 0 2p
-.ends lowpass
+.include benches/lowpass.inc
 Xlp1 xdut.xcore.txi lp_txi lowpass
 Xlp2 xdut.xcore.txb lp_txb lowpass
 Xlp3 xdut.xcore.b_th1 lp_bth1 lowpass

@@ -151,7 +151,9 @@ while $phase lt 2
     let drop = $gss - g
     echo "staircase step $nsteps: $pin dBm, gain $&g dB, drop $&drop dB"
 
-* the first 1 dB fall: hold this step, running since tstart
+* the first 1 dB fall: hold this step, running since tstart, or a new one hold_below dB under the
+* crossing. The crossing reads 0.15 to 0.6 dB high, its steps being short beside the bias time
+* constant; from 0.4 dB under it most sweeps straddle in two held steps.
     if drop ge 1
       let pst = $plo + (1 - $dlo) * ($pin - $plo) / (drop - $dlo)
       set p1_staircase = "$&pst"
@@ -159,6 +161,13 @@ while $phase lt 2
       echo "$fig_staircase = $p1_staircase"
       set phase = 1
       set extensions = 0
+      if $hold_below gt 0
+        let pn = pst - $hold_below
+        set pin = "$&pn"
+        let vampv = sqrt(8 * 50 * 1e-3 * 10^($pin / 10))
+        alter vamp dc = $&vampv
+        set tstart = $te
+      end
       let te = $tstart + 2 * $halfw
       set te = "$&te"
     else

@@ -10,6 +10,7 @@ import skrf
 sys.path.insert(0, os.path.join(os.getcwd(), "model"))
 import serwell_model as sm  # noqa: E402
 from figures import print_figures  # noqa: E402
+from dsparam import mixed_mode  # noqa: E402
 from sparam import read_network  # noqa: E402
 
 ROOT = os.getcwd()
@@ -18,12 +19,49 @@ F_FIT = 4e9
 MODES = {"tx": (1, 1), "rx": (0, 1)}
 INNER = ("txi", "anti", "rxi", "txm", "rxm", "txb", "rxb")
 BODY_PORTS = sm.PORTS + ("txi", "txm", "b_th1", "anti", "rxm", "b_rs1")
-CIRCUIT = ("cells/serwell.spice", "benches/wells.inc", "benches/model_net.inc")
 
 # Turn-on and threshold currents
 I_ON = 1e-6  # forward, 10 mV across a 10 kohm body resistor
 I_VT_SQUARE = 1e-7  # constant current, 100 nA a square
 SQUARES = {"th1": 100 / 0.15, "rs1": 280 / 0.15}
+
+
+class Circuit:
+    """The switch in a deck: its pins by model name, its inner nodes with the half's suffix, and
+    the other half's pins in 50 ohm."""
+    def __init__(self, cells, wells, instance, pins, suffix="", loads=()):
+        self.cells, self.wells, self.instance = cells, wells, instance
+        self.pins, self.suffix, self.loads = pins, suffix, loads
+
+    def net(self, node):
+        return self.pins.get(node, f"xdut.xcore.{node}{self.suffix}")
+
+    def deck(self, ports, control, mode=(1, 1)):
+        """Ports 1 to n; an inner node is ported through 1 uF, which leaves its bias to the circuit
+        and is a short at 4 GHz. ngspice 45's .sp analysis does not finish with 11 or more ports."""
+        lines = [f".param mode={mode[0]} en={mode[1]}",
+                 include(self.cells, self.wells, "benches/model_net.inc"), self.instance]
+        lines += [f"Rload{k} {pin} 0 50" for k, pin in enumerate(self.loads, 1)]
+        for k, node in enumerate(ports, 1):
+            if node in self.pins:
+                lines.append(f"V{k} {self.pins[node]} 0 dc 0 ac 1 portnum {k} z0 50")
+            else:
+                lines.append(f"V{k} p{k} 0 dc 0 ac 1 portnum {k} z0 50")
+                lines.append(f"C{k} p{k} {self.net(node)} 1u")
+        return "\n".join(lines) + "\n.control\nset num_threads=1\n" + control + ".endc\n"
+
+
+SINGLE = Circuit("cells/serwell.spice", "benches/wells.inc", "Xdut tx ant rx mode en vdd 0 serwell",
+                 {"TX": "tx", "ANT": "ant", "RX": "rx"})
+PAIR_PINS = {port: port.lower() for port in sm.PAIR_PORTS}
+PAIR = {"cells": "cells/serwell_diff.spice", "wells": "benches/wells_diff.inc",
+        "instance": "Xdut txp txn antp antn rxp rxn mode en vdd 0 serwell_diff"}
+
+
+def half(h):
+    other = {"p": "n", "n": "p"}[h]
+    return Circuit(**PAIR, pins={p: p.lower() + h for p in sm.PORTS}, suffix="_" + h,
+                   loads=tuple(p.lower() + other for p in sm.PORTS))
 
 
 def ngspice(name, body):
@@ -43,6 +81,14 @@ def ngspice(name, body):
 
 def include(*paths):
     return "".join(f".include {os.path.join(ROOT, path)}\n" for path in paths)
+
+
+def rows(n, sweep="lin 3 3.9e9 4.1e9"):
+    """The S-matrix, one wrdata file a row."""
+    out = f"sp {sweep}\n"
+    for i in range(1, n + 1):
+        out += f"wrdata s_row{i}.dat " + " ".join(f"S_{i}_{j}" for j in range(1, n + 1)) + "\n"
+    return out
 
 
 def read_rows(nodes, folder=None):
@@ -66,10 +112,10 @@ def element(y, omega):
     return {"r": 1 / g if g > 0 else 1e12, "c": max(y.imag / omega, 0.0)}
 
 
-def characterise(mode, omega):
-    mode_value, en = MODES[mode]
-    text = ngspice(f"ports_{mode}", f".param mode={mode_value} en={en}\n"
-                   + include(*CIRCUIT, "benches/model_ports.inc"))
+def characterise(mode, omega, circuit=SINGLE, name=""):
+    bias_line = "op\necho \"bias = " + " ".join(f"$&v({circuit.net(n)})" for n in INNER) + "\"\n"
+    text = ngspice(f"ports_{mode}{name}", circuit.deck(sm.NODES, bias_line + rows(len(sm.NODES)),
+                                                       MODES[mode]))
     bias = dict(zip(INNER, (float(x) for x in text.split("bias = ")[1].split()[:len(INNER)])))
     y = read_rows(sm.NODES).y[0]
     index = {n: k for k, n in enumerate(sm.NODES)}
@@ -85,7 +131,7 @@ def characterise(mode, omega):
 
 def body_share(omega):
     """Body share a = C_j / (C_j + C_body-to-ground) of the outer off devices in TX mode."""
-    ngspice("bodies", ".param mode=1 en=1\n" + include(*CIRCUIT, "benches/model_bodies.inc"))
+    ngspice("bodies", SINGLE.deck(BODY_PORTS, rows(len(BODY_PORTS))))
     y = read_rows(BODY_PORTS).y[0]
     index = {n: k for k, n in enumerate(BODY_PORTS)}
     share = {}
@@ -120,15 +166,60 @@ def device_limits(vrf):
     return out
 
 
-def reference():
+def reference(circuit=SINGLE, ports=sm.PORTS, name=""):
     """The transistors' S-parameters of the same netlist, TX and RX mode, 3.1 to 4.8 GHz."""
     out = {}
-    for mode, (mode_value, en) in MODES.items():
-        ngspice(f"ref_{mode}", f".param mode={mode_value} en={en}\n"
-                + include(*CIRCUIT, "benches/model_ref.inc"))
-        os.replace(os.path.join(RUN, "s_ref.dat"), os.path.join(RUN, f"s_ref_{mode}.dat"))
-        out[mode] = read_network(os.path.join(RUN, f"s_ref_{mode}.dat"))
+    n = len(ports)
+    wr = "sp lin 18 3.1e9 4.8e9\nwrdata s_ref.dat " + " ".join(
+        f"S_{i}_{j}" for i in range(1, n + 1) for j in range(1, n + 1)) + "\n"
+    for mode in MODES:
+        ngspice(f"ref_{mode}{name}", circuit.deck(ports, wr, MODES[mode]))
+        path = os.path.join(RUN, f"s_ref_{mode}{name}.dat")
+        os.replace(os.path.join(RUN, "s_ref.dat"), path)
+        out[mode] = read_network(path, n)
     return out
+
+
+def pair_main():
+    """The pair: each half fitted on its own, the other half's pins in 50 ohm, against the
+    transistors' differential S-parameters."""
+    omega = 2 * np.pi * F_FIT
+    params, skipped = {}, 0.0
+    for h in ("p", "n"):
+        params[h] = {"corner": os.environ["SIGNOFF_CORNER"], "f_fit_hz": F_FIT, "half": h,
+                     "modes": {}}
+        biases = {}
+        for mode in MODES:
+            params[h]["modes"][mode], biases[mode], left_out = characterise(mode, omega, half(h),
+                                                                            "_" + h)
+            skipped = max(skipped, left_out)
+        params[h]["bias"] = {"vrf": biases["tx"]["txi"], "temp": float(os.environ["SIGNOFF_TEMP"])}
+        path = os.path.join(RUN, f"model_params_{h}.json")
+        with open(path, "w") as f:
+            json.dump(params[h], f, indent=1)
+        params[h] = sm.load(path, junction=False)
+
+    ref = reference(Circuit(**PAIR, pins=PAIR_PINS), sm.PAIR_PORTS, "_pair")
+    freq = ref["tx"].frequency.f
+    k4 = int(np.argmin(abs(freq - F_FIT)))
+    if abs(freq[k4] - F_FIT) > 1:
+        raise SystemExit("4 GHz is not on the reference grid")
+    mm = {mode: mixed_mode(net).s for mode, net in ref.items()}
+    db = {path: -20 * np.log10(np.abs(s)) for path, s in
+          (("il_tx_db", mm["tx"][:, 1, 0]), ("il_rx_db", mm["rx"][:, 2, 1]))}
+    model = sm.pair_figures(params["p"], params["n"], freq)
+    fig = {"il_err_db": sm.il_error({p: model[p][k4] for p in db}, {p: db[p][k4] for p in db}),
+           "il_err_band_db": sm.il_error(model, db),
+           "il_tx_ref_db": db["il_tx_db"][k4], "il_rx_ref_db": db["il_rx_db"][k4],
+           "il_tx_db": model["il_tx_db"][k4], "il_rx_db": model["il_rx_db"][k4],
+           "iso_tx_db": model["iso_tx_db"][k4],
+           "iso_tx_ref_db": -20 * np.log10(np.abs(mm["tx"][k4, 2, 0])),
+           "c_coupling_max_ff": skipped * 1e15}
+    for h in ("p", "n"):
+        for dev in ("ts", "rs1"):
+            mode = "tx" if dev == "ts" else "rx"
+            fig[f"ron_{dev}_{h}_ohm"] = params[h]["modes"][mode]["series"][dev]["r"]
+    print_figures(fig)
 
 
 def main():
@@ -195,4 +286,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    if sys.argv[1:] == ["pair"]:
+        pair_main()
+    else:
+        main()

@@ -6,87 +6,13 @@
 .param pin=22.48
 .csparam pin_dbm={pin}
 
-.control
-set num_threads=1
-save v(ant_c) v(ant_s) v(lp_txi) v(lp_txb) v(lp_bth1) v(lp_brs1)
+* reltol 1e-3 is the sweep's; the tight check holds at 1e-4
+.param tol=1e-3
+.option reltol={tol}
 
-* SMALL SIGNAL
-* -10 dBm, the last 20 cycles of 110 ns, as in the sweep
-let vampv = sqrt(8 * 50 * 1e-3 * 10^(-10 / 10))
-alter vamp dc = $&vampv
-tran 12.5p 110n 0 12.5p
-let qc = 1e30
-let qs = 1e30
-meas tran qc INTEG v(ant_c) from=105n to=110n
-meas tran qs INTEG v(ant_s) from=105n to=110n
-set measured = 1
-if (qc ge 1e30) or (qs ge 1e30)
-  set measured = 0
-end
-let vout = 2 / 5n * sqrt(qc^2 + qs^2)
-let g = 10 * log10((vout^2 / 100) / (1e-3 * 10^(-10 / 10)))
-set gss = "$&g"
+* five bias time constants and more, read over the last microsecond and the one before
+.csparam hold_len=5u
+.csparam hold_win=1u
 
-* CONSTANT POWER
-* from the operating point, the amplitude ramped over tramp; gain and bias means over the last
-* microsecond and the one before
-let vampv = sqrt(8 * 50 * 1e-3 * 10^(pin_dbm / 10))
-set pin = "$&pin_dbm"
-alter vamp dc = $&vampv
-tran 12.5p 5u 0 12.5p
-let tnow = time[length(time) - 1]
-if tnow lt 5u
-  set measured = 0
-end
-let qc1 = 1e30
-let qs1 = 1e30
-let qc2 = 1e30
-let qs2 = 1e30
-meas tran qc1 INTEG v(ant_c) from=3u to=4u
-meas tran qs1 INTEG v(ant_s) from=3u to=4u
-meas tran qc2 INTEG v(ant_c) from=4u to=5u
-meas tran qs2 INTEG v(ant_s) from=4u to=5u
-let m1a = 1e30
-let m1b = 1e30
-let m2a = 1e30
-let m2b = 1e30
-let m3a = 1e30
-let m3b = 1e30
-let m4a = 1e30
-let m4b = 1e30
-meas tran m1a AVG v(lp_txi) from=3u to=4u
-meas tran m1b AVG v(lp_txi) from=4u to=5u
-meas tran m2a AVG v(lp_txb) from=3u to=4u
-meas tran m2b AVG v(lp_txb) from=4u to=5u
-meas tran m3a AVG v(lp_bth1) from=3u to=4u
-meas tran m3b AVG v(lp_bth1) from=4u to=5u
-meas tran m4a AVG v(lp_brs1) from=3u to=4u
-meas tran m4b AVG v(lp_brs1) from=4u to=5u
-let unmeasured = max(max(max(qc1, qs1), max(qc2, qs2)), max(max(m1a, m1b), max(m2a, m2b)))
-let unmeasured = max(unmeasured, max(max(m3a, m3b), max(m4a, m4b)))
-if unmeasured ge 1e30
-  set measured = 0
-end
-
-if $measured eq 1
-  let pw = 1e-3 * 10^(pin_dbm / 10)
-  let g1 = 10 * log10(((2 / 1u * sqrt(qc1^2 + qs1^2))^2 / 100) / pw)
-  let g2 = 10 * log10(((2 / 1u * sqrt(qc2^2 + qs2^2))^2 / 100) / pw)
-  let drop = $gss - g2
-  let change = g2 - g1
-  echo "pin_dbm = $pin"
-  echo "gain_ss_db = $gss"
-  echo "gain_db = $&g2"
-  echo "drop_db = $&drop"
-  echo "gain_change_db = $&change"
-  let dtxi = 1e3 * (m1b - m1a)
-  let dtxb = 1e3 * (m2b - m2a)
-  let dbth1 = 1e3 * (m3b - m3a)
-  let dbrs1 = 1e3 * (m4b - m4a)
-  echo "bias over the last us: txi $&m1b, txb $&m2b, b_th1 $&m3b, b_rs1 $&m4b V"
-  echo "bias change from the us before: txi $&dtxi, txb $&dtxb, b_th1 $&dbth1, b_rs1 $&dbrs1 mV"
-else
-  echo "constant-power run not measured: no figures printed"
-end
-.endc
+.include benches/compress_hold.inc
 .end

@@ -7,15 +7,16 @@ import skrf
 from figures import print_figures
 
 
-def read_network(path):
+def read_network(path, n=3):
     """wrdata writes, for each vector, a frequency column, then its real and imaginary parts."""
     data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] != 27:
-        raise SystemExit(f"{path}: expected 27 columns of 9 complex S-parameters, got {data.shape}")
+    if data.ndim != 2 or data.shape[1] != 3 * n * n:
+        raise SystemExit(f"{path}: expected {3 * n * n} columns of {n * n} complex S-parameters, "
+                         f"got {data.shape}")
     freq = data[:, 0]
-    s = np.empty((len(freq), 3, 3), dtype=complex)
-    for k in range(9):
-        i, j = divmod(k, 3)
+    s = np.empty((len(freq), n, n), dtype=complex)
+    for k in range(n * n):
+        i, j = divmod(k, n)
         s[:, i, j] = data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2]
     return skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="hz"), s=s, z0=50)
 

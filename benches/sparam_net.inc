@@ -3,10 +3,7 @@
 .param vrf={0.4*vdd/1.8}
 
 * SWITCH
-* mode is set by the including deck, 1 for TX and 0 for RX
-Vdd vdd 0 {vdd}
-Vmode mode 0 {mode*vdd}
-Ven en 0 {vdd}
+.include benches/sparam_supply.inc
 Xdut tx ant rx mode en vdd 0 serwell
 
 * PORTS

@@ -1,4 +1,5 @@
 import os
+import sys
 
 import numpy as np
 
@@ -6,25 +7,43 @@ from figures import print_figures
 
 F_C = 4e9                 # carrier, as the deck's sources
 A_INC = 0.632456 / 2      # the deck's atx / 2, peak incident wave at 0 dBm in 50 ohm
-EDGES_TX_RUN = (150e-9, 300e-9)   # run 1: MODE 1 -> 0, then 0 -> 1 (50 % points)
-EDGE_RX_RUN = 150e-9              # run 2: MODE 1 -> 0
+# The pair: 0 dBm in 100 ohm from two sources of atx / sqrt(2) in antiphase, ANT and RX differential
+A_INC_DIFF = 0.632456 / np.sqrt(2)
 LEAK_SPAN = 40e-9         # an edge's leakage window, from the edge
 FINAL_SPAN = 10e-9        # final envelope: mean of the last 10 ns
 PERIODS = 4               # demodulation window, carrier periods
 OVERSAMPLE = 32
 
 
-def read(path, names, t_end):
-    """wrdata with wr_singlescale and wr_vecnames, a header, then time and one column a vector."""
+def read(path, names, states):
+    """wrdata with wr_singlescale and wr_vecnames, a header, then time and one column a vector.
+
+    MODE's source, the last column, starts high and steps at the end of each state but the last.
+    Returns the time, the vectors, and the 50 % points of MODE's edges. An edge counts once MODE
+    has reached the other rail, since the run ends on the 50 % point of the next one."""
     with open(path) as f:
         header = f.readline().split()
     data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != len(names) + 1 or len(data) < 1000:
-        raise SystemExit(f"{path}: expected time and {names}, got {header} and {data.shape}")
-    t = data[:, 0]
-    if t[-1] < t_end * (1 - 1e-6):
+    if data.ndim != 2 or data.shape[1] != len(names) + 2 or len(data) < 1000:
+        raise SystemExit(f"{path}: expected time, {names} and v(mode0), got {header} and {data.shape}")
+    t, mode = data[:, 0], data[:, -1]
+    half = 0.5 * mode[0]
+    rail = np.nonzero((mode > 1.8 * half) | (mode < 0.2 * half))[0]
+    high = mode[rail] > half
+    edges = []
+    for a, b in zip(rail[:-1][high[1:] != high[:-1]], rail[1:][high[1:] != high[:-1]]):
+        k = a + np.nonzero((mode[a + 1:b + 1] > half) != (mode[a:b] > half))[0][0]
+        edges.append(t[k] + (half - mode[k]) * (t[k + 1] - t[k]) / (mode[k + 1] - mode[k]))
+    edges = np.array(edges)
+    if len(edges) != states - 1:
+        raise SystemExit(f"{path}: {len(edges)} MODE edges where {states - 1} were due; "
+                         f"the transient stopped at {t[-1]:.4g} s")
+    state = edges[0]
+    if not np.allclose(edges, state * np.arange(1, states), rtol=1e-6, atol=0):
+        raise SystemExit(f"{path}: MODE edges at {edges} s, not a state of {state:.4g} s apart")
+    if t[-1] < states * state * (1 - 1e-6):
         raise SystemExit(f"{path}: the transient stopped at {t[-1]:.4g} s")
-    return t, {n: data[:, k + 1] for k, n in enumerate(names)}
+    return t, {n: data[:, j + 1] for j, n in enumerate(names)}, edges
 
 
 def envelope(t, v):
@@ -65,14 +84,20 @@ def t90(tc, env, edge):
     return (x - edge) * 1e9, final, 100 * abs(final - prev) / final
 
 
-def db(a):
-    return 20 * np.log10(a / A_INC)
-
-
 def main():
+    if sys.argv[1:] not in ([], ["diff"]):
+        raise SystemExit("usage: switching.py [diff]")
+    a_inc = A_INC_DIFF if sys.argv[1:] == ["diff"] else A_INC
+
+    def db(a):
+        return 20 * np.log10(a / a_inc)
+
+    # run 1: MODE 1 -> 0, then 0 -> 1; run 2: MODE 1 -> 0
     run = os.environ.get("SIGNOFF_DIR", ".")
-    t1, v1 = read(os.path.join(run, "switching_tx.dat"), ["v(ant)", "v(rx)"], 450e-9)
-    t2, v2 = read(os.path.join(run, "switching_rx.dat"), ["v(rx)"], 300e-9)
+    t1, v1, edges_tx_run = read(os.path.join(run, "switching_tx.dat"), ["v(ant)", "v(rx)"], 3)
+    t2, v2, (edge_rx_run,) = read(os.path.join(run, "switching_rx.dat"), ["v(rx)"], 2)
+    if abs(edge_rx_run - edges_tx_run[0]) > 1e-6 * edge_rx_run:
+        raise SystemExit(f"the two runs' states differ: {edges_tx_run[0]:.4g} and {edge_rx_run:.4g} s")
 
     tc1, env_ant, _ = envelope(t1, v1["v(ant)"])
     _, env_rx1, base_rx1 = envelope(t1, v1["v(rx)"])
@@ -80,14 +105,14 @@ def main():
 
     # switching time, from the 50 % point of each edge
     fig = {}
-    fig["t90_tx_ns"], fin_tx, drift_tx = t90(tc1, env_ant, EDGES_TX_RUN[1])
-    fig["t90_rx_ns"], fin_rx, drift_rx = t90(tc2, env_rx2, EDGE_RX_RUN)
+    fig["t90_tx_ns"], fin_tx, drift_tx = t90(tc1, env_ant, edges_tx_run[1])
+    fig["t90_rx_ns"], fin_rx, drift_rx = t90(tc2, env_rx2, edge_rx_run)
     fig["t90_ns"] = max(fig["t90_tx_ns"], fig["t90_rx_ns"])
 
     # RX level from each edge of the first run to LEAK_SPAN after it
     leaks = []
     kick = 0.0
-    for edge in EDGES_TX_RUN:
+    for edge in edges_tx_run:
         w = (tc1 >= edge) & (tc1 <= edge + LEAK_SPAN)
         leaks.append(db(env_rx1[w].max()))
         kick = max(kick, abs(base_rx1[w]).max())
@@ -96,9 +121,9 @@ def main():
 
     # Static floors, 10 ns before each edge: TX-to-RX in TX mode, and in RX mode, where the leakage
     # after the 1 -> 0 edge settles.
-    static = (tc1 >= EDGES_TX_RUN[0] - FINAL_SPAN) & (tc1 < EDGES_TX_RUN[0])
+    static = (tc1 >= edges_tx_run[0] - FINAL_SPAN) & (tc1 < edges_tx_run[0])
     fig["leak_static_db"] = db(env_rx1[static].mean())
-    rxmode = (tc1 >= EDGES_TX_RUN[1] - FINAL_SPAN) & (tc1 < EDGES_TX_RUN[1])
+    rxmode = (tc1 >= edges_tx_run[1] - FINAL_SPAN) & (tc1 < edges_tx_run[1])
     fig["leak_rxmode_db"] = db(env_rx1[rxmode].mean())
 
     # Gate-charge kick at RX, at baseband. The detector rejects it: with the carrier off it reads

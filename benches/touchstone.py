@@ -1,7 +1,9 @@
 import os
+import sys
 
 import numpy as np
 
+from dsparam import mixed_mode
 from figures import print_figures
 from sparam import read_network
 
@@ -10,12 +12,12 @@ GRID_HZ = [1.0e9, 3.1e9, 4.0e9, 4.8e9, 10.0e9]
 OUT_DIR = os.path.join("build", "sparams")
 
 
-def load(run_dir, mode):
-    path = os.path.join(run_dir, f"sparam_modes_{mode}.dat")
+def load(run_dir, mode, prefix="sparam_modes", n=3):
+    path = os.path.join(run_dir, f"{prefix}_{mode}.dat")
     if not os.path.isfile(path):
         raise SystemExit(f"{path}: missing")
     try:
-        net = read_network(path)
+        net = read_network(path, n)
     except ValueError as err:
         raise SystemExit(f"{path}: not read ({err})")
     f = net.frequency.f
@@ -29,22 +31,29 @@ def load(run_dir, mode):
 
 def at_4g_db(net, i, j):
     k = int(np.argmin(np.abs(net.frequency.f - 4.0e9)))
-    return net.s_db[k, i, j]
+    return 20 * np.log10(np.abs(net.s[k, i, j]))
 
 
 def main():
     run_dir = os.environ.get("SIGNOFF_DIR", ".")
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    nets = {mode: load(run_dir, mode) for mode in MODES}
+    pair = sys.argv[1:] == ["diff"]
+    if pair:
+        nets = {mode: load(run_dir, mode, "dsparam_modes", 6) for mode in MODES}
+    else:
+        nets = {mode: load(run_dir, mode) for mode in MODES}
 
     os.makedirs(OUT_DIR, exist_ok=True)
     for mode, net in nets.items():
-        name = f"serwell_{mode}_{corner}"
+        name = f"serwell_diff_{mode}_{corner}" if pair else f"serwell_{mode}_{corner}"
         net.name = name
         net.write_touchstone(filename=name, dir=OUT_DIR)
-        print(f"{os.path.join(OUT_DIR, name)}.s3p: {len(net.frequency.f)} points")
+        print(f"{os.path.join(OUT_DIR, name)}.s{net.nports}p: {len(net.frequency.f)} points")
 
-    # Ports 1 TX, 2 ANT, 3 RX. Isolate mode reports the weaker of its two paths to ANT.
+    # Ports 1 TX, 2 ANT, 3 RX, differential for the pair (ports TXP TXN ANTP ANTN RXP RXN in the
+    # files). Isolate mode reports the weaker of its two paths to ANT.
+    if pair:
+        nets = {mode: mixed_mode(net) for mode, net in nets.items()}
     tx, rx, iso = nets["tx"], nets["rx"], nets["iso"]
     print_figures({
         "il_tx_4g_db": -at_4g_db(tx, 1, 0),

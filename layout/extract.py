@@ -5,11 +5,14 @@ import subprocess
 import sys
 from collections import defaultdict
 
-GDS = "build/layout/sw_core.gds"
-MAGIC = "build/magic/sw_core.spice"
-OUT = "build/layout/sw_core_extracted.spice"
+import gdstk
+
+CELL = sys.argv[1] if len(sys.argv) > 1 else "sw_core"
+GDS = f"build/layout/{CELL}.gds"
+MAGIC = f"build/magic/{CELL}.spice"
+LOG = "build/magic/log" if CELL == "sw_core" else f"build/magic/log_{CELL}"
+OUT = f"build/layout/{CELL}_extracted.spice"
 NFET = "sky130_fd_pr__nfet_01v8"
-DEVICES = ("ts", "rs1", "rs2", "th1", "th2", "rh")
 
 
 def lines_of(path):
@@ -43,27 +46,32 @@ def subcircuits(path, found=None):
     return found
 
 
-def schematic_fets(subs, cell, prefix="", nets=None):
-    """Every nfet of the schematic, flattened as signoff names it (xts_g1): (name, d, g, s, b, nf)."""
+def schematic_devices(subs, cell, prefix="", nets=None):
+    """Every kit device of the schematic, flattened as signoff names it (xts_g1):
+    (name, model, nets, parameters)."""
     ports, body = subs[cell]
     nets = nets or {p: p for p in ports}
-    fets = []
+    devices = []
     for tok in body:
         args = [t for t in tok[1:] if "=" not in t]
         where = [nets.get(n, prefix + n) for n in args[:-1]]
         if args[-1] in subs:
             inner = dict(zip(subs[args[-1]][0], where))
-            fets += schematic_fets(subs, args[-1], prefix + tok[0].lower() + "_", inner)
-        elif args[-1] == NFET:
-            nf = int(dict(t.split("=") for t in tok if "=" in t).get("nf", 1))
-            fets.append((prefix + tok[0].lower(), *where, nf))
-    return fets
+            devices += schematic_devices(subs, args[-1], prefix + tok[0].lower() + "_", inner)
+        else:
+            devices.append((prefix + tok[0].lower(), args[-1], where,
+                            dict(t.split("=") for t in tok if "=" in t)))
+    return devices
+
+
+def model_of(tok):
+    return [t for t in tok if "=" not in t][-1]
 
 
 def magic_netlist():
     """Magic's netlist of the GDS, through signoff with the project's own extraction taken away."""
-    cmd = ["signoff", "extract", "signoff/sw_core.toml", "sw_core", "-D", "extracted=",
-           "--to", os.path.dirname(MAGIC), "--out", "build/magic/log"]
+    cmd = ["signoff", "extract", f"signoff/{CELL}.toml", CELL, "-D", "extracted=",
+           "--to", os.path.dirname(MAGIC), "--out", LOG]
     if subprocess.run(cmd).returncode != 0 or not os.path.exists(MAGIC):
         sys.exit("extract.py: signoff extract failed")
     if os.path.getmtime(MAGIC) < os.path.getmtime(GDS):
@@ -71,10 +79,25 @@ def magic_netlist():
     return lines_of(MAGIC)
 
 
+def labels():
+    """Every text of the GDS's top cell: each names a net that the benches may probe."""
+    return {lb.text for lb in gdstk.read_gds(GDS).top_level()[0].labels}
+
+
 def main():
-    fets = schematic_fets(subcircuits("cells/sw_core.spice"), "sw_core")
+    subs = subcircuits(f"cells/{CELL}.spice")
+    devices = schematic_devices(subs, CELL)
+    fets = [(name, *where, int(p.get("nf", 1))) for name, model, where, p in devices if model == NFET]
     text = magic_netlist()
     head = [l for l in text if l.lower().startswith(".subckt")][0]
+
+    # OTHER DEVICES: MIM units one by one, resistors under their width's name
+    drawn = [model_of(l.split()) for l in text if l[0] in "Xx"]
+    for model in sorted({m for _, m, _, _ in devices} - {NFET}):
+        n = sum(int(p.get("m", 1)) for _, m, _, p in devices if m == model)
+        found = sum(1 for m in drawn if m == model or m.startswith(model + "_"))
+        if found != n:
+            sys.exit(f"extract.py: {found} {model} in Magic's netlist, the schematic {n}")
 
     # FINGERS
     fingers = defaultdict(list)
@@ -112,8 +135,9 @@ def main():
         sys.exit(f"extract.py: fingers of no schematic device: {sorted(fingers)}")
 
     # WELL CAPACITORS
-    wells = {frozenset((f"b_{k}", f"w_{k}")): f"p-well {k}" for k in DEVICES}
-    wells.update({frozenset((f"w_{k}", "VSS")): f"deep n-well {k}" for k in DEVICES})
+    bodies = sorted({b[2:] for *_, b, _ in fets})
+    wells = {frozenset((f"b_{k}", f"w_{k}")): f"p-well {k}" for k in bodies}
+    wells.update({frozenset((f"w_{k}", "VSS")): f"deep n-well {k}" for k in bodies})
     kept, dropped = [], {}
     for tok in caps:
         pair = frozenset(tok[1:3])
@@ -124,11 +148,19 @@ def main():
     if len(dropped) != len(wells):
         sys.exit(f"extract.py: found {len(dropped)} of {len(wells)} well capacitors")
 
+    # NETS: every label of the GDS and every net of the cell's own lines, as the benches probe them
+    body = merged + others + kept
+    nets = set(head.split()[2:]) | {n for l in body for n in l.split()[1:] if "=" not in n}
+    named = {n for tok in subs[CELL][1] for n in [t for t in tok[1:] if "=" not in t][:-1]}
+    missing = sorted((labels() | named) - nets)
+    if missing:
+        sys.exit(f"extract.py: nets of {CELL} missing from the extracted netlist: {missing}")
+
     digest = hashlib.sha256(open(GDS, "rb").read()).hexdigest()[:16]
     with open(OUT, "w") as f:
         f.write(f"* Generated by layout/extract.py from {GDS} (sha256 {digest}): Magic's netlist "
                 "with fingers merged and well capacitors removed\n")
-        f.write("\n".join([head] + merged + others + kept + [".ends sw_core"]) + "\n")
+        f.write("\n".join([head] + body + [f".ends {CELL}"]) + "\n")
     for name, c in sorted(dropped.items()):
         print(f"removed {name}: {c * 1e15:.2f} fF")
     total = sum(float(t[3]) for t in caps)

@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 import os
+import sys
 
 import klayout.lay as lay
 
-GDS = "build/layout/sw_core.gds"
-PNG = "doc/sw_core_layout.png"
+# plot.py [GDS PNG [WIDTH HEIGHT]]
+GDS, PNG = sys.argv[1:3] if len(sys.argv) > 2 else ("build/layout/sw_core.gds", "doc/sw_core_layout.png")
+WIDTH, HEIGHT = (int(v) for v in sys.argv[3:5]) if len(sys.argv) > 4 else (1200, 680)
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 # drawn layers shown; cuts and implants would only cover the wiring at this scale
 SHOWN = {(64, 18), (64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20),
@@ -20,5 +22,5 @@ while not it.at_end():
     it.next()
 view.max_hier()
 view.zoom_fit()
-view.save_image(PNG, 1200, 680)
+view.save_image(PNG, WIDTH, HEIGHT)
 print(f"{PNG}: {os.path.getsize(PNG) // 1024} kB")

@@ -89,6 +89,35 @@ def node_voltages(params, mode, freq_hz, emf=1.0):
     return dict(zip(nodes, v))
 
 
+# THE PAIR
+# .sp port order of the pair; scikit-rf's se2gmm pairs neighbouring ports
+PAIR_PORTS = ("TXP", "TXN", "ANTP", "ANTN", "RXP", "RXN")
+
+
+def pair(params_p, params_n, mode, freq_hz):
+    """Mixed-mode S of two uncoupled halves: differential ports 0 to 2 at 100 ohm, common-mode
+    ports 3 to 5 at 25 ohm."""
+    halves = [switch(params, mode, freq_hz) for params in (params_p, params_n)]
+    s = np.zeros((len(halves[0].f), 6, 6), dtype=complex)
+    for h, half in enumerate(halves):
+        s[:, h::2, h::2] = half.s
+    net = skrf.Network(frequency=halves[0].frequency, s=s, z0=Z0, name=mode)
+    net.se2gmm(p=3)
+    return net
+
+
+def pair_figures(params_p, params_n, freq_hz):
+    tx = pair(params_p, params_n, "tx", freq_hz).s
+    rx = pair(params_p, params_n, "rx", freq_hz).s
+
+    def db(x):
+        return 20 * np.log10(np.abs(x))
+
+    return {"il_tx_db": -db(tx[:, 1, 0]), "il_rx_db": -db(rx[:, 2, 1]),
+            "iso_tx_db": -db(tx[:, 2, 0]), "iso_rx_db": -db(rx[:, 2, 0]),
+            "rl_ant_tx_db": db(tx[:, 1, 1]), "rl_ant_rx_db": db(rx[:, 1, 1])}
+
+
 # COMPRESSION
 def junction_limit(vrf, v_on, a, s):
     """Stack swing at which the outer drain junction reaches v_on. The body follows the
@@ -144,17 +173,17 @@ def figures(params, freq_hz):
 
 
 # PARAMETERS
-def load(path):
+def load(path, junction=True):
     try:
         with open(path) as f:
             params = json.load(f)
     except (OSError, ValueError) as err:
         raise ParameterError(f"{path}: {err}") from err
-    check(params, path)
+    check(params, path, junction)
     return params
 
 
-def check(params, path):
+def check(params, path, junction=True):
     def need(tree, key, where):
         if not isinstance(tree, dict) or key not in tree:
             raise ParameterError(f"{path}: {where}{key} is missing")
@@ -172,7 +201,7 @@ def check(params, path):
                         raise ParameterError(f"{path}: modes.{mode}.{group}.{name}.{key} = {value!r}")
                 if element["r"] == 0:
                     raise ParameterError(f"{path}: modes.{mode}.{group}.{name}.r is zero")
-    for dev in OUTER:
+    for dev in OUTER if junction else ():
         for key in ("a", "v_on", "vt"):
             value = need(need(need(params, "junction", ""), dev, "junction."), key, f"junction.{dev}.")
             if not isinstance(value, (int, float)) or not np.isfinite(value):

@@ -270,15 +270,16 @@ def limit_text(row):
 
 
 # RECORDS
-def read_touchstone(path):
+def read_touchstone(path, ports=3):
     if not path.is_file():
         fail(path, "missing")
     try:
         network = skrf.Network(str(path))
     except Exception as error:
         fail(path, f"cannot be read as Touchstone ({type(error).__name__}: {error})")
-    if network.nports != 3:
-        fail(path, f"has {network.nports} ports, not 3 (TX, ANT, RX)")
+    if network.nports != ports:
+        names = "TX, ANT, RX" if ports == 3 else "TXP, TXN, ANTP, ANTN, RXP, RXN"
+        fail(path, f"has {network.nports} ports, not {ports} ({names})")
     if not np.allclose(network.z0, 50):
         fail(path, "reference impedance is not 50 ohm")
     ghz = network.frequency.f / 1e9
@@ -412,7 +413,11 @@ def corner_entries(corners, colour):
     return [(corner, {"color": colour[corner]}) for corner in corners]
 
 
-def plot_sparams(networks, corners, limits, folder):
+TITLES = {"loss": "Insertion loss", "reflection": "Reflection at ANT",
+          "isolation": "TX-to-RX isolation, TX mode"}
+
+
+def plot_sparams(networks, corners, limits, folder, prefix="datasheet_", s_name="S", titles=TITLES):
     colour = dict(zip(corners, COLOURS))
     pictures = {}
 
@@ -425,11 +430,12 @@ def plot_sparams(networks, corners, limits, folder):
         axes.plot(rx.frequency.f / 1e9, rx.s_db[:, 2, 1], color=colour[corner], linestyle="--")
     limit_line(axes, -limits["il_tx"]["max"])
     limit_line(axes, -limits["il_rx"]["max"])
-    axes.set(xlabel="frequency (GHz)", ylabel="S21 (dB)", xlim=SWEEP_GHZ, title="Insertion loss")
+    axes.set(xlabel="frequency (GHz)", ylabel=f"{s_name}21 (dB)", xlim=SWEEP_GHZ,
+               title=titles["loss"])
     legend_below(figure, corner_entries(corners, colour) + [
         ("TX to ANT, TX mode", {"color": "grey"}), ("ANT to RX, RX mode", {"color": "grey", "linestyle": "--"}),
         ("limits in the band", LIMIT_STYLE)])
-    pictures["loss"] = folder / "datasheet_loss.png"
+    pictures["loss"] = folder / f"{prefix}loss.png"
     save_picture(figure, pictures["loss"])
 
     # ANT reflection
@@ -440,11 +446,12 @@ def plot_sparams(networks, corners, limits, folder):
             network = networks[mode, corner]
             axes.plot(network.frequency.f / 1e9, network.s_db[:, 1, 1], color=colour[corner], linestyle=style)
     limit_line(axes, limits["rl_ant"]["max"])
-    axes.set(xlabel="frequency (GHz)", ylabel="S22 (dB)", xlim=SWEEP_GHZ, title="Reflection at ANT")
+    axes.set(xlabel="frequency (GHz)", ylabel=f"{s_name}22 (dB)", xlim=SWEEP_GHZ,
+               title=titles["reflection"])
     legend_below(figure, corner_entries(corners, colour) + [
         ("TX mode", {"color": "grey"}), ("RX mode", {"color": "grey", "linestyle": "--"}),
         ("limit in the band, TX mode", LIMIT_STYLE)])
-    pictures["reflection"] = folder / "datasheet_reflection.png"
+    pictures["reflection"] = folder / f"{prefix}reflection.png"
     save_picture(figure, pictures["reflection"])
 
     # isolation
@@ -454,9 +461,10 @@ def plot_sparams(networks, corners, limits, folder):
         network = networks["tx", corner]
         axes.plot(network.frequency.f / 1e9, network.s_db[:, 2, 0], color=colour[corner])
     limit_line(axes, -limits["iso_tx"]["min"])
-    axes.set(xlabel="frequency (GHz)", ylabel="S31 (dB)", xlim=SWEEP_GHZ, title="TX-to-RX isolation, TX mode")
+    axes.set(xlabel="frequency (GHz)", ylabel=f"{s_name}31 (dB)", xlim=SWEEP_GHZ,
+               title=titles["isolation"])
     legend_below(figure, corner_entries(corners, colour) + [("limit in the band", LIMIT_STYLE)])
-    pictures["isolation"] = folder / "datasheet_isolation.png"
+    pictures["isolation"] = folder / f"{prefix}isolation.png"
     save_picture(figure, pictures["isolation"])
     return pictures
 
@@ -481,18 +489,20 @@ def plot_compression(tables, p1db, folder):
     return path
 
 
-def envelope_db(path, names, column, edge, span):
+def envelope_db(path, names, column, states, edge_index, span):
+    """The 4 GHz envelope around one MODE edge of a switching run, against 0 dBm available."""
     if not path.is_file():
         fail(path, "missing")
     try:
-        time, voltages = switching.read(str(path), names, edge + span[1])
+        time, voltages, edges = switching.read(str(path), names, states)
     except SystemExit as error:
         raise InputError(str(error.code))
     except ValueError as error:
         fail(path, f"cannot be parsed ({error})")
+    edge = edges[edge_index]
     centre, amplitude, _ = switching.envelope(time, voltages[column])
     window = (centre >= edge + span[0]) & (centre <= edge + span[1])
-    return (centre[window] - edge) * 1e9, switching.db(amplitude[window])
+    return (centre[window] - edge) * 1e9, 20 * np.log10(amplitude[window] / switching.A_INC)
 
 
 def plot_switching(run, corners, folder):
@@ -501,11 +511,11 @@ def plot_switching(run, corners, folder):
     figure, (tx_axes, rx_axes) = new_axes(2)
     for corner in corners:
         where = run.folder / "spec" / "switching" / corner
-        time, level = envelope_db(where / "switching_tx.dat", ["v(ant)", "v(rx)"], "v(ant)",
-                                  switching.EDGES_TX_RUN[1], span)
+        # run 1: MODE 1 to 0, then 0 to 1; run 2: MODE 1 to 0
+        time, level = envelope_db(where / "switching_tx.dat", ["v(ant)", "v(rx)"], "v(ant)", 3, 1, span)
         tx_axes.plot(time, level, color=colour[corner])
         tx_axes.axvline(run.figure("switching", corner, "t90_tx_ns"), color=colour[corner], linestyle=":")
-        time, level = envelope_db(where / "switching_rx.dat", ["v(rx)"], "v(rx)", switching.EDGE_RX_RUN, span)
+        time, level = envelope_db(where / "switching_rx.dat", ["v(rx)"], "v(rx)", 2, 0, span)
         rx_axes.plot(time, level, color=colour[corner])
         rx_axes.axvline(run.figure("switching", corner, "t90_rx_ns"), color=colour[corner], linestyle=":")
     for axes, title in ((tx_axes, "at ANT, MODE 0 to 1"), (rx_axes, "at RX, MODE 1 to 0")):
@@ -537,6 +547,120 @@ def plot_model(networks, sweep, corners, folder):
     path = folder / "datasheet_model.png"
     save_picture(figure, path)
     return path
+
+
+# THE PAIR
+def differential(network):
+    """The differential 3-port (TX, ANT, RX at 100 ohm) of a record of the pair."""
+    mixed = network.copy()
+    mixed.se2gmm(p=3)
+    return skrf.Network(frequency=mixed.frequency, s=mixed.s[:, :3, :3], z0=100, name=network.name)
+
+
+def balance_table(run, rows, corners):
+    """The balance rows over their mismatch samples: target, smallest, mean, largest, misses."""
+    lines = ["| balance | target | min | mean | max | unit | samples | misses |",
+             "|---|---|---|---|---|---|---|---|"]
+    found = 0
+    for name, row in rows.items():
+        bench, figure = row["figure"].split(".")
+        if bench != "dbalance":
+            continue
+        wheres = run.wheres(name, corners)
+        if len(wheres) != row.get("samples", len(wheres)):
+            fail(run.folder / "spec" / "values.csv", f"{name} has {len(wheres)} samples, not {row['samples']}")
+        values = [run.figure(bench, where, figure, max if "max" in row else min) for where in wheres]
+        misses = sum(1 for v in values if ("max" in row and v > row["max"]) or ("min" in row and v < row["min"]))
+        unit = row.get("unit", "")
+        lines.append(f"| {row.get('about', name).replace(' (project row)', '')} | {limit_text(row)} | "
+                     f"{formatted(min(values), unit)} | {formatted(float(np.mean(values)), unit)} | "
+                     f"{formatted(max(values), unit)} | {unit} | {len(values)} | {misses} |")
+        found += 1
+    if not found:
+        fail(ROOT / "signoff/serwell_diff.toml", "has no balance rows")
+    return "\n".join(lines)
+
+
+def pair_fields(arguments, fields, corners, folder):
+    limits = read_toml(ROOT / "signoff/serwell_diff.limits.toml")
+    config = read_toml(ROOT / "signoff/serwell_diff.toml")
+    core_limits = read_toml(ROOT / "signoff/sw_core_diff.limits.toml")
+    core_config = read_toml(ROOT / "signoff/sw_core_diff.toml")
+    rows = spec_rows(limits, config)
+    core_rows = spec_rows(core_limits, core_config)
+    pair = Run(ROOT / arguments.diff_signoff, config, rows)
+    core = Run(ROOT / arguments.diff_core, core_config, core_rows)
+    runs = []
+    for key, run in (("serwell_diff", pair), ("sw_core_diff", core)):
+        commit, how, date, date_how = run.identity()
+        open_items = run.open_items()
+        fields[f"run.{key}.tag"] = f"{key} run {commit}"
+        fields[f"run.{key}"] = (f"`signoff run signoff/{key}.toml`, signoff {run.report['version']}, "
+                                f"commit {commit} ({how}), {date} ({date_how}), "
+                                f"verdict SIGNOFF {run.report['verdict']}")
+        fields[f"run.{key}.open"] = ("nothing is open" if not open_items
+                                     else "open: " + ", ".join(open_items))
+        runs.append(f"{key} {relative(run.folder)} (commit {commit}, {date})")
+    source = ("extracted pair, schematic driver and ladder" if pair.netlist() == "sw_core_diff"
+              else "schematic")
+    source += f"; {fields['run.serwell_diff.tag']}"
+    core_source = ("extracted pair alone" if core.netlist() else "schematic pair alone")
+    core_source += f"; {fields['run.sw_core_diff.tag']}"
+
+    for key in ("il_tx", "il_rx", "iso_tx", "rl_ant", "iso_rx", "rl_ant_rx", "p1db_body_float", "route_tx",
+                "route_rx", "t_switch"):
+        row_fields(pair, f"diff.{key}", rows[key], pair.wheres(key, corners), source, fields)
+    row_fields(pair, "diff.p1db", rows["p1db_stretch"], pair.wheres("p1db_stretch", corners), source, fields)
+    fields["diff.p1db.limit"] = f"{limit_text(rows['p1db'])}, {limit_text(rows['p1db_stretch'])}"
+    row_fields(pair, "diff.idd", rows["idd"], pair.wheres("idd", corners), source, fields)
+    row_fields(pair, "diff.model", rows["model_il"], pair.wheres("model_il", corners),
+               f"model; {fields['run.serwell_diff.tag']}", fields)
+    row_fields(core, "diff.core", core_rows["il_tx_core_diff"], core.wheres("il_tx_core_diff", corners),
+               core_source, fields)
+    fields["diff.balance.table"] = balance_table(pair, rows, corners)
+
+    area = core.report["figures"].get("sw_core_diff.area_um2")
+    if area is None:
+        fail(core.report_path, "has no figure sw_core_diff.area_um2")
+    goal = [g for g in core_config.get("goal", []) if g.get("figure") == "sw_core_diff.area_um2"]
+    fields["diff.area.value"] = f"{area:,.0f}"
+    fields["diff.area.goal"] = f"≤ {goal[0]['max']:,.0f} (project goal)" if goal else DASH
+    fields["diff.area.source"] = core_source
+    for check in ("drc", "lvs"):
+        items = core.report.get("checks", {}).get(check, {}).get("items", [])
+        if not items:
+            fail(core.report_path, f"has no {check} result")
+        statuses = {item["status"] for item in items}
+        fields[f"diff.core.{check}_status"] = {"pass": "passed", "fail": "failed"}.get(statuses.pop(), "is open") \
+            if len(statuses) == 1 else "is mixed"
+
+    # Touchstone records of the pair, read as differential 3-ports
+    sparams = ROOT / arguments.sparams
+    networks = {(mode, corner): differential(read_touchstone(sparams / f"serwell_diff_{mode}_{corner}.s6p", 6))
+                for mode in SPARAM_MODES for corner in corners}
+    largest = 0.0
+    for corner in corners:
+        for key, mode, (i, j), sign in RECORD_CHECKS:
+            network = networks[mode, corner]
+            band = sign * network.s_db[in_band(network.frequency.f / 1e9), i, j]
+            worst = max if "max" in rows[key] else min
+            bench, name = rows[key]["figure"].split(".")
+            record, signed_off = worst(band), pair.figure(bench, corner, name, worst)
+            largest = max(largest, abs(record - signed_off))
+            if abs(record - signed_off) > RECORD_TOLERANCE_DB:
+                fail(sparams / f"serwell_diff_{mode}_{corner}.s6p",
+                     f"gives {key} {record:.3f} dB in the band, the serwell_diff run {signed_off:.3f} dB: "
+                     "the record and the run are not of the same netlist")
+    fields["diff.records.agreement"] = ("to 0.001 dB or better" if largest < 0.001
+                                        else f"within {largest:.3f} dB")
+    pictures = plot_sparams(networks, corners, rows, folder, "datasheet_diff_", "Sdd",
+                            {"loss": "Differential insertion loss", "reflection": "Differential reflection at ANT",
+                             "isolation": "Differential TX-to-RX isolation, TX mode"})
+    layout = ROOT / arguments.diff_layout
+    if not layout.is_file():
+        fail(layout, "missing")
+    fields["picture.diff_layout"] = os.path.relpath(layout, folder)
+    return runs, {f"diff_{key}": path for key, path in pictures.items()}
 
 
 # FIGURES FOR THE TEMPLATE
@@ -580,6 +704,9 @@ def main():
     parser.add_argument("--sparams", default="build/sparams", help="folder of serwell_MODE_CORNER.s3p")
     parser.add_argument("--records", default="records", help="folder of compression_CORNER.csv, model_sweep.csv")
     parser.add_argument("--layout", default="doc/sw_core_layout.png")
+    parser.add_argument("--diff-signoff", default="build/signoff/serwell_diff", help="serwell_diff's sign-off folder")
+    parser.add_argument("--diff-core", default="build/signoff/sw_core_diff", help="sw_core_diff's sign-off folder")
+    parser.add_argument("--diff-layout", default="doc/sw_core_diff_layout.png")
     parser.add_argument("--template", default="doc/datasheet.md.in")
     parser.add_argument("--output", default="doc/datasheet.md")
     arguments = parser.parse_args()
@@ -790,6 +917,9 @@ def generate(arguments):
     model_corners = ["tt", max(model, key=model.get)] if max(model, key=model.get) != "tt" else ["tt"]
     pictures["model"] = plot_model(networks, sweep, model_corners, folder)
     fields["model.corners"] = " and ".join(model_corners)
+    pair_runs, pair_pictures = pair_fields(arguments, fields, corners, folder)
+    runs += pair_runs
+    pictures.update(pair_pictures)
     for key, path in pictures.items():
         fields[f"picture.{key}"] = path.name
 

@@ -53,6 +53,27 @@ class KnownNetworks(unittest.TestCase):
         self.assertGreater(fig["iso_rx_db"][0], 100)
 
 
+class Pair(unittest.TestCase):
+    def test_identical_halves_give_a_half(self):
+        params = sm.load(case("params_tt.json"))
+        freq = np.array([3.1e9, 4e9, 4.8e9])
+        half, pair = sm.figures(params, freq), sm.pair_figures(params, params, freq)
+        for name in half:
+            np.testing.assert_allclose(pair[name], half[name], atol=1e-9)
+
+    def test_unequal_halves(self):
+        # differential loss lies between the halves' own
+        p = sm.load(case("params_tt.json"))
+        n = copy.deepcopy(p)
+        n["modes"]["tx"]["series"]["ts"]["r"] *= 2
+        il = [sm.figures(h, 4e9)["il_tx_db"][0] for h in (p, n)]
+        pair = sm.pair_figures(p, n, 4e9)["il_tx_db"][0]
+        self.assertGreater(pair, min(il) + 0.01)
+        self.assertLess(pair, max(il) - 0.01)
+        common = sm.pair(p, n, "tx", 4e9).s[0, 4, 0]
+        self.assertGreater(abs(common), 1e-3)
+
+
 class Compression(unittest.TestCase):
     def test_limits(self):
         self.assertAlmostEqual(sm.junction_limit(0.4, 0.5, 0.8, 0.5), 2.25)

@@ -52,3 +52,79 @@ time.
 Earlier the same day, on the netlist before the junction perimeters were corrected and the core was
 extracted, reltol 3e-3 with bypass held the bias at 25 dBm in a state that no tighter setting
 reached, 0.3 dB of gain away.
+
+## Held steps against the solver tolerance, ss_hot
+
+The third design review read P1dB at ss_hot near 20.55 dBm from constant-power runs at reltol 1e-4,
+against the 20.96 dBm that the sweep printed, and saw a held step that came down from 21.25 dBm
+settle with txi at 0.649 V, against 0.710 V at constant power. Either the tolerance moves the
+figure, or a held step keeps a state that a run at constant power does not reach. Each held step
+below is set beside a 5 us constant-power run (p1db_hold) at the same power, netlist and tolerance.
+The driver's output inverters were 2 over 1 um in the sign-off of b460225 and are 4 over 2 um since
+the pair needed a faster edge; both netlists were run.
+
+| driver outputs | reltol | power | held step: drop, txi | constant power: drop, txi |
+|---|---|---|---|---|
+| 2 over 1 um | 1e-3 | 21.00 dBm | 1.021 dB, 0.649 V, down from 21.25 dBm | 1.018 dB, 0.652 V |
+| 4 over 2 um | 1e-3 | 21.40 dBm | 1.002 dB, 0.683 V, between steps down from 21.75 and 21.5 dBm | 1.002 dB, 0.687 V |
+| 4 over 2 um | 1e-4 | 21.40 dBm | 1.072 dB, 0.696 V, between steps down from 21.75 and 21.5 dBm | 1.072 dB, 0.695 V |
+
+A held step settles where a constant-power run from the operating point does, within 0.004 dB and 4
+mV, whether it came down from a higher power or up from a lower one (1.028 dB at 21.48 dBm up from
+21.23 dBm, against 1.036 dB at 21.50 dBm down from 21.75 dBm, in the two sweeps at 4 over 2 um). The
+sweep keeps no state of its own and needs no mend. A constant-power run at 21.00 dBm settles txi at
+0.652 V, and one at 20.96 dBm at reltol 1e-4 at 0.656 V; 0.710 V was not seen at 21 dBm.
+
+The tolerance alone moves the figure:
+
+| driver outputs | sweep at reltol 1e-3 | drop at reltol 1e-4 | P1dB at reltol 1e-4 |
+|---|---|---|---|
+| 2 over 1 um | 20.956 dBm | 1.082 dB at 20.96 dBm, 1.243 dB at 21.40 dBm | 20.74 dBm, interpolated |
+| 4 over 2 um | 21.404 dBm | 1.072 dB at 21.40 dBm | 21.164 dBm, from the sweep at 1e-4 |
+
+So the sweep at the default tolerance reads 0.2 to 0.25 dB high at ss_hot, against 0.1 to 0.2 dB at
+tt above. The review's 1.2 dB at 20.96 dBm and P1dB near 20.55 dBm came from 4 us runs that were not
+repeated here; on the netlist of b460225 a 5 us run at reltol 1e-4 drops 1.08 dB at 20.96 dBm. The
+wider driver outputs raise P1dB at ss_hot by 0.4 to 0.45 dB at either tolerance (the drop at 21.40
+dBm and reltol 1e-4 falls from 1.243 to 1.072 dB), so the rise is the circuit's, not the solver's.
+
+Runs of 2026-12-24, on sw_core from the project's extraction. At 4 over 2 um, with the held steps
+then starting at the crossing step:
+
+    signoff sim signoff/serwell.toml p1db --corner ss_hot --samples 0
+    signoff sim signoff/serwell.toml p1db --corner ss_hot --samples 0 --at tol=1e-4
+    signoff sim signoff/serwell.toml p1db_hold --corner ss_hot --samples 0 --at pin=21.40
+    signoff sim signoff/serwell.toml p1db_hold --corner ss_hot --samples 0 --at pin=21.40 --at tol=1e-4
+
+At 2 over 1 um: ngspice -b on the decks that the first, third and fourth commands wrote (the third
+with pin 21.00 dBm, the fourth with 21.40 and 20.96 dBm), sw_driver of b460225 put in their
+cells.spice, and SPICE_USERINIT_DIR at the run's spice folder so that ngspice reads signoff's
+start-up file. Without that file ngspice runs without the kit's compatibility mode and the figures
+move by 0.3 dB.
+
+## The hold check at reltol 1e-4
+
+p1db_hold and dp1db_hold share benches/compress_hold.inc; each sets the held power (pin), the
+solver's reltol (tol, 1e-3 unless set) and its hold. A half is held 5 us and read over the last
+microsecond and the one before. The pair, whose bias time constant is 0.95 to 1.5 us against a
+half's 0.5 to 0.8 us, is held 8 us and read over the last 1.5 us and the 1.5 us before. Each corner
+is held at the P1dB that its sweep printed:
+
+    signoff sim signoff/serwell.toml p1db_hold --corner CORNER --samples 0 --at pin=P1DB --at tol=1e-4
+    signoff sim signoff/serwell_diff.toml dp1db_hold --corner CORNER --samples 0 --at pin=P1DB --at tol=1e-4
+
+A run at reltol 1e-4 takes 7 to 8 minutes for a half and 17 to 18 for the pair. Runs of 2026-12-24,
+on the extracted core and the extracted pair, the driver's outputs at 4 over 2 um and the held steps
+starting 0.4 dB under the staircase's crossing (doc/failures/10_held_step_start.md):
+
+| circuit | corner | P1dB printed | held power | drop, reltol 1e-3 | drop, reltol 1e-4 |
+|---|---|---|---|---|---|
+| half | tt | 22.839 dBm | 22.84 dBm | 1.021 dB | 1.064 dB |
+| half | ss_hot | 21.407 dBm | 21.40 dBm | 1.002 dB | 1.072 dB |
+| pair | tt | 25.727 dBm | 25.73 dBm | 1.001 dB | 1.033 dB |
+| pair | ss_hot | 24.232 dBm | 24.21 dBm | 0.994 dB | 1.068 dB |
+
+The gain over the last window moved less than 0.002 dB against the window before in every run, and
+txi less than 0.8 mV. At reltol 1e-4 every drop stays within the check's 0.1 dB of 1 dB, and puts
+P1dB 0.1 to 0.25 dB under the printed figure, which leaves 7 dB or more over the 14 dBm limit. The
+other three corners have not been held.
