@@ -18,7 +18,7 @@ space := $(subst ,, )
 CORNER_LIST := $(subst $(space),$(comma),$(CORNERS))
 RECORDS := build/records
 
-.PHONY: all tt test test-model test-scripts setup layout core core_diff plot hold hold-converged records \
+.PHONY: all tt test test-model test-scripts setup layout core core_diff plot hold hold-converged p1db-converged records \
 	records-model records-transistors sparams datasheet setup-datasheet clean $(BENCHES) $(BENCHES_DIFF)
 
 # P1dB printed by the last whole runs at tt and ss_hot, for the constant-power checks in CI and make hold
@@ -134,16 +134,25 @@ hold-converged: layout
 	for p in $$pids; do wait $$p || status=1; done; \
 	grep -H "drop_db\|pin_dbm\|gain_change_db" $(RECORDS)/hold/*.log; exit $$status
 
+# P1dB of sweeps at reltol 1e-4, tt and ss_hot, switch and pair, which the datasheet quotes beside
+# the sign-off's
+p1db-converged: layout
+	signoff sim $(SERWELL) p1db --corner tt,ss_hot --samples 0 --at tol=1e-4 -j 2 --out $(RECORDS)/converged/serwell
+	signoff sim $(SERWELL_DIFF) dp1db --corner tt,ss_hot --samples 0 --at tol=1e-4 -j 2 --out $(RECORDS)/converged/serwell_diff
+
 # DATASHEET
 # Last whole run, or a saved one
 DATASHEET_RUN ?= build/signoff/serwell
 DATASHEET_CORE ?= build/signoff/sw_core
+DATASHEET_DIFF_RUN ?= build/signoff/serwell_diff
+DATASHEET_DIFF_CORE ?= build/signoff/sw_core_diff
 
 setup-datasheet: setup
 	@python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
 
 datasheet: setup-datasheet
-	python3 scripts/datasheet.py --signoff $(DATASHEET_RUN) --core $(DATASHEET_CORE)
+	python3 scripts/datasheet.py --signoff $(DATASHEET_RUN) --core $(DATASHEET_CORE) \
+		--diff-signoff $(DATASHEET_DIFF_RUN) --diff-core $(DATASHEET_DIFF_CORE)
 
 plot: $(GDS) $(GDS_DIFF)
 	$(PYTHON_EXE) layout/plot.py

@@ -3,6 +3,7 @@ Design review
 
 The architecture plan was reviewed before the design (R1 to R8), and the first cut was reviewed in
 the same way (R9 to R16). P1 and P2 are the project's own cases from a second review of the plan.
+D1 to D4 come from the third round, on the differential variant.
 Each row gives the failing case, its severity, what was done, and the bench, figure or run that
 shows where it stands. The figures quoted come from the runs named in the README's results.
 
@@ -131,10 +132,52 @@ shows where it stands. The figures quoted come from the runs named in the README
      - records/compression_tt.csv and compression_ss_hot.csv (doc/records.md), and the datasheet's
        ratings. Stated
    * - P4
-     - The model's P1dB estimate, the outer devices' gate limit, reads 0 to 1.9 dB above the
-       transistors' P1dB, worst at ss_cold
+     - The model's P1dB estimate, the outer devices' gate limit, read 0 to 1.9 dB above the
+       transistors' P1dB, worst at ss_cold. With the driver's outputs doubled for the pair it reads
+       0.2 dB under to 0.8 dB over
      - low
      - None. The held steps show txi's mean rising from 0.40 to 0.78 V near P1dB, which takes the
        overdrive of the on TX series device. The model carries no such bias shift, and the estimate
        is printed as a guide and never replaces the transient sweep
      - doc/model.md. Stated
+   * - D1
+     - With the .sp ports in the order TXP, ANTP, RXP, TXN, ANTN, RXN, scikit-rf's se2gmm(p=3)
+       pairs the wrong ports: two halves with |S(ANT,TX)| = 0.85 give |Sdd21| = 0 and a false
+       |Sdd11|, and every differential row and the mode conversion read the wrong pairs
+     - high
+     - The pair's decks number their ports TXP, TXN, ANTP, ANTN, RXP, RXN, and benches/dsparam.py,
+       the model and the Touchstone script take the mixed-mode figures from scikit-rf alone
+     - tests/test_dsparam.py: two identical halves give Sdd equal to a half's S at 100 ohm
+       differential and 25 ohm common mode, and the wrong order fails that test; tests/test_model.py
+       does the same for the model's pair. Met
+   * - D2
+     - A flat pair that repeats sw_core's labels lets Magic join the halves' nets of the same name
+       (txi of P to txi of N) or rename one copy, so the probes, the well diodes and LVS read nets
+       that do not exist
+     - high
+     - cells/sw_core_diff.spice names every net with its half's suffix and places each device as its
+       own instance. layout/sw_core_diff.py labels the halves with the same suffixes and the pins
+       TXP to RXN, with the shared lines on the axis. layout/extract.py stops on a device, a label or
+       a net of the cell that is missing from the netlist it writes
+     - LVS of sw_core_diff (80 devices, 13 ports), extract.py's checks (each stop was seen once on an
+       altered netlist, doc/layout_diff.md), and the fault pair_pins_swapped.patch (the mirror
+       copy's TXN and RXN labels swapped), which LVS catches. Met
+   * - D3
+     - The pair's compression runs, twice the devices and a bias constant 1.95 times a half's, would
+       put CI near two hours
+     - high
+     - The pair's P1dB rows run at the corners, with mismatch judged on the balance rows. All four
+       compression decks start their held steps 0.4 dB under the staircase's crossing, which reads
+       0.15 to 0.6 dB high (doc/failures/10_held_step_start.md). serwell and serwell_diff run side
+       by side in make test
+     - dp1db took 203 to 571 s and dbody_float 645 and 882 s at ss_hot and ss_cold on a machine not
+       fully loaded. The whole CI time is in the README. Met
+   * - D4
+     - Tying the switching bench's states to the pair's bias constant would make each run 27 to 40
+       times longer
+     - medium
+     - The states stay 150 ns. A run with 3 us states on the pair at ss_cold was to move the final
+       level by less than 0.05 dB. It moved the RX level by 0.083 dB and the TX level by 0.032 dB:
+       the 0 dBm carrier moves VRF for microseconds (doc/failures/09_carrier_bias_drift.md)
+     - doc/switching_states.md. The 150 ns states read the larger loss at tt, ss_cold and ss_hot,
+       so the route rows judge the pair on the safe side. Unmet as stated, on signoff/pending

@@ -96,6 +96,20 @@ def relative(path):
 
 
 # SIGN-OFF RUN
+def values_lines(path):
+    """signoff's values.csv: (line number, entry) for each line after its header."""
+    if not path.is_file():
+        fail(path, "missing")
+    with open(path, newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or lines[0] != VALUES_COLUMNS:
+        fail(path, f"header is not {','.join(VALUES_COLUMNS)}")
+    for line_number, line in enumerate(lines[1:], 2):
+        if len(line) != len(VALUES_COLUMNS):
+            fail(path, f"line {line_number} has {len(line)} fields, not {len(VALUES_COLUMNS)}")
+        yield line_number, dict(zip(VALUES_COLUMNS, line))
+
+
 class Run:
     """The folder of one signoff run, with report.json, spec/values.csv and each bench's logs."""
 
@@ -122,17 +136,8 @@ class Run:
     # values.csv
     def read_values(self):
         path = self.folder / "spec" / "values.csv"
-        if not path.is_file():
-            fail(path, "missing")
-        with open(path, newline="") as handle:
-            lines = list(csv.reader(handle))
-        if not lines or lines[0] != VALUES_COLUMNS:
-            fail(path, f"header is not {','.join(VALUES_COLUMNS)}")
         values = []
-        for line_number, line in enumerate(lines[1:], 2):
-            if len(line) != len(VALUES_COLUMNS):
-                fail(path, f"line {line_number} has {len(line)} fields, not {len(VALUES_COLUMNS)}")
-            entry = dict(zip(VALUES_COLUMNS, line))
+        for line_number, entry in values_lines(path):
             entry["value"] = number(entry["value"], path, f"line {line_number}")
             if entry["row"] not in self.rows:
                 fail(path, f"line {line_number}: row '{entry['row']}' is in no limits or configuration file")
@@ -549,6 +554,74 @@ def plot_model(networks, sweep, corners, folder):
     return path
 
 
+def converged(folder, fields, key, corners=("tt", "ss_hot")):
+    """P1dB of the sweeps at reltol 1e-4 (make p1db-converged), from signoff sim's values.csv."""
+    path = Path(folder) / "spec" / "values.csv"
+    found = {}
+    for line_number, entry in values_lines(path):
+        if entry["row"] == "p1db_stretch":
+            where = entry["where"].split()
+            if "tol=1e-4" not in where[1:] and "tol=0.0001" not in where[1:]:
+                fail(path, f"line {line_number} is not at reltol 1e-4: '{entry['where']}'")
+            found[where[0]] = number(entry["value"], path, f"line {line_number}")
+    for corner in corners:
+        if corner not in found:
+            fail(path, f"has no p1db_stretch at {corner}")
+        fields[f"{key}.{corner}"] = formatted(found[corner], "dBm")
+    stamp = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc).strftime("%Y-%m-%d")
+    fields[f"{key}.run"] = f"sweep at reltol 1e-4, {relative(folder)} ({stamp})"
+
+
+def record_agreement(networks, corners, rows, run, folder, name, suffix):
+    """The largest difference between a Touchstone record's worst point in the band and the run's
+    row; a record of another netlist fails."""
+    largest = 0.0
+    for corner in corners:
+        for key, mode, (i, j), sign in RECORD_CHECKS:
+            network = networks[mode, corner]
+            band = sign * network.s_db[in_band(network.frequency.f / 1e9), i, j]
+            worst = max if "max" in rows[key] else min
+            bench, figure = rows[key]["figure"].split(".")
+            record, signed_off = worst(band), run.figure(bench, corner, figure, worst)
+            largest = max(largest, abs(record - signed_off))
+            if abs(record - signed_off) > RECORD_TOLERANCE_DB:
+                fail(folder / f"{name}_{mode}_{corner}.{suffix}",
+                     f"gives {key} {record:.3f} dB in the band, the {name} run {signed_off:.3f} dB: "
+                     "the record and the run are not of the same netlist")
+    return largest
+
+
+def run_fields(key, run, fields):
+    """What names a run in the sheet; returns the run for the file's first line."""
+    commit, how, date, date_how = run.identity()
+    open_items = run.open_items()
+    fields[f"run.{key}.tag"] = f"{key} run {commit}"
+    fields[f"run.{key}"] = (f"`signoff run signoff/{key}.toml`, signoff {run.report['version']}, "
+                            f"commit {commit} ({how}), {date} ({date_how}), "
+                            f"verdict SIGNOFF {run.report['verdict']}")
+    fields[f"run.{key}.open"] = "nothing is open" if not open_items else "open: " + ", ".join(open_items)
+    return f"{key} {relative(run.folder)} (commit {commit}, {date})"
+
+
+def drawn_fields(run, config, cell, prefix, source, fields):
+    """A drawn cell's area against the project's goal, and its DRC and LVS results."""
+    area = run.report["figures"].get(f"{cell}.area_um2")
+    if area is None:
+        fail(run.report_path, f"has no figure {cell}.area_um2")
+    goal = [g for g in config.get("goal", []) if g.get("figure") == f"{cell}.area_um2"]
+    fields[f"{prefix}area.value"] = f"{area:,.0f}"
+    fields[f"{prefix}area.goal"] = f"≤ {goal[0]['max']:,.0f} (project goal)" if goal else DASH
+    fields[f"{prefix}area.source"] = source
+    for check in ("drc", "lvs"):
+        items = run.report.get("checks", {}).get(check, {}).get("items", [])
+        if not items:
+            fail(run.report_path, f"has no {check} result")
+        statuses = {item["status"] for item in items}
+        fields[f"{prefix}core.{check}_status"] = {"pass": "passed", "fail": "failed"}.get(statuses.pop(), "is open") \
+            if len(statuses) == 1 else "is mixed"
+        fields[f"{prefix}core.{check}"] = "; ".join(item["text"] for item in items)
+
+
 # THE PAIR
 def differential(network):
     """The differential 3-port (TX, ANT, RX at 100 ohm) of a record of the pair."""
@@ -592,15 +665,7 @@ def pair_fields(arguments, fields, corners, folder):
     core = Run(ROOT / arguments.diff_core, core_config, core_rows)
     runs = []
     for key, run in (("serwell_diff", pair), ("sw_core_diff", core)):
-        commit, how, date, date_how = run.identity()
-        open_items = run.open_items()
-        fields[f"run.{key}.tag"] = f"{key} run {commit}"
-        fields[f"run.{key}"] = (f"`signoff run signoff/{key}.toml`, signoff {run.report['version']}, "
-                                f"commit {commit} ({how}), {date} ({date_how}), "
-                                f"verdict SIGNOFF {run.report['verdict']}")
-        fields[f"run.{key}.open"] = ("nothing is open" if not open_items
-                                     else "open: " + ", ".join(open_items))
-        runs.append(f"{key} {relative(run.folder)} (commit {commit}, {date})")
+        runs.append(run_fields(key, run, fields))
     source = ("extracted pair, schematic driver and ladder" if pair.netlist() == "sw_core_diff"
               else "schematic")
     source += f"; {fields['run.serwell_diff.tag']}"
@@ -618,41 +683,16 @@ def pair_fields(arguments, fields, corners, folder):
     row_fields(core, "diff.core", core_rows["il_tx_core_diff"], core.wheres("il_tx_core_diff", corners),
                core_source, fields)
     fields["diff.balance.table"] = balance_table(pair, rows, corners)
+    converged(ROOT / arguments.converged / "serwell_diff", fields, "diff.conv")
 
-    area = core.report["figures"].get("sw_core_diff.area_um2")
-    if area is None:
-        fail(core.report_path, "has no figure sw_core_diff.area_um2")
-    goal = [g for g in core_config.get("goal", []) if g.get("figure") == "sw_core_diff.area_um2"]
-    fields["diff.area.value"] = f"{area:,.0f}"
-    fields["diff.area.goal"] = f"≤ {goal[0]['max']:,.0f} (project goal)" if goal else DASH
-    fields["diff.area.source"] = core_source
-    for check in ("drc", "lvs"):
-        items = core.report.get("checks", {}).get(check, {}).get("items", [])
-        if not items:
-            fail(core.report_path, f"has no {check} result")
-        statuses = {item["status"] for item in items}
-        fields[f"diff.core.{check}_status"] = {"pass": "passed", "fail": "failed"}.get(statuses.pop(), "is open") \
-            if len(statuses) == 1 else "is mixed"
+    drawn_fields(core, core_config, "sw_core_diff", "diff.", core_source, fields)
 
     # Touchstone records of the pair, read as differential 3-ports
     sparams = ROOT / arguments.sparams
     networks = {(mode, corner): differential(read_touchstone(sparams / f"serwell_diff_{mode}_{corner}.s6p", 6))
                 for mode in SPARAM_MODES for corner in corners}
-    largest = 0.0
-    for corner in corners:
-        for key, mode, (i, j), sign in RECORD_CHECKS:
-            network = networks[mode, corner]
-            band = sign * network.s_db[in_band(network.frequency.f / 1e9), i, j]
-            worst = max if "max" in rows[key] else min
-            bench, name = rows[key]["figure"].split(".")
-            record, signed_off = worst(band), pair.figure(bench, corner, name, worst)
-            largest = max(largest, abs(record - signed_off))
-            if abs(record - signed_off) > RECORD_TOLERANCE_DB:
-                fail(sparams / f"serwell_diff_{mode}_{corner}.s6p",
-                     f"gives {key} {record:.3f} dB in the band, the serwell_diff run {signed_off:.3f} dB: "
-                     "the record and the run are not of the same netlist")
-    fields["diff.records.agreement"] = ("to 0.001 dB or better" if largest < 0.001
-                                        else f"within {largest:.3f} dB")
+    largest = record_agreement(networks, corners, rows, pair, sparams, "serwell_diff", "s6p")
+    fields["diff.records.agreement"] = "to 0.001 dB or better" if largest < 0.001 else f"within {largest:.3f} dB"
     pictures = plot_sparams(networks, corners, rows, folder, "datasheet_diff_", "Sdd",
                             {"loss": "Differential insertion loss", "reflection": "Differential reflection at ANT",
                              "isolation": "Differential TX-to-RX isolation, TX mode"})
@@ -707,6 +747,8 @@ def main():
     parser.add_argument("--diff-signoff", default="build/signoff/serwell_diff", help="serwell_diff's sign-off folder")
     parser.add_argument("--diff-core", default="build/signoff/sw_core_diff", help="sw_core_diff's sign-off folder")
     parser.add_argument("--diff-layout", default="doc/sw_core_diff_layout.png")
+    parser.add_argument("--converged", default="build/records/converged",
+                        help="folder of make p1db-converged's runs, serwell/ and serwell_diff/")
     parser.add_argument("--template", default="doc/datasheet.md.in")
     parser.add_argument("--output", default="doc/datasheet.md")
     arguments = parser.parse_args()
@@ -738,15 +780,7 @@ def generate(arguments):
     fields = {}
     runs = []
     for key, run in (("serwell", serwell), ("sw_core", core)):
-        commit, how, date, date_how = run.identity()
-        open_items = run.open_items()
-        fields[f"run.{key}.tag"] = f"{key} run {commit}"
-        fields[f"run.{key}"] = (f"`signoff run signoff/{key}.toml`, signoff {run.report['version']}, "
-                                f"commit {commit} ({how}), {date} ({date_how}), "
-                                f"verdict SIGNOFF {run.report['verdict']}")
-        fields[f"run.{key}.open"] = ("nothing is open" if not open_items
-                                     else "open: " + ", ".join(open_items))
-        runs.append(f"{key} {relative(run.folder)} (commit {commit}, {date})")
+        runs.append(run_fields(key, run, fields))
 
     drawn = serwell.netlist()
     serwell_source = "extracted core, schematic driver and ladder" if drawn == "sw_core" else "schematic"
@@ -787,6 +821,7 @@ def generate(arguments):
         fail(serwell.folder / "spec" / "values.csv", f"p1db has {len(samples)} samples, not {rows['p1db']['samples']}")
     sample_values = row_fields(serwell, "p1db_samples", rows["p1db"], samples, serwell_source, fields)
     fields["p1db_samples.typ"] = formatted(np.mean(list(sample_values.values())), "dBm")
+    converged(ROOT / arguments.converged / "serwell", fields, "conv")
     row_fields(serwell, "idd", rows["idd"], serwell.wheres("idd", corners), serwell_source, fields)
     at = rows["idd"].get("at", {})
     fields["idd.at"] = " and ".join(f"{' and '.join(f'{v:g}' for v in at[name])} {'V' if name == 'vdd' else 'C'}"
@@ -795,21 +830,7 @@ def generate(arguments):
     row_fields(core, "core", core_rows["il_tx_core"], core.wheres("il_tx_core", corners), core_source, fields)
 
     # core area against the project's goal
-    area = core.report["figures"].get("sw_core.area_um2")
-    if area is None:
-        fail(core.report_path, "has no figure sw_core.area_um2")
-    goal = [g for g in core_config.get("goal", []) if g.get("figure") == "sw_core.area_um2"]
-    fields["area.value"] = f"{area:,.0f}"
-    fields["area.goal"] = f"≤ {goal[0]['max']:,.0f} (project goal)" if goal else DASH
-    fields["area.source"] = core_source
-    for check in ("drc", "lvs"):
-        items = core.report.get("checks", {}).get(check, {}).get("items", [])
-        if not items:
-            fail(core.report_path, f"has no {check} result")
-        statuses = {item["status"] for item in items}
-        fields[f"core.{check}_status"] = {"pass": "passed", "fail": "failed"}.get(statuses.pop(), "is open") \
-            if len(statuses) == 1 else "is mixed"
-        fields[f"core.{check}"] = "; ".join(item["text"] for item in items)
+    drawn_fields(core, core_config, "sw_core", "", core_source, fields)
 
     # more figures from the logs
     def spread(bench, name, unit, wheres=corners):
@@ -846,20 +867,7 @@ def generate(arguments):
     networks = {(mode, corner): read_touchstone(sparams / f"serwell_{mode}_{corner}.s3p")
                 for mode in SPARAM_MODES for corner in corners}
     # the records must be of the netlist that the run signed off
-    largest = 0.0
-    for corner in corners:
-        for key, mode, (i, j), sign in RECORD_CHECKS:
-            network = networks[mode, corner]
-            band = sign * network.s_db[in_band(network.frequency.f / 1e9), i, j]
-            worst = max if "max" in rows[key] else min
-            bench, name = rows[key]["figure"].split(".")
-            record = worst(band)
-            signed_off = serwell.figure(bench, corner, name, worst)
-            largest = max(largest, abs(record - signed_off))
-            if abs(record - signed_off) > RECORD_TOLERANCE_DB:
-                fail(sparams / f"serwell_{mode}_{corner}.s3p",
-                     f"gives {key} {record:.3f} dB in the band, the serwell run {signed_off:.3f} dB: "
-                     "the record and the run are not of the same netlist")
+    largest = record_agreement(networks, corners, rows, serwell, sparams, "serwell", "s3p")
     fields["records.agreement"] = ("to 0.001 dB or better" if largest < 0.001
                                    else f"within {largest:.3f} dB")
     isolate = {"tx_ant": [], "ant_rx": [], "tx_rx": []}

@@ -200,6 +200,21 @@ class RecordInputs(Case):
         self.assertInputError("line 6, il_tx_db: '' is not a number", datasheet.read_model_sweep, path,
                               ["tt", "ss_hot"])
 
+    def test_converged(self):
+        fields = {}
+        datasheet.converged(CASES / "converged", fields, "conv")
+        self.assertEqual((fields["conv.tt"], fields["conv.ss_hot"]), ("22.66", "21.17"))
+
+    def test_converged_corner_missing(self):
+        folder = self.copy() / "converged"
+        self.edit(folder / "spec" / "values.csv", r"^p1db_stretch,ss_hot tol=0\.0001,21\.1688,dBm,schematic\n", "")
+        self.assertInputError("has no p1db_stretch at ss_hot", datasheet.converged, folder, {}, "conv")
+
+    def test_converged_at_the_default_tolerance(self):
+        folder = self.copy() / "converged"
+        self.edit(folder / "spec" / "values.csv", r"^p1db_stretch,tt tol=0\.0001,", "p1db_stretch,tt,")
+        self.assertInputError("line 2 is not at reltol 1e-4", datasheet.converged, folder, {}, "conv")
+
     def test_placeholder_unknown(self):
         template = Path("datasheet.md.in")
         self.assertEqual(datasheet.fill("{{ a }} and {{b}}", {"a": "1", "b": "2"}, template), "1 and 2")

@@ -7,6 +7,11 @@ and gate follow the RF swing and no junction forward-biases on the negative half
 the TX-mode input P1dB far above the 14 dBm that the specification asks for, where a plain bulk switch
 compresses.
 
+Serwell also comes as a differential pair, serwell_diff, for a differential power amplifier and
+low-noise amplifier without a balun. It is two copies of the drawn core, a P half and an N half drawn
+as mirror images about an axis that carries their shared gate, VRF and VDNW lines, with one driver
+and one bias ladder. Each RF pin is 50 ohm to VSS, so each pair is 100 ohm differential.
+
 ## Getting started
 
 On a fresh machine with the SKY130 kit, ngspice, Magic, netgen, KLayout and the `signoff` command,
@@ -14,12 +19,13 @@ these commands do all the set-up and the work:
 
     make               # every bench at the typical corner (installs scikit-rf and gdstk if missing)
     make test-model    # the model's own tests
-    make test-scripts  # the record scripts' and the datasheet generator's tests
-    make test          # the pending list, then the whole sign-off of both configurations
+    make test-scripts  # the record scripts', the mixed-mode post script's and the datasheet generator's tests
+    make test          # the pending list, then the whole sign-off of all four configurations
 
-`make` draws the core, extracts it, and runs each bench once at tt. `make test` runs the benches
-that no row reads, prints signoff/pending, and then runs `signoff run` on signoff/sw_core.toml and
-signoff/serwell.toml (see Sign-off below).
+`make` draws the core and the pair, extracts them, and runs each bench once at tt. `make test` runs
+the benches that no row reads, prints signoff/pending, and then runs `signoff run` on
+signoff/sw_core.toml and signoff/sw_core_diff.toml, then on signoff/serwell.toml and
+signoff/serwell_diff.toml side by side (see Sign-off below).
 
 ## Block diagram
 
@@ -57,38 +63,89 @@ schematic.
 
 ![sw_core](doc/sw_core_layout.png)
 
+The pair:
+
+```
+             P half: sw_core's arms, blocks and feeds, every net suffixed _p
+  TXP o--||--txi_p--[ M_TS ]--anti_p--||--o ANTP
+             TX shunt      anti_p--[ M_RS1 ] rxm_p [ M_RS2 ]--rxi_p--||--o RXP
+                                                              RX shunt
+  ------ axis: G_TXS G_RXS G_TXH G_RXH, VRF, VDNW, VSS, each at equal length to both halves ------
+  TXN o--||--txi_n--[ M_TS ]--anti_n--||--o ANTN
+             TX shunt      anti_n--[ M_RS1 ] rxm_n [ M_RS2 ]--rxi_n--||--o RXN
+                                                              RX shunt
+             N half: the P half's mirror image, every net suffixed _n
+  sw_driver (one): MODE, EN --> the four gate lines, each driving the arms of both halves
+                   (output inverters 4 over 2 um)
+  sw_bias (one):   VRF and VDNW for both halves
+```
+
+| pin | meaning |
+|---|---|
+| TXP, TXN, ANTP, ANTN, RXP, RXN | RF, 50 ohm each, DC-blocked inside; each pair 100 ohm differential |
+| MODE, EN, VDD, VSS | as the single-ended switch; one decode drives both halves |
+
+sw_core_diff places both halves' arms, blocks and feeds directly, every net named with its half's
+suffix (txi_p, b_ts_n), so that the drawn pair extracts by name, and each device draws its own
+mismatch. layout/sw_core_diff.py draws sw_core and its mirror image as one flat cell
+(doc/layout_diff.md).
+
+![sw_core_diff](doc/sw_core_diff_layout.png)
+
 ## Results
 
-The whole sign-off was run by `.ci/run` on a clean clone of commit b460225 on 2026-12-24, and took
-29 min 54 s on 8 cores. sw_core and serwell both ended SIGNOFF PASS, and all three faults were
-caught. Every figure but the model's equals the run of commit 84e7816, since the circuit has not
-changed. Every figure below is on the extracted core, with the driver and the ladder as schematics.
-signoff marks each row "met on the schematic" because those two blocks are not drawn. Band figures
-are the worst point of 3.1 to 4.8 GHz.
+The whole sign-off, `make test` on the work tree of commit 1d3daca, ran on 2026-12-24 and took
+31 min 40 s on 8 cores, with serwell and serwell_diff side by side. All four configurations ended
+SIGNOFF PASS, and all five faults were caught. The figures below are from that run (its folders,
+build/runs/*_1d3daca, are not committed). Every figure is on the extracted core or pair, with the
+driver and the ladder as schematics. signoff marks each row "met on the schematic" because those two
+blocks are not drawn. Band figures are the worst point of 3.1 to 4.8 GHz.
 
-| row (limit) | tt | worst | where |
-|---|---|---|---|
-| TX-to-ANT insertion loss (<= 2.0 dB) | 1.17 dB | 1.43 dB | ss_hot |
-| ANT-to-RX insertion loss (<= 2.5 dB) | 1.58 dB | 1.98 dB | ss_hot |
-| TX-to-RX isolation, TX mode (>= 25 dB) | 32.3 dB | 30.3 dB | ss_hot |
-| ANT reflection, TX mode (<= -9 dB) | -11.1 dB | -11.0 dB | ss_hot |
-| TX-mode input P1dB at 4 GHz (>= 14 dBm) | 22.49 dBm, 22.44 to 22.54 in 30 samples | 20.96 dBm | ss_hot |
-| P1dB over the shorted netlist (>= 3 dB) | 8.34 dB | 7.59 dB | ss_cold |
-| supply current, tt at 1.62/1.98 V and -40/85 C (<= 40 uA) | 17.5 to 22.8 uA | 22.8 uA | 1.98 V, -40 C |
-| route TX, level at ANT after a MODE edge (>= -2.0 dB) | -1.13 dB | -1.38 dB | ss_hot |
-| route RX, level at RX after a MODE edge (>= -2.5 dB) | -1.54 dB | -1.93 dB | ss_hot |
-| drawn core alone, TX loss (<= 2.0 dB, sw_core.toml) | 1.16 dB | 1.43 dB | ss_hot |
-| model against transistors, 4 GHz (<= 0.3 dB) | 0.0031 dB | 0.0045 dB | ff_hot |
-| stretch: P1dB (>= 16 dBm) | 22.49 dBm | 20.96 dBm | ss_hot |
-| stretch: switching time to 90 % (<= 20 ns) | 12.0 ns | 19.9 ns | ss_cold |
+The driver's output inverters went from 2 over 1 um to 4 over 2 um, since each output now drives
+the arms of both halves in the pair (doc/failures/08_driver_two_arms.md). The single-ended switch
+shares it. Against the run of b460225 that moved the switching time at ss_cold from 19.9 to 13.4 ns,
+the RX loss at tt from 1.58 to 1.59 dB, and P1dB at ss_hot from 20.96 to 21.41 dBm; the compression
+sweeps now start their held steps 0.4 dB under the staircase's crossing, which moved P1dB by 0.03 dB
+or less (doc/failures/10_held_step_start.md).
+
+| row (limit) | switch, tt | switch, worst | pair, tt | pair, worst |
+|---|---|---|---|---|
+| TX-to-ANT insertion loss (<= 2.0 dB) | 1.17 dB | 1.44 dB, ss_hot | 1.18 dB | 1.44 dB, ss_hot |
+| ANT-to-RX insertion loss (<= 2.5 dB) | 1.59 dB | 1.99 dB, ss_hot | 1.62 dB | 2.02 dB, ss_hot |
+| TX-to-RX isolation, TX mode (>= 25 dB) | 32.3 dB | 30.3 dB, ss_hot | 32.3 dB | 30.3 dB, ss_hot |
+| ANT reflection, TX mode (<= -9 dB) | -11.1 dB | -11.0 dB, ss_hot | -11.1 dB | -11.0 dB, ss_hot |
+| TX-mode input P1dB at 4 GHz (>= 14 dBm; pair: total of two antiphase sources) | 22.84 dBm, 22.80 to 22.85 in 30 samples | 21.41 dBm, ss_hot | 25.73 dBm | 24.23 dBm, ss_hot |
+| P1dB over the shorted netlist (>= 3 dB) | 8.67 dB | 8.61 dB, ss_cold | 8.65 dB | 8.65 dB, tt |
+| supply current, tt at 1.62/1.98 V and -40/85 C (<= 40 uA) | 17.6 to 22.8 uA | 22.8 uA, 1.98 V, -40 C | 17.5 to 22.7 uA | 22.7 uA, 1.98 V, -40 C |
+| route TX, level at ANT after a MODE edge (>= -2.0 dB) | -1.13 dB | -1.37 dB, ss_hot | -1.13 dB | -1.38 dB, ff_hot |
+| route RX, level at RX after a MODE edge (>= -2.5 dB) | -1.54 dB | -1.93 dB, ss_hot | -1.56 dB | -1.95 dB, ss_hot |
+| drawn core or pair alone, TX loss (<= 2.0 dB) | 1.16 dB | 1.43 dB, ss_hot | 1.18 dB | 1.44 dB, ss_hot |
+| model against transistors, 4 GHz (<= 0.3 dB) | 0.0025 dB | 0.0038 dB, ff_hot | 0.016 dB | 0.018 dB, ff_hot |
+| stretch: P1dB (>= 16 dBm) | 22.84 dBm | 21.41 dBm, ss_hot | 25.73 dBm | 24.23 dBm, ss_hot |
+| stretch: switching time to 90 % (<= 20 ns) | 8.7 ns | 13.4 ns, ss_cold | 10.3 ns | 16.1 ns, ss_cold |
+| project: TX-to-RX isolation, RX mode (>= 25 dB) | 26.9 dB | 25.1 dB, ss_hot | 26.9 dB | 25.1 dB, ss_hot |
+| project: ANT reflection, RX mode (<= -9 dB) | -10.2 dB | -9.9 dB, ss_hot | -10.1 dB | -9.9 dB, ss_hot |
+
+The pair's balance, over 30 mismatch samples at tt (project rows, targets 0.2 dB, 2 degrees and
+-30 dB): amplitude difference of the halves at most 0.0045 dB (TX path) and 0.0061 dB (RX path),
+phase at most 0.008 and 0.010 degrees, and mode conversion Sdc21 and Scd21 at most -72.7 and
+-70.6 dB. The pair's loss reads 0.01 to 0.04 dB above a half's: in differential mode VRF and VDNW
+are virtual grounds, so each half's feeds stand straight across its nodes (doc/layout_diff.md). Its
+P1dB at ss_hot is 2.8 dB above a half's, 0.2 dB short of the ideal 3 dB, as the two halves'
+rectified currents add on the shared VRF. The pair's drawn area is 56,745 um² against the project's
+goal of 65,000 um².
 
 P1dB is printed only from a settled pair of 0.25 dB steps that straddle the 1 dB fall. The staircase
 runs up to its first 1 dB fall, then each step near the fall is held until the means of txi, txb and
 the outer bodies move less than 2 mV between two windows of half the corner's bias time constant
-(0.50 us at ff to 0.78 us at ss_hot, measured in the deck). The staircase's own crossing reads 0.2 to
-0.4 dB higher (p1db_staircase_dbm). A 5 us constant-power run at the printed P1dB drops 1.00 to 1.02 dB
-from small signal at tt and ss_hot (doc/p1db_hold.md). At 14 dBm the outer off devices' body shares
-are 0.85 to 0.90 and their stack splits 0.49 to 0.52.
+(measured in the deck: 0.50 us at ff to 0.78 us at ss_hot for a half, 0.95 to 1.47 us for the pair,
+whose twelve DC blocks charge from one ladder). The held steps start 0.4 dB under the staircase's own
+crossing, which reads 0.15 to 0.6 dB high (p1db_staircase_dbm). In make test a constant-power run at
+the printed P1dB at tt drops 1.021 dB from small signal for a half (5 us) and 1.001 dB for the pair
+(8 us). At ngspice's tighter reltol of 1e-4 the same holds drop 1.03 to 1.08 dB at every corner, and
+sweeps at 1e-4 read P1dB 0.07 to 0.24 dB lower at tt and ss_hot; doc/p1db_hold.md holds those runs and the datasheet quotes the sweeps at
+1e-4 beside the sign-off's. At 14 dBm the outer off devices' body shares are 0.85 to 0.90 and their
+stack splits 0.50 to 0.52, in a half and in the pair.
 
 The compression curves (doc/records.md) show where the kit's models stop being valid. Their range for
 nfet_01v8 is 1.95 V across any two terminals and 0.3 V of forward body bias. The outer TX shunt
@@ -102,9 +159,11 @@ under the 150 fF budget. The capacitance-only extraction leaves out the RF paths
 From the drawn squares (doc/layout.md), metal and vias add 0.19 ohm from txi to anti and 0.28 ohm
 from anti to rxi, worth about 0.02 dB on each loss row. The diffusion contacts, at the tech file's
 185 ohm a licon, add 1.4 and 2.1 ohm that the device model does not carry either. That is about 0.12
-and 0.17 dB, which still leaves both loss rows met. Most of the run's CPU time goes to compression,
-in 35 p1db sweeps of 3.5 to 5 minutes each and five body_float runs of 5 to 7.5 minutes. The
-S-parameter, supply, decode and switching benches take under 5 minutes together.
+and 0.17 dB, which still leaves both loss rows met. Most of the run's CPU time goes to compression:
+35 p1db sweeps and five body_float runs for the switch, five dp1db sweeps and five dbody_float runs
+for the pair. On a machine alone a dp1db sweep took 3.4 to 9.5 minutes and a dbody_float run 11 and
+15 minutes at ss_hot and ss_cold (doc/failures/10_held_step_start.md); side by side in make test the
+longest single run, dbody_float at ss_cold, sets the pace.
 
 ## Sign-off
 
@@ -114,10 +173,12 @@ everything that failed stands on signoff/pending, the list of every figure not m
 built yet, which `make test` prints. `.ci/run` installs what the project uses (scikit-rf, gdstk and
 matplotlib from PyPI) and calls `make test-model`, `make test-scripts` and `make test`.
 
-There are two configurations. signoff/serwell.toml (kind models) holds every row of the specification
-on the whole switch, with sw_core extracted and the driver and ladder as schematics.
+There are four configurations. signoff/serwell.toml (kind models) holds every row of the
+specification on the whole switch, with sw_core extracted and the driver and ladder as schematics.
 signoff/sw_core.toml (kind analog) holds the drawn core: DRC in the kit's KLayout deck and Magic's
-full rules, LVS against cells/sw_core.spice, and one row on the core alone. Both include their locked
+full rules, LVS against cells/sw_core.spice, and one row on the core alone. signoff/serwell_diff.toml
+and signoff/sw_core_diff.toml do the same for the pair, with the drawn pair sw_core_diff as the
+listed leaf, and add the project's balance rows at 30 mismatch samples. All four include their locked
 limits files.
 
 The extraction signed off is the project's own. layout/extract.py takes Magic's netlist of the GDS,
@@ -126,7 +187,7 @@ places the kit's well diodes at the drawn wells (benches/wells.inc and the inclu
 script writes). Extraction is capacitance only. The RF paths are wide stacked metal, and the layout
 script prints their resistance from the drawn squares (see Results).
 
-Three planted faults, each a patch that signoff applies to a copy, show that the checks catch a
+Five planted faults, each a patch that signoff applies to a copy, show that the checks catch a
 designer's slip:
 
 | fault | slip | caught by |
@@ -134,6 +195,8 @@ designer's slip:
 | tests/faults/ladder_top_copied.patch | the ladder's top resistor copied from the bottom one | supply current (idd) |
 | tests/faults/ladder_upside_down.patch | the ladder drawn upside down, which puts VRF at 1.4 V and takes the model's R_on of the TX series device from 6.8 ohm to 29 kohm at tt | TX loss (il_tx) |
 | tests/faults/layout_slip.patch | the resistors' rpm implant left out | LVS (sw_core.toml), while both DRC decks pass |
+| tests/faults/pair_pins_crossed.patch | the pair wired into serwell_diff with the N half's TX and RX pins swapped, which no layout check sees | differential TX loss (il_tx, serwell_diff.toml) |
+| tests/faults/pair_pins_swapped.patch | the mirror copy drawn with its TXN and RXN labels swapped | LVS (sw_core_diff.toml) |
 
 Serwell has no synthesised logic, so it has no logic fault and no OpenROAD flow. The driver's decode
 is a few NAND2 gates and inverters at transistor level, and the decode bench checks it against
@@ -146,46 +209,60 @@ model/serwell_model.py is the switch as a small network of the on devices' R_on,
 C_off, each node's capacitance to ground, the DC blocks and the bypasses, in TX and RX mode. It gives
 loss, isolation and return loss over frequency, and a P1dB estimate from the gate and junction limits
 of the outer off devices. The model bench fits it at each corner to the circuit that the S-parameter
-rows judge and compares its losses at 4 GHz with the transistors' (doc/model.md). `make test-model`
-runs its tests on the cases in tests/cases/.
+rows judge and compares its losses at 4 GHz with the transistors' (doc/model.md). For the pair it
+fits each half on its own half of the drawn pair, with the other half's pins in 50 ohm, sets the two
+side by side and takes their differential loss through scikit-rf's se2gmm (dmodel). `make
+test-model` runs its tests on the cases in tests/cases/.
 
 | command | what it does |
 |---|---|
-| `make` | the layout, its extraction and every bench once at tt (no mismatch samples) |
-| `make test` | the benches that no row reads, the pending list, then `signoff run` on both configurations |
-| `make layout` | build/layout: the GDS, the wells include and the extracted netlist |
+| `make` | the layouts, their extraction and every bench once at tt (no mismatch samples) |
+| `make test` | the benches that no row reads, the pending list, then `signoff run` on all four configurations |
+| `make layout` | build/layout: the GDS, the wells include and the extracted netlist of the core and the pair |
 | `make test-model` | the model's tests (also run by `.ci/run`) |
-| `make test-scripts` | the tests of the record scripts and the datasheet generator (also run by `.ci/run`) |
-| `make hold` | the constant-power check of P1dB at tt and ss_hot (doc/p1db_hold.md), outside CI |
-| `make sparams` | Touchstone files of the TX, RX and isolate modes at every corner, build/sparams/ |
+| `make test-scripts` | the tests of the record scripts, the pair's post script and the datasheet generator (also run by `.ci/run`) |
+| `make hold` | the constant-power check of P1dB at tt and ss_hot, switch and pair (doc/p1db_hold.md), outside CI |
+| `make hold-converged` | the same check at reltol 1e-4, every corner, switch and pair, at the P1dB of the last whole runs, outside CI |
+| `make sparams` | Touchstone files of the TX, RX and isolate modes at every corner, switch (.s3p) and pair (.s6p), build/sparams/ |
 | `make records` | the model's sweeps (records/model_sweep.csv) and the transistors' compression curves at tt and ss_hot (records/compression_*.csv), outside CI (doc/records.md) |
 | `make datasheet` | doc/datasheet.md and its curves, from the last whole run and the records |
-| `make plot` | doc/sw_core_layout.png, with KLayout's Python module ($PYTHON_EXE) |
+| `make plot` | doc/sw_core_layout.png and doc/sw_core_diff_layout.png, with KLayout's Python module ($PYTHON_EXE) |
 
 ## Repository
 
 - `cells/` holds one block a file in hand-written SPICE: the arms sw_tx_series, sw_rx_series,
-  sw_tx_shunt, sw_rx_shunt, their parent sw_core, sw_driver (with sw_driver.v), sw_bias and the top
-  level serwell.
-- `layout/` holds sw_core.py (gdstk), extract.py (the extraction signed off) and plot.py.
+  sw_tx_shunt, sw_rx_shunt, their parent sw_core, the pair sw_core_diff, sw_driver (with
+  sw_driver.v), sw_bias and the top levels serwell and serwell_diff.
+- `layout/` holds sw_core.py and sw_core_diff.py (gdstk), extract.py (the extraction signed off, of
+  either) and plot.py.
 - `model/` holds serwell_model.py, the switch model.
 - `benches/` holds plain ngspice decks: sparam_tx, sparam_rx, core (with sparam.py), p1db and
-  body_float (compress_net.inc, compress_sweep.inc), p1db_hold, idd, switching (switching.py),
-  decode, device, the model bench (model.py and its model_*.inc), and the record benches
-  sparam_modes (touchstone.py) and compress_curve (compress_curve.py).
-- `signoff/` holds the two configurations, their locked limits files and the pending list.
+  body_float (compress_net.inc, compress_sweep.inc), p1db_hold (compress_hold.inc), idd
+  (idd_measure.inc), switching (switching_measure.inc, switching.py), decode, device, the model
+  bench (model.py, model_net.inc), and the record benches sparam_modes (sparam_modes.inc,
+  touchstone.py) and compress_curve (compress_curve.py). The pair's decks share those includes:
+  dsparam_tx, dsparam_rx, core_diff and dbalance (dsparam_net.inc, dsparam.py), dp1db, dbody_float
+  and dp1db_hold (compress_net_diff.inc), didd, dswitching, dsparam_modes and the model bench's
+  pair mode.
+- `signoff/` holds the four configurations, their locked limits files and the pending list.
 - `records/` holds results and configurations of runs outside CI (corner crossings, model sweeps,
   compression curves).
-- `tests/` holds the tests of the model (test_model.py), of the record scripts (test_records.py) and
-  of the datasheet generator (test_datasheet.py), their inputs in cases/, and the planted faults in
-  faults/.
+- `tests/` holds the tests of the model (test_model.py), of the record scripts (test_records.py), of
+  the pair's mixed-mode post script (test_dsparam.py) and of the datasheet generator
+  (test_datasheet.py), their inputs in cases/, and the planted faults in faults/.
 - `doc/` holds datasheet.md and its curves (written by scripts/datasheet.py from datasheet.md.in),
-  design_review.rst (the review table), model.md, records.md, layout.md, crossings.md, p1db_hold.md
-  and failures/ (one short note for each design failure).
+  design_review.rst (the review table), model.md, records.md, layout.md, layout_diff.md,
+  crossings.md, p1db_hold.md, switching_states.md and failures/ (one short note for each design
+  failure).
 - `scripts/` holds datasheet.py and well_diodes.py, which writes the kit's well diodes with rs = 0
   at build time (doc/failures/05_well_diode_rs.md).
 
-## Not built yet
+## Open
 
-The differential variant is not built, since the specification defers it. It stands on
-signoff/pending.
+Every part of the specification is built. signoff/pending holds two rows of the project's own. In the
+first, the pair's switching bench with 3 us states at ss_cold moves the final RX level by 0.083 dB against its
+150 ns states, where under 0.05 dB was the aim. The 0 dBm carrier moves VRF for microseconds, and the
+150 ns states read the larger loss, so the route rows judge the pair on the safe side
+(doc/switching_states.md). A second row records that the pair's constant-power check at reltol 1e-4
+gave no usable figure at ss_cold, outside CI (doc/p1db_hold.md). The driver and the ladder are still
+schematics.

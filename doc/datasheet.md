@@ -1,4 +1,4 @@
-<!-- scripts/datasheet.py writes this file from doc/datasheet.md.in; runs: serwell build/runs/serwell_b460225 (commit b460225, 2026-12-24); sw_core build/runs/sw_core_b460225 (commit b460225, 2026-12-24); records build/sparams, records -->
+<!-- scripts/datasheet.py writes this file from doc/datasheet.md.in; runs: serwell build/runs/serwell_1d3daca (commit 1d3daca, 2026-12-24); sw_core build/runs/sw_core_1d3daca (commit 1d3daca, 2026-12-24); serwell_diff build/runs/serwell_diff_1d3daca (commit 1d3daca, 2026-12-24); sw_core_diff build/runs/sw_core_diff_1d3daca (commit 1d3daca, 2026-12-24); records build/sparams, records -->
 # Serwell: SPDT T/R switch, 3.1 to 4.8 GHz
 
 Serwell is a single-pole double-throw transmit/receive switch for the 3.1 to 4.8 GHz band of a
@@ -7,7 +7,7 @@ receiver port RX, and isolates all three ports when it is disabled. Every switch
 in its own deep n-well, and its p-well body, its deep n-well and its gate each return through a
 res_high_po resistor. Body and gate therefore follow the RF swing, and no junction forward-biases on the
 negative half-cycle, which is what compresses a plain bulk switch early. The TX-mode input P1dB is
-guaranteed at 14 dBm or more, and the sign-off run reads 20.96 dBm at its worst corner
+guaranteed at 14 dBm or more, and the sign-off run reads 21.41 dBm at its worst corner
 (ss_hot).
 
 | block | cell | contents |
@@ -64,7 +64,7 @@ read from the compression records at tt and ss_hot (tt 20.00 dBm; ss_hot 19.50 d
 records compares every device's peak drain-source, gate-source and gate-drain voltages with 1.95 V,
 the range in which the kit's models of nfet_01v8 are valid (SkyWater SKY130 PDK documentation,
 Device Details, 1.8V NMOS FET, Operating Voltages where SPICE models are valid). The figure in the
-table is the lower of the two, from records/compression_ss_hot.csv. At the next step, 20.00 dBm, the drain-source voltage of M_TH1 reaches 2.03 V. The record's first line names
+table is the lower of the two, from records/compression_ss_hot.csv. At the next step, 20.00 dBm, the drain-source voltage of M_TH1 reaches 2.00 V. The record's first line names
 its run: "ss_hot, written by benches/compress_curve.py after signoff sim signoff/serwell.toml compress_curve --samples 0 (make records-transistors), 2026-12-24".
 
 The same section of the kit's documentation allows 0.3 V of forward body bias, which the bodies pass
@@ -79,33 +79,38 @@ Unless stated otherwise, the ports are 50 ohm, EN is 1, and a band figure is the
 
 | parameter | condition | limit | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|---|
-| TX-to-ANT insertion loss | TX mode, band | ≤ 2 | 1.17 | 1.17 | 1.43 | dB | extracted core, schematic driver and ladder; serwell run b460225 |
-| ANT-to-RX insertion loss | RX mode, band | ≤ 2.5 | 1.58 | 1.58 | 1.98 | dB | extracted core, schematic driver and ladder; serwell run b460225 |
-| TX-to-RX isolation | TX mode, band | ≥ 25 | 30.29 | 32.32 | 32.32 | dB | extracted core, schematic driver and ladder; serwell run b460225 |
-| ANT reflection (S22) | TX mode, band | ≤ -9 | -11.14 | -11.14 | -11.01 | dB | extracted core, schematic driver and ladder; serwell run b460225 |
-| input P1dB | TX mode, 4 GHz, from 50 ohm | ≥ 14, ≥ 16 (stretch) | 20.96 | 22.49 | 23.06 | dBm | extracted core, schematic driver and ladder; serwell run b460225 |
-| input P1dB, mismatch | as above, tt, 30 samples (typ is their mean) | ≥ 14 | 22.44 | 22.49 | 22.54 | dBm | extracted core, schematic driver and ladder; serwell run b460225 |
-| P1dB above the netlist with body and well resistors shorted | as above | ≥ 3 | 7.59 | 8.34 | 8.81 | dB | extracted core, schematic driver and ladder; serwell run b460225 |
-| supply current | typical process at 1.62 and 1.98 V and -40 and 85 C, largest of the three modes | ≤ 40 | 17.5 | – | 22.8 | uA | extracted core, schematic driver and ladder; serwell run b460225 |
-| TX route level at ANT | whole switch in transient after a MODE edge, 4 GHz, 0 dBm available | ≥ -2 | -1.38 | -1.13 | -1.13 | dB | extracted core, schematic driver and ladder; serwell run b460225 |
-| RX route level at RX | as above, from ANT | ≥ -2.5 | -1.93 | -1.54 | -1.54 | dB | extracted core, schematic driver and ladder; serwell run b460225 |
-| switching time | MODE edge to 90 % of the final RF envelope, larger of both directions | ≤ 20 (stretch) | 9.2 | 12.0 | 19.9 | ns | extracted core, schematic driver and ladder; serwell run b460225 |
-| model against transistors | insertion loss, 4 GHz, larger of both paths | ≤ 0.3 | 0.0013 | 0.0031 | 0.0045 | dB | model; serwell run b460225 |
-| core alone, TX-to-ANT insertion loss | sw_core, gates at the rails, band | ≤ 2 | 1.16 | 1.16 | 1.43 | dB | extracted core alone; sw_core run b460225 |
-| core area | sw_core as drawn | ≤ 60,000 (project goal) | | 28,035 | | um² | extracted core alone; sw_core run b460225 |
+| TX-to-ANT insertion loss | TX mode, band | ≤ 2 | 1.17 | 1.17 | 1.44 | dB | extracted core, schematic driver and ladder; serwell run 1d3daca |
+| ANT-to-RX insertion loss | RX mode, band | ≤ 2.5 | 1.59 | 1.59 | 1.99 | dB | extracted core, schematic driver and ladder; serwell run 1d3daca |
+| TX-to-RX isolation | TX mode, band | ≥ 25 | 30.29 | 32.33 | 32.33 | dB | extracted core, schematic driver and ladder; serwell run 1d3daca |
+| ANT reflection (S22) | TX mode, band | ≤ -9 | -11.14 | -11.14 | -11.01 | dB | extracted core, schematic driver and ladder; serwell run 1d3daca |
+| input P1dB | TX mode, 4 GHz, from 50 ohm | ≥ 14, ≥ 16 (stretch) | 21.41 | 22.84 | 23.28 | dBm | extracted core, schematic driver and ladder; serwell run 1d3daca |
+| input P1dB, mismatch | as above, tt, 30 samples (typ is their mean) | ≥ 14 | 22.80 | 22.84 | 22.85 | dBm | extracted core, schematic driver and ladder; serwell run 1d3daca |
+| input P1dB, solver at reltol 1e-4 | as above, ss_hot (min) and tt (typ) | | 21.17 | 22.66 | | dBm | sweep at reltol 1e-4, build/records/converged/serwell (2026-12-24) |
+| P1dB above the netlist with body and well resistors shorted | as above | ≥ 3 | 8.61 | 8.67 | 9.22 | dB | extracted core, schematic driver and ladder; serwell run 1d3daca |
+| supply current | typical process at 1.62 and 1.98 V and -40 and 85 C, largest of the three modes | ≤ 40 | 17.6 | – | 22.8 | uA | extracted core, schematic driver and ladder; serwell run 1d3daca |
+| TX route level at ANT | whole switch in transient after a MODE edge, 4 GHz, 0 dBm available | ≥ -2 | -1.37 | -1.13 | -1.13 | dB | extracted core, schematic driver and ladder; serwell run 1d3daca |
+| RX route level at RX | as above, from ANT | ≥ -2.5 | -1.93 | -1.54 | -1.54 | dB | extracted core, schematic driver and ladder; serwell run 1d3daca |
+| switching time | MODE edge to 90 % of the final RF envelope, larger of both directions | ≤ 20 (stretch) | 6.7 | 8.7 | 13.4 | ns | extracted core, schematic driver and ladder; serwell run 1d3daca |
+| model against transistors | insertion loss, 4 GHz, larger of both paths | ≤ 0.3 | 0.0008 | 0.0025 | 0.0038 | dB | model; serwell run 1d3daca |
+| core alone, TX-to-ANT insertion loss | sw_core, gates at the rails, band | ≤ 2 | 1.16 | 1.16 | 1.43 | dB | extracted core alone; sw_core run 1d3daca |
+| core area | sw_core as drawn | ≤ 60,000 (project goal) | | 28,035 | | um² | extracted core alone; sw_core run 1d3daca |
 
 The figures come from two runs of the sign-off:
 
-- serwell: `signoff run signoff/serwell.toml`, signoff 1.6c, commit b460225 (from the run folder's name), 2026-12-24 (the time report.json was written), verdict SIGNOFF PASS, nothing is open
-- sw_core: `signoff run signoff/sw_core.toml`, signoff 1.6c, commit b460225 (from the run folder's name), 2026-12-24 (the time report.json was written), verdict SIGNOFF PASS, nothing is open
+- serwell: `signoff run signoff/serwell.toml`, signoff 1.6c, commit 1d3daca (from the run folder's name), 2026-12-24 (the time report.json was written), verdict SIGNOFF PASS, nothing is open
+- sw_core: `signoff run signoff/sw_core.toml`, signoff 1.6c, commit 1d3daca (from the run folder's name), 2026-12-24 (the time report.json was written), verdict SIGNOFF PASS, nothing is open
 
 Note that signoff's values.csv marks every serwell row as schematic, because the driver and the ladder are not drawn; the switch core in each of those benches is the extracted netlist of the drawn core, as the run's inputs show. The stretch limits are printed by the sign-off and gate nothing.
 
+The sign-off's compression sweeps run ngspice at its default reltol of 1e-3. The same sweep at reltol
+1e-4, outside the sign-off, reads P1dB lower by the difference between the two P1dB rows, and a
+constant-power hold at the printed P1dB drops slightly more than 1 dB at 1e-4 (doc/p1db_hold.md).
+
 The same runs give the following figures over the corners. At 4 GHz the TX-to-ANT loss is 1.12 to 1.37 dB
-and the ANT-to-RX loss is 1.50 to 1.88 dB. In RX mode, the TX-to-RX isolation is 25.09 to 26.94 dB and the
-reflection at ANT is -10.25 to -9.91 dB at the worst point of the band. The small-signal gain of the
+and the ANT-to-RX loss is 1.51 to 1.89 dB. In RX mode, the TX-to-RX isolation is 25.10 to 26.95 dB and the
+reflection at ANT is -10.26 to -9.93 dB at the worst point of the band. The small-signal gain of the
 compression bench at 4 GHz is -1.37 to -1.12 dB, and with the body and well resistors shorted the P1dB falls
-to 12.15 to 14.62 dBm. During a MODE edge, RX sees a peak of -28.15 to -26.09 dB against 0 dBm available at TX.
+to 12.18 to 14.63 dBm. During a MODE edge, RX sees a peak of -28.24 to -26.08 dB against 0 dBm available at TX.
 
 ## Typical curves
 
@@ -144,40 +149,116 @@ The Python model is a network of each switch device's on-resistance or off-capac
 of each RF node to ground, the DC blocks and the shunt bypasses. Its values are taken at each corner from
 the node admittances of the extracted core, with its driver and ladder, in the same run as the
 transistors. It gives loss, isolation, reflection and an estimate of the compression point. At 4 GHz
-its insertion loss agrees with the transistors' within 0.0045 dB at every corner, against the
+its insertion loss agrees with the transistors' within 0.0038 dB at every corner, against the
 specification's 0.3 dB, and the largest difference is at ff_hot. The
 table lists the model bench's figures at each corner, with the transistors' own from the same bench.
 
 | figure | unit | tt | ss_cold | ss_hot | ff_hot | ff_hot_hv |
 |---|---|---|---|---|---|---|
-| insertion loss against the transistors, 4 GHz, worse path | dB | 0.0031 | 0.0013 | 0.0035 | 0.0045 | 0.0037 |
-| TX-to-ANT insertion loss, 4 GHz, model | dB | 1.11 | 1.18 | 1.37 | 1.36 | 1.18 |
-| TX-to-ANT insertion loss, 4 GHz, transistors | dB | 1.12 | 1.19 | 1.37 | 1.37 | 1.18 |
-| ANT-to-RX insertion loss, 4 GHz, model | dB | 1.50 | 1.62 | 1.88 | 1.85 | 1.58 |
-| ANT-to-RX insertion loss, 4 GHz, transistors | dB | 1.50 | 1.62 | 1.88 | 1.85 | 1.58 |
-| TX-to-RX isolation, TX mode, 4 GHz, model | dB | 33.78 | 32.95 | 31.78 | 32.46 | 33.65 |
-| TX-to-RX isolation, TX mode, 4 GHz, transistors | dB | 33.77 | 32.93 | 31.76 | 32.45 | 33.64 |
-| ANT reflection, TX mode, 4 GHz, model | dB | -11.61 | -11.69 | -11.55 | -11.44 | -11.51 |
-| ANT reflection, TX mode, 4 GHz, transistors | dB | -11.63 | -11.68 | -11.57 | -11.45 | -11.52 |
+| insertion loss against the transistors, 4 GHz, worse path | dB | 0.0025 | 0.0008 | 0.0029 | 0.0038 | 0.0031 |
+| TX-to-ANT insertion loss, 4 GHz, model | dB | 1.12 | 1.19 | 1.37 | 1.37 | 1.18 |
+| TX-to-ANT insertion loss, 4 GHz, transistors | dB | 1.12 | 1.19 | 1.37 | 1.37 | 1.19 |
+| ANT-to-RX insertion loss, 4 GHz, model | dB | 1.51 | 1.62 | 1.89 | 1.86 | 1.59 |
+| ANT-to-RX insertion loss, 4 GHz, transistors | dB | 1.51 | 1.62 | 1.89 | 1.86 | 1.59 |
+| TX-to-RX isolation, TX mode, 4 GHz, model | dB | 33.79 | 32.95 | 31.79 | 32.47 | 33.66 |
+| TX-to-RX isolation, TX mode, 4 GHz, transistors | dB | 33.78 | 32.93 | 31.76 | 32.45 | 33.65 |
+| ANT reflection, TX mode, 4 GHz, model | dB | -11.62 | -11.70 | -11.56 | -11.44 | -11.51 |
+| ANT reflection, TX mode, 4 GHz, transistors | dB | -11.63 | -11.68 | -11.58 | -11.46 | -11.52 |
 | on-resistance of M_TS | ohm | 6.79 | 7.86 | 10.13 | 9.46 | 7.28 |
 | off-capacitance of M_RS1 | fF | 144.2 | 148.9 | 150.8 | 140.5 | 138.9 |
-| capacitance of anti to ground | fF | 89.8 | 94.1 | 95.2 | 85.8 | 85.0 |
-| TX-mode input P1dB estimate, 4 GHz | dBm | 23.04 | 23.07 | 22.24 | 22.18 | 23.06 |
+| capacitance of anti to ground | fF | 89.8 | 94.0 | 95.2 | 85.8 | 85.0 |
+| TX-mode input P1dB estimate, 4 GHz | dBm | 23.04 | 23.07 | 22.25 | 22.18 | 23.06 |
 
 The model's sweep from 1 to 10 GHz (records/model_sweep.csv) is drawn against the Touchstone records at
 tt and ff_hot.
 
 ![Model against transistors](datasheet_model.png)
 
+## Differential variant (serwell_diff)
+
+serwell_diff serves a differential power amplifier and low-noise amplifier without a balun. It is two
+copies of the drawn core, a P half and an N half, drawn as one flat pair (sw_core_diff) about a
+vertical axis that carries the shared gate, VRF and VDNW lines, with one set of gate drivers and one
+bias ladder. Each RF pin is 50 ohm to VSS, so each pair is 100 ohm differential. The modes, the decode
+and the supply range are those of the single-ended switch.
+
+| pin | type | description |
+|---|---|---|
+| TXP, TXN | RF, 50 ohm each | transmitter pair, DC-blocked inside |
+| ANTP, ANTN | RF, 50 ohm each | antenna pair, DC-blocked inside |
+| RXP, RXN | RF, 50 ohm each | receiver pair, DC-blocked inside |
+| MODE, EN | CMOS input, VDD domain | as the single-ended switch; one decode drives both halves |
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | ground | substrate and RF ground |
+
+A figure is differential, 100 ohm between the pins of a pair and 25 ohm in common mode, read from the
+six single-ended ports with scikit-rf's se2gmm. The input P1dB is the total power of two antiphase
+sources of 50 ohm each. Min and max are taken over the corners tt, ss_cold, ss_hot, ff_hot, ff_hot_hv, and typ is the tt corner.
+
+| parameter | condition | limit | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|---|
+| TX-to-ANT insertion loss | TX mode, band | ≤ 2 | 1.18 | 1.18 | 1.44 | dB | extracted pair, schematic driver and ladder; serwell_diff run 1d3daca |
+| ANT-to-RX insertion loss | RX mode, band | ≤ 2.5 | 1.62 | 1.62 | 2.02 | dB | extracted pair, schematic driver and ladder; serwell_diff run 1d3daca |
+| TX-to-RX isolation | TX mode, band | ≥ 25 | 30.31 | 32.34 | 32.34 | dB | extracted pair, schematic driver and ladder; serwell_diff run 1d3daca |
+| ANT reflection | TX mode, band | ≤ -9 | -11.15 | -11.15 | -11.02 | dB | extracted pair, schematic driver and ladder; serwell_diff run 1d3daca |
+| TX-to-RX isolation | RX mode, band (project row) | ≥ 25 | 25.13 | 26.94 | 26.97 | dB | extracted pair, schematic driver and ladder; serwell_diff run 1d3daca |
+| ANT reflection | RX mode, band (project row) | ≤ -9 | -10.22 | -10.15 | -9.90 | dB | extracted pair, schematic driver and ladder; serwell_diff run 1d3daca |
+| input P1dB | TX mode, 4 GHz, total from two antiphase 50 ohm sources | ≥ 14, ≥ 16 (stretch) | 24.23 | 25.73 | 26.29 | dBm | extracted pair, schematic driver and ladder; serwell_diff run 1d3daca |
+| input P1dB, solver at reltol 1e-4 | as above, ss_hot (min) and tt (typ) | | 24.00 | 25.66 | | dBm | sweep at reltol 1e-4, build/records/converged/serwell_diff (2026-12-24) |
+| P1dB above the netlist with body and well resistors shorted | as above | ≥ 3 | 8.65 | 8.65 | 9.29 | dB | extracted pair, schematic driver and ladder; serwell_diff run 1d3daca |
+| supply current | typical process at 1.62 and 1.98 V and -40 and 85 C, largest of the three modes | ≤ 40 | 17.5 | – | 22.7 | uA | extracted pair, schematic driver and ladder; serwell_diff run 1d3daca |
+| TX route level at ANT | whole pair in transient after a MODE edge, 4 GHz, 0 dBm available | ≥ -2 | -1.38 | -1.13 | -1.13 | dB | extracted pair, schematic driver and ladder; serwell_diff run 1d3daca |
+| RX route level at RX | as above, from ANT | ≥ -2.5 | -1.95 | -1.56 | -1.56 | dB | extracted pair, schematic driver and ladder; serwell_diff run 1d3daca |
+| switching time | MODE edge to 90 % of the final RF envelope, larger of both directions | ≤ 20 (stretch) | 8.0 | 10.3 | 16.1 | ns | extracted pair, schematic driver and ladder; serwell_diff run 1d3daca |
+| model against transistors | differential insertion loss, 4 GHz, larger of both paths | ≤ 0.3 | 0.014 | 0.016 | 0.018 | dB | model; serwell_diff run 1d3daca |
+| pair alone, TX-to-ANT insertion loss | sw_core_diff, gates at the rails, band | ≤ 2 | 1.18 | 1.18 | 1.44 | dB | extracted pair alone; sw_core_diff run 1d3daca |
+| pair area | sw_core_diff as drawn | ≤ 65,000 (project goal) | | 56,745 | | um² | extracted pair alone; sw_core_diff run 1d3daca |
+
+The figures come from two runs of the sign-off:
+
+- serwell_diff: `signoff run signoff/serwell_diff.toml`, signoff 1.6c, commit 1d3daca (from the run folder's name), 2026-12-24 (the time report.json was written), verdict SIGNOFF PASS, nothing is open
+- sw_core_diff: `signoff run signoff/sw_core_diff.toml`, signoff 1.6c, commit 1d3daca (from the run folder's name), 2026-12-24 (the time report.json was written), verdict SIGNOFF PASS, nothing is open
+
+The balance of the halves is judged at tt over mismatch samples, each device of each half drawing its
+own mismatch. Amplitude and phase are the differences between the P and N halves' through paths, and
+the mode conversion is that of the same path, each the worst point of the band. The targets are the
+project's; a sample that misses one is counted and the row stays as it is.
+
+| balance | target | min | mean | max | unit | samples | misses |
+|---|---|---|---|---|---|---|---|
+| TX mode, TX-to-ANT: amplitude difference of the P and N halves | ≤ 0.2 | 0.0002 | 0.0018 | 0.0045 | dB | 30 | 0 |
+| TX mode, TX-to-ANT: phase difference of the P and N halves | ≤ 2 | 0.0001 | 0.0032 | 0.0082 | degrees | 30 | 0 |
+| TX mode, TX-to-ANT: common mode in to differential out, Sdc21 | ≤ -30 | -96.84 | -82.46 | -72.72 | dB | 30 | 0 |
+| TX mode, TX-to-ANT: differential in to common mode out, Scd21 | ≤ -30 | -96.74 | -82.46 | -72.71 | dB | 30 | 0 |
+| RX mode, ANT-to-RX: amplitude difference of the P and N halves | ≤ 0.2 | 0.00 | 0.0023 | 0.0061 | dB | 30 | 0 |
+| RX mode, ANT-to-RX: phase difference of the P and N halves | ≤ 2 | 0.0001 | 0.0037 | 0.01 | degrees | 30 | 0 |
+| RX mode, ANT-to-RX: common mode in to differential out, Sdc21 | ≤ -30 | -95.73 | -80.46 | -70.59 | dB | 30 | 0 |
+| RX mode, ANT-to-RX: differential in to common mode out, Scd21 | ≤ -30 | -95.77 | -80.36 | -70.59 | dB | 30 | 0 |
+
+The curves are read from the Touchstone records of the pair in build/sparams (six single-ended
+ports, TXP, TXN, ANTP, ANTN, RXP, RXN), converted to differential three-ports. Their worst points in
+the band agree with the serwell_diff run's rows to 0.001 dB or better at every corner.
+
+![Differential insertion loss](datasheet_diff_loss.png)
+
+![Differential reflection at ANT](datasheet_diff_reflection.png)
+
+![Differential TX-to-RX isolation](datasheet_diff_isolation.png)
+
+The drawn pair measures 56,745 um². In the sw_core_diff run, DRC passed
+and LVS passed.
+
+![sw_core_diff](sw_core_diff_layout.png)
+
 ## Application notes
 
 - Each RF port is DC-blocked inside by a MIM capacitor, so it connects straight to a 50 ohm line at 0 V
   DC. The switch needs no external bias or blocking capacitor.
 - With EN low, both series arms are off and both shunt arms are on. Over the band and every corner the
-  records then show at least 18.31 dB from TX to ANT, 24.06 dB from ANT to RX and
-  47.21 dB from TX to RX.
-- The bias ladder draws its current in every mode. With EN low the supply current is 17.5 to 22.8 uA at
+  records then show at least 18.32 dB from TX to ANT, 24.06 dB from ANT to RX and
+  47.22 dB from TX to RX.
+- The bias ladder draws its current in every mode. With EN low the supply current is 17.6 to 22.8 uA at
   typical process, 1.62 and 1.98 V and -40 and 85 C.
-- Allow at least 19.9 ns, the switching time at the slowest corner, between a MODE edge and the
+- Allow at least 13.4 ns, the switching time at the slowest corner, between a MODE edge and the
   start of a burst.
 - Keep the RF input at TX at or below 19.50 dBm in TX mode, the rating above.

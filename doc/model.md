@@ -46,21 +46,22 @@ negative bias, which compresses little. The model therefore gives the gate limit
 
 ## Agreement
 
-The table below is from `make records-model`, run on 2026-12-24 on the circuit of commit dfeaa1e
+The table below is from `make records-model`, run on 2026-12-24 on the circuit of commit 1d3daca
 (build/records/model).
 
 | corner | model TX loss, 4 GHz | transistors | model RX loss | transistors | il_err_db | P1dB estimate | transistors' P1dB | junction limit |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.113 dB | 1.116 dB | 1.501 dB | 1.502 dB | 0.003 | 23.04 dBm | 22.49 dBm | 16.43 dBm |
-| ss_cold | 1.184 | 1.185 | 1.616 | 1.616 | 0.001 | 23.07 | 21.18 | 16.64 |
-| ss_hot | 1.366 | 1.370 | 1.882 | 1.882 | 0.004 | 22.24 | 20.96 | 14.96 |
-| ff_hot | 1.364 | 1.368 | 1.846 | 1.845 | 0.005 | 22.18 | 21.06 | 15.08 |
-| ff_hot_hv | 1.180 | 1.184 | 1.582 | 1.582 | 0.004 | 23.06 | 23.06 | 16.29 |
+| tt | 1.117 dB | 1.119 dB | 1.510 dB | 1.511 dB | 0.003 | 23.04 dBm | 22.84 dBm | 16.44 dBm |
+| ss_cold | 1.188 | 1.189 | 1.625 | 1.625 | 0.001 | 23.07 | 22.27 | 16.65 |
+| ss_hot | 1.370 | 1.373 | 1.891 | 1.890 | 0.003 | 22.25 | 21.41 | 14.96 |
+| ff_hot | 1.369 | 1.373 | 1.856 | 1.856 | 0.004 | 22.18 | 21.50 | 15.08 |
+| ff_hot_hv | 1.185 | 1.188 | 1.592 | 1.592 | 0.003 | 23.06 | 23.28 | 16.29 |
 
-The transistors' P1dB is the figure that the whole sign-off on commit b460225 printed at each corner.
-Loss agrees to 0.005 dB at 4 GHz and to 0.009 dB across the band. Isolation agrees to 0.02 dB and
-ANT reflection to 0.02 dB at 4 GHz. The P1dB estimate reads 0 to 1.9 dB high, worst at ss_cold, so
-it serves as a guide across frequency and never replaces the transient sweep.
+The transistors' P1dB is the figure that the whole sign-off on the work tree of commit 1d3daca
+printed at each corner. Loss agrees to 0.004 dB at 4 GHz. The P1dB estimate reads 0.2 dB under to
+0.8 dB over the transistors' P1dB, worst at ss_cold and ss_hot, so it serves as a guide across
+frequency and never replaces the transient sweep. Before the driver's output inverters were doubled
+(commit b460225) it read 0 to 1.9 dB high, against transistors' figures 0.2 to 1.1 dB lower.
 
 The transistors' held steps point to a bias shift that the model does not carry. In the same run's
 constant-power check at 22.48 dBm and tt, the mean of txi has risen from 0.40 V to 0.78 V and that of
@@ -84,3 +85,31 @@ The same run gives these parameters at tt:
 
 `make records-model` also writes records/model_sweep.csv: loss, isolation and ANT reflection in both
 modes from 1 to 10 GHz at every corner, with the P1dB estimate at each frequency.
+
+## The pair
+
+The model bench's pair mode (`python3 benches/model.py pair`, bench `dmodel` in
+signoff/serwell_diff.toml) fits each half of the model on its own half of the drawn pair, with the
+driver and ladder: the same 10-port run at 4 GHz on the P half's nodes (txi_p ...) with the N half's
+three pins in 50 ohm, and again on the N half. Each half keeps its own parameters, so a slip in one
+half moves only that half. The model sets the two halves side by side as a 6-port in the order TXP,
+TXN, ANTP, ANTN, RXP, RXN and takes the differential loss through scikit-rf's se2gmm(p=3), 100 ohm
+differential. The transistors' reference is a 6-port .sp run of the same netlist, paired the same way.
+Two identical halves give a half's S-parameters, and two unequal ones a loss between their own
+(tests/test_model.py).
+
+The whole sign-off on the work tree of commit 1d3daca (2026-12-24) printed:
+
+| corner | model TX loss, 4 GHz | transistors | model RX loss | transistors | il_err_db | across the band |
+|---|---|---|---|---|---|---|
+| tt | 1.119 dB | 1.125 dB | 1.522 dB | 1.537 dB | 0.016 | 0.020 |
+| ss_cold | 1.190 | 1.194 | 1.636 | 1.654 | 0.017 | 0.023 |
+| ss_hot | 1.373 | 1.379 | 1.902 | 1.916 | 0.014 | 0.020 |
+| ff_hot | 1.372 | 1.381 | 1.868 | 1.887 | 0.018 | 0.021 |
+| ff_hot_hv | 1.187 | 1.195 | 1.603 | 1.621 | 0.017 | 0.020 |
+
+The model reads 0.004 to 0.018 dB less loss than the pair, against 0.001 to 0.004 dB for a half. A
+half is fitted with only its own pins driven, so VRF and VDNW move with it through the feeds. In
+differential mode they are virtual grounds, and each half's 5 kohm feeds stand straight across its
+nodes, which the fitted shunts do not hold (doc/layout_diff.md finds the same 0.01 to 0.04 dB between
+the pair's loss and a half's). The model carries no coupling between the halves.

@@ -69,8 +69,8 @@ which signoff resolves.
 
 The rated voltage comes from the SkyWater SKY130 PDK documentation (Device Details, "1.8V NMOS
 FET", section "Operating Voltages where SPICE models are valid"), which gives VDS and VGS from 0 to
-1.95 V and VBS from +0.3 to -1.95 V. The kit's pages give no other rating for the device, so we use
-1.95 V.
+1.95 V and VBS from +0.3 to -1.95 V. The kit's pages give no other rating for the device, so the
+records use 1.95 V.
 The post script interpolates the rating power between the last step within it and the first step
 above it, in 20 log10 of the worst voltage. Peaks are taken from samples at most 12.5 ps apart, which
 can read up to 1.2 % low on a 4 GHz sine, so the rating power may be up to about 0.1 dB optimistic.
@@ -78,7 +78,10 @@ can read up to 1.2 % low on a 4 GHz sine, so the rating power may be up to about
 ### Runs
 
 Both curves were made on 2026-12-24 with
-`signoff sim signoff/serwell.toml compress_curve --corner tt,ss_hot --samples 0 -j 2`.
+`signoff sim signoff/serwell.toml compress_curve --corner tt,ss_hot --samples 0 -j 2`, first on the
+circuit of commit b460225 and again (make records-transistors) on that of commit 1d3daca, whose
+driver has output inverters twice as wide. The committed records are the second run's. The table of
+simulated and CPU time is the first run's.
 
 | corner | simulated | ngspice CPU time | held steps settled | most extensions |
 |---|---|---|---|---|
@@ -89,16 +92,17 @@ Both curves were made on 2026-12-24 with
 
 | corner | P1dB from the curve | p1db.p1db_dbm of the sign-off run | rating power | set by | last step within the rating |
 |---|---|---|---|---|---|
-| tt | 22.49 dBm | 22.485 dBm | 20.42 dBm | \|Vds\| of th1 | 20.0 dBm, 1.81 V |
-| ss_hot | 20.95 dBm | 20.956 dBm | 19.76 dBm | \|Vds\| of th1 | 19.5 dBm, 1.87 V |
+| tt | 22.85 dBm | 22.839 dBm | 20.45 dBm | \|Vds\| of th1 | 20.0 dBm, 1.80 V |
+| ss_hot | 21.41 dBm | 21.407 dBm | 19.85 dBm | \|Vds\| of th1 | 19.5 dBm, 1.84 V |
 
-The sign-off figures are those of the whole sign-off reported in the README. The curve's P1dB agrees
-with them within 0.01 dB, although the curve climbs in 0.5 dB steps and the sign-off sweep in held
-0.25 dB steps near the fall.
+The sign-off figures are those of the whole sign-off on the work tree of commit 1d3daca reported in
+the README. The curve's P1dB agrees with them within 0.01 dB, although the curve climbs in 0.5 dB
+steps and the sign-off sweep in held 0.25 dB steps near the fall. The first run's curves gave 22.49
+and 20.95 dBm, and ratings of 20.42 and 19.76 dBm.
 
-The rating is reached 2.1 dB (tt) and 1.2 dB (ss_hot) below P1dB, by the outer TX shunt device th1,
-whose peak |Vds| is 55 to 59 % of the sum over the shunt stack above 21 dBm. At P1dB its |Vds|
-peaks at 3.1 V at tt and 2.4 V at ss_hot. Further devices pass 1.95 V as the power rises:
+The rating is reached 2.4 dB (tt) and 1.6 dB (ss_hot) below P1dB, by the outer TX shunt device th1.
+At P1dB its |Vds| peaks at about 3.0 V at tt and 2.5 V at ss_hot. In the first run's curves further
+devices passed 1.95 V as the power rose:
 
 | corner | \|Vds\| of th1 | \|Vgd\| of th1 | \|Vds\| of th2 | \|Vds\| of ts |
 |---|---|---|---|---|
@@ -114,8 +118,8 @@ The bodies do forward-bias. The outer shunt body b_th1 rises above its drain or 
 (tt) and 0.24 V (ss_hot) at 14 dBm, and by more than the model's 0.3 V from 16 dBm (tt) and 15 dBm
 (ss_hot). At 24 dBm the largest forward bias is 0.83 V (tt, th1) and 0.87 V (ss_hot, ts).
 
-At tt the gain rises by about 0.04 dB at 18.5 dBm before it falls, on a settled step. We have not
-looked into it further.
+In the first run's curve at tt the gain rose by about 0.04 dB at 18.5 dBm before it fell, on a
+settled step. It was not looked into further.
 
 signoff voided the first run of the deck. The deck passed sample indices through strings, which keep
 six digits, and past about a million samples the rounded index overran the vector. The deck now keeps
@@ -126,18 +130,18 @@ them as vectors, and a case of 1.29 million samples runs with no warning.
 `make records-model` runs the model bench at the five corners into build/records/model. It then
 sweeps the fitted model from 1 to 10 GHz in 0.1 GHz steps into records/model_sweep.csv, with TX and RX
 loss, TX-to-RX isolation, ANT reflection in both modes and the P1dB estimate at each frequency
-(doc/model.md). The run of 2026-12-24 on the circuit of commit dfeaa1e gives these figures across
+(doc/model.md). The run of 2026-12-24 on the circuit of commit 1d3daca gives these figures across
 3.1 to 4.8 GHz.
 
 | corner | TX loss | RX loss | TX-mode isolation | ANT reflection, TX mode | P1dB estimate |
 |---|---|---|---|---|---|
-| tt | 1.09 to 1.16 dB | 1.45 to 1.58 dB | 32.3 dB or more | -11.1 dB or less | 23.0 to 23.1 dBm |
-| ss_cold | 1.15 to 1.24 dB | 1.55 to 1.70 dB | 31.5 dB or more | -11.1 dB or less | 23.0 to 23.1 dBm |
-| ss_hot | 1.32 to 1.42 dB | 1.81 to 1.98 dB | 30.3 dB or more | -11.0 dB or less | 22.2 to 22.3 dBm |
-| ff_hot | 1.34 to 1.41 dB | 1.80 to 1.92 dB | 31.0 dB or more | -11.0 dB or less | 22.1 to 22.2 dBm |
-| ff_hot_hv | 1.16 to 1.22 dB | 1.54 to 1.65 dB | 32.2 dB or more | -11.1 dB or less | 23.0 to 23.1 dBm |
+| tt | 1.09 to 1.16 dB | 1.45 to 1.59 dB | 32.3 dB or more | -11.1 dB or less | 23.0 to 23.1 dBm |
+| ss_cold | 1.15 to 1.24 dB | 1.55 to 1.71 dB | 31.5 dB or more | -11.1 dB or less | 23.0 to 23.1 dBm |
+| ss_hot | 1.33 to 1.43 dB | 1.81 to 1.98 dB | 30.3 dB or more | -11.0 dB or less | 22.2 to 22.3 dBm |
+| ff_hot | 1.35 to 1.41 dB | 1.81 to 1.93 dB | 31.0 dB or more | -11.0 dB or less | 22.1 to 22.2 dBm |
+| ff_hot_hv | 1.17 to 1.22 dB | 1.55 to 1.66 dB | 32.2 dB or more | -11.1 dB or less | 23.0 to 23.1 dBm |
 
-The P1dB estimate is the gate limit of the outer off devices. It reads 0 to 1.9 dB above the
-transistors' P1dB at 4 GHz, so across the band it shows the trend and not the figure. Its junction
+The P1dB estimate is the gate limit of the outer off devices. It reads 0.2 dB under to 0.8 dB over
+the transistors' P1dB at 4 GHz, so across the band it shows the trend and not the figure. Its junction
 limit (15.0 dBm at ss_hot, 16.4 dBm at tt) is where the curves above find the bodies forward-biased
 by 0.3 V (15 and 16 dBm).
