@@ -22,9 +22,9 @@ RECORDS := build/records
 	records-model records-transistors sparams datasheet setup-datasheet clean $(BENCHES) $(BENCHES_DIFF)
 
 # P1dB printed by the last whole runs at tt and ss_hot, for the constant-power checks in CI and make hold
-HOLD_TT ?= 22.84
+HOLD_TT ?= 22.81
 HOLD_SS_HOT ?= 21.41
-DHOLD_TT ?= 25.73
+DHOLD_TT ?= 25.72
 DHOLD_SS_HOT ?= 24.23
 
 all: tt
@@ -72,22 +72,34 @@ core_diff: layout
 
 # SIGN-OFF
 # device, p1db_hold and dp1db_hold have no row, so they run here to keep them from breaking unseen.
-# The two whole-switch configurations run side by side, each into its own log.
+# No more ngspice runs at once than the machine has cores: the two whole-switch configurations run
+# side by side on half the cores each, into their own logs, each followed by its hold (one core) on
+# the same half. On one core every step runs alone.
+CORES ?= $(shell nproc)
+HALF := $(shell echo $$(( $(CORES) > 1 ? $(CORES) / 2 : 1 )))
+
 test: layout
 	@mkdir -p build; status=0; \
 	signoff sim $(SERWELL) device --corner tt --samples 0 || status=1; \
-	signoff sim $(SERWELL) p1db_hold --corner tt --samples 0 --at pin=$(HOLD_TT) > build/p1db_hold.log 2>&1 & hold=$$!; \
-	signoff sim $(SERWELL_DIFF) dp1db_hold --corner tt --samples 0 --at pin=$(DHOLD_TT) > build/dp1db_hold.log 2>&1 & dhold=$$!; \
 	echo "== signoff/pending"; cat signoff/pending; \
-	signoff run $(CORE) || status=1; \
-	signoff run $(CORE_DIFF) || status=1; \
-	signoff run $(SERWELL) > build/serwell.log 2>&1 & one=$$!; \
-	signoff run $(SERWELL_DIFF) > build/serwell_diff.log 2>&1 & two=$$!; \
-	wait $$one || status=1; wait $$two || status=1; \
-	wait $$hold || status=1; echo "== p1db_hold (tt)"; tail -n 3 build/p1db_hold.log; \
-	wait $$dhold || status=1; echo "== dp1db_hold (tt)"; tail -n 3 build/dp1db_hold.log; \
+	signoff run $(CORE) -j $(CORES) || status=1; \
+	signoff run $(CORE_DIFF) -j $(CORES) || status=1; \
+	one() { s=0; signoff run $(SERWELL) -j $(HALF) > build/serwell.log 2>&1 || s=1; \
+	  signoff sim $(SERWELL) p1db_hold --corner tt --samples 0 --at pin=$(HOLD_TT) > build/p1db_hold.log 2>&1 || s=1; \
+	  return $$s; }; \
+	two() { s=0; signoff run $(SERWELL_DIFF) -j $(HALF) > build/serwell_diff.log 2>&1 || s=1; \
+	  signoff sim $(SERWELL_DIFF) dp1db_hold --corner tt --samples 0 --at pin=$(DHOLD_TT) > build/dp1db_hold.log 2>&1 || s=1; \
+	  return $$s; }; \
+	if [ $(CORES) -gt 1 ]; then \
+	  one & first=$$!; two & second=$$!; \
+	  wait $$first || status=1; wait $$second || status=1; \
+	else \
+	  one || status=1; two || status=1; \
+	fi; \
 	echo "== signoff run $(SERWELL)"; cat build/serwell.log; \
 	echo "== signoff run $(SERWELL_DIFF)"; cat build/serwell_diff.log; \
+	echo "== p1db_hold (tt)"; tail -n 3 build/p1db_hold.log; \
+	echo "== dp1db_hold (tt)"; tail -n 3 build/dp1db_hold.log; \
 	exit $$status
 
 test-model: setup
@@ -119,19 +131,19 @@ hold: layout
 	signoff sim $(SERWELL_DIFF) dp1db_hold --corner ss_hot --samples 0 --at pin=$(DHOLD_SS_HOT)
 
 # The constant-power check at reltol 1e-4, every corner, at the P1dB that the last whole runs printed;
-# ten runs side by side, 8 (a half) to 18 minutes (the pair) each.
+# ten runs, as many at once as the machine has cores, 8 (a half) to 25 minutes (the pair) each.
 hold-converged: layout
-	@mkdir -p $(RECORDS)/hold; status=0; pids=""; \
+	@mkdir -p $(RECORDS)/hold; \
 	for run in serwell:$(SERWELL):p1db_hold serwell_diff:$(SERWELL_DIFF):dp1db_hold; do \
 	  name=$${run%%:*}; rest=$${run#*:}; config=$${rest%%:*}; bench=$${rest#*:}; \
 	  for c in $(CORNERS); do \
 	    p=$$(awk -F, -v c=$$c '$$1 == "p1db_stretch" && $$2 == c {printf "%.2f", $$3}' build/signoff/$$name/spec/values.csv); \
-	    [ -n "$$p" ] || { echo "no P1dB at $$c in build/signoff/$$name/spec/values.csv"; exit 1; }; \
-	    signoff sim $$config $$bench --corner $$c --samples 0 --at pin=$$p --at tol=1e-4 \
-	      --out $(RECORDS)/hold/$$name.$$c > $(RECORDS)/hold/$$name.$$c.log 2>&1 & pids="$$pids $$!"; \
+	    [ -n "$$p" ] || { echo "no P1dB at $$c in build/signoff/$$name/spec/values.csv" >&2; exit 1; }; \
+	    echo "$$config $$bench $$c $$p $(RECORDS)/hold/$$name.$$c"; \
 	  done; \
-	done; \
-	for p in $$pids; do wait $$p || status=1; done; \
+	done > $(RECORDS)/hold/runs.txt; \
+	status=0; xargs -P $(CORES) -L 1 sh -c 'signoff sim "$$0" "$$1" --corner "$$2" --samples 0 \
+	  --at pin="$$3" --at tol=1e-4 --out "$$4" > "$$4.log" 2>&1' < $(RECORDS)/hold/runs.txt || status=1; \
 	grep -H "drop_db\|pin_dbm\|gain_change_db" $(RECORDS)/hold/*.log; exit $$status
 
 # P1dB of sweeps at reltol 1e-4, tt and ss_hot, switch and pair, which the datasheet quotes beside

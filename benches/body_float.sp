@@ -29,13 +29,13 @@ set fig_staircase = p1db_float_staircase_dbm
 set fig_gss = gain_ss_float_db
 set fig_tau = tau_bias_float_us
 set stack_split = 0
-set stair_first = 14
+set stair_first = 20
 set hold_below = 0.4
 .endc
 .include benches/compress_sweep.inc
 
 * SHORTED
-* with shorted bodies the gain falls from about 12 dBm, so this staircase starts at 6 dBm
+* with shorted bodies the gain falls from about 12 dBm, so this staircase starts at 10 dBm
 .control
 set p1float = $p1
 set okfloat = $p1ok
@@ -57,7 +57,8 @@ set fig = p1db_shorted_dbm
 set fig_staircase = p1db_shorted_staircase_dbm
 set fig_gss = gain_ss_shorted_db
 set fig_tau = tau_bias_shorted_us
-set stair_first = 6
+set stair_first = 10
+set hold_below = 0.2
 .endc
 .include benches/compress_sweep.inc
 

@@ -1,5 +1,17 @@
 .control
 set num_threads=1
+set measured = 1
+
+* OPERATING POINT
+* a false one leaves VDNW short of the supply
+op
+let vdnw = v(xdut.vdnw)
+if vdnw lt 0.99 * vdd_v
+  echo "operating point false, VDNW at $&vdnw V"
+  set measured = 0
+end
+destroy all
+
 save v(ant_c) v(ant_s) v(lp_txi) v(lp_txb) v(lp_bth1) v(lp_brs1)
 
 * SMALL SIGNAL
@@ -11,7 +23,6 @@ let qc = 1e30
 let qs = 1e30
 meas tran qc INTEG v(ant_c) from=105n to=110n
 meas tran qs INTEG v(ant_s) from=105n to=110n
-set measured = 1
 if (qc ge 1e30) or (qs ge 1e30)
   set measured = 0
 end

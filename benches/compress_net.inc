@@ -6,7 +6,10 @@
 * SOLVER
 * bypass skips devices whose terminals have not moved (the driver is static here). reltol stays at
 * its default: at 3e-3 the held gain near the 1 dB fall came out 0.1 dB off a constant-power run.
-.option bypass=1
+* noopiter starts the operating point in gmin stepping: from a plain Newton start the pair at
+* ss_cold ended true gmin stepping on a false point, VDNW at 0.75 V, once two probes were added.
+.option bypass=1 noopiter
+.csparam vdd_v={vdd}
 
 * SUPPLY AND MODE
 Vdd vdd 0 {vdd}
@@ -29,6 +32,7 @@ Rrx rx 0 50
 
 * bias time constant probe, zero outside ac
 Itau 0 xdut.xcore.txi dc 0 ac 1
+.csparam tau_probes=1
 
 * PHASORS
 * in-phase and quadrature products, integrated over whole cycles by meas
@@ -37,25 +41,18 @@ Itau 0 xdut.xcore.txi dc 0 ac 1
 Bant_c ant_c 0 V = qc(v(ant))
 Bant_s ant_s 0 V = qs(v(ant))
 
-* outer TX shunt device
-Bd1_c d1_c 0 V = qc(v(xdut.xcore.txi))
-Bd1_s d1_s 0 V = qs(v(xdut.xcore.txi))
-Bm1_c m1_c 0 V = qc(v(xdut.xcore.txm))
-Bm1_s m1_s 0 V = qs(v(xdut.xcore.txm))
-Be1_c e1_c 0 V = qc(v(xdut.xcore.txb))
-Be1_s e1_s 0 V = qs(v(xdut.xcore.txb))
-Bb1_c b1_c 0 V = qc(v(xdut.xcore.b_th1))
-Bb1_s b1_s 0 V = qs(v(xdut.xcore.b_th1))
+* drain, mid node, end and body of the outer TX shunt and RX series devices
+.include benches/phasors.inc
+Xph1 xdut.xcore.txi xdut.xcore.txm xdut.xcore.txb xdut.xcore.b_th1
++ d1_c d1_s m1_c m1_s e1_c e1_s b1_c b1_s phasors
+Xph2 xdut.xcore.anti xdut.xcore.rxm xdut.xcore.rxi xdut.xcore.b_rs1
++ d2_c d2_s m2_c m2_s e2_c e2_s b2_c b2_s phasors
 
-* outer RX series device
-Bd2_c d2_c 0 V = qc(v(xdut.xcore.anti))
-Bd2_s d2_s 0 V = qs(v(xdut.xcore.anti))
-Bm2_c m2_c 0 V = qc(v(xdut.xcore.rxm))
-Bm2_s m2_s 0 V = qs(v(xdut.xcore.rxm))
-Be2_c e2_c 0 V = qc(v(xdut.xcore.rxi))
-Be2_s e2_s 0 V = qs(v(xdut.xcore.rxi))
-Bb2_c b2_c 0 V = qc(v(xdut.xcore.b_rs1))
-Bb2_s b2_s 0 V = qs(v(xdut.xcore.b_rs1))
+* BIAS PRESET
+* held through vgpre siemens towards vvpre before each held step, zero outside
+Vgpre vgpre 0 dc 0
+Vvpre vvpre 0 dc 0
+Bpre 0 xdut.vrf I = v(vgpre) * (v(vvpre) - v(xdut.vrf))
 
 * BIAS PROBES
 .include benches/lowpass.inc
@@ -63,3 +60,4 @@ Xlp1 xdut.xcore.txi lp_txi lowpass
 Xlp2 xdut.xcore.txb lp_txb lowpass
 Xlp3 xdut.xcore.b_th1 lp_bth1 lowpass
 Xlp4 xdut.xcore.b_rs1 lp_brs1 lowpass
+Xlp5 xdut.vrf lp_vrf lowpass

@@ -5,7 +5,8 @@
 
 * SOLVER
 * as in compress_net.inc
-.option bypass=1
+.option bypass=1 noopiter
+.csparam vdd_v={vdd}
 
 * SUPPLY AND MODE
 Vdd vdd 0 {vdd}
@@ -32,6 +33,7 @@ Rrx_n rxn 0 50
 * bias time constant probe, zero outside ac: in phase at both halves, the common mode on VRF
 Itau_p 0 xdut.xcore.txi_p dc 0 ac 1
 Itau_n 0 xdut.xcore.txi_n dc 0 ac 1
+.csparam tau_probes=2
 
 * PHASORS
 * in-phase and quadrature products, integrated over whole cycles by meas
@@ -41,25 +43,18 @@ Itau_n 0 xdut.xcore.txi_n dc 0 ac 1
 Bant_c ant_c 0 V = qc((v(antp) - v(antn)) / sqrt(2))
 Bant_s ant_s 0 V = qs((v(antp) - v(antn)) / sqrt(2))
 
-* outer TX shunt device, P half
-Bd1_c d1_c 0 V = qc(v(xdut.xcore.txi_p))
-Bd1_s d1_s 0 V = qs(v(xdut.xcore.txi_p))
-Bm1_c m1_c 0 V = qc(v(xdut.xcore.txm_p))
-Bm1_s m1_s 0 V = qs(v(xdut.xcore.txm_p))
-Be1_c e1_c 0 V = qc(v(xdut.xcore.txb_p))
-Be1_s e1_s 0 V = qs(v(xdut.xcore.txb_p))
-Bb1_c b1_c 0 V = qc(v(xdut.xcore.b_th1_p))
-Bb1_s b1_s 0 V = qs(v(xdut.xcore.b_th1_p))
+* drain, mid node, end and body of the outer TX shunt and RX series devices, P half
+.include benches/phasors.inc
+Xph1 xdut.xcore.txi_p xdut.xcore.txm_p xdut.xcore.txb_p xdut.xcore.b_th1_p
++ d1_c d1_s m1_c m1_s e1_c e1_s b1_c b1_s phasors
+Xph2 xdut.xcore.anti_p xdut.xcore.rxm_p xdut.xcore.rxi_p xdut.xcore.b_rs1_p
++ d2_c d2_s m2_c m2_s e2_c e2_s b2_c b2_s phasors
 
-* outer RX series device, P half
-Bd2_c d2_c 0 V = qc(v(xdut.xcore.anti_p))
-Bd2_s d2_s 0 V = qs(v(xdut.xcore.anti_p))
-Bm2_c m2_c 0 V = qc(v(xdut.xcore.rxm_p))
-Bm2_s m2_s 0 V = qs(v(xdut.xcore.rxm_p))
-Be2_c e2_c 0 V = qc(v(xdut.xcore.rxi_p))
-Be2_s e2_s 0 V = qs(v(xdut.xcore.rxi_p))
-Bb2_c b2_c 0 V = qc(v(xdut.xcore.b_rs1_p))
-Bb2_s b2_s 0 V = qs(v(xdut.xcore.b_rs1_p))
+* BIAS PRESET
+* held through vgpre siemens towards vvpre before each held step, zero outside
+Vgpre vgpre 0 dc 0
+Vvpre vvpre 0 dc 0
+Bpre 0 xdut.vrf I = v(vgpre) * (v(vvpre) - v(xdut.vrf))
 
 * BIAS PROBES
 * P half; the halves carry the same bias, the rectified currents adding on the shared VRF
@@ -68,3 +63,4 @@ Xlp1 xdut.xcore.txi_p lp_txi lowpass
 Xlp2 xdut.xcore.txb_p lp_txb lowpass
 Xlp3 xdut.xcore.b_th1_p lp_bth1 lowpass
 Xlp4 xdut.xcore.b_rs1_p lp_brs1 lowpass
+Xlp5 xdut.vrf lp_vrf lowpass

@@ -11,6 +11,12 @@ set drift_limit = 2
 set extension_cap = 12
 set held_cap = 10
 
+* preset: forced points of 100 ns, each read over 10 ns, then 60 ns at the solved bias
+set preset_len = 100n
+set preset_set = 60n
+set preset_read = 10n
+set preset_g = 2e-3
+
 * STATE
 set phase = 0
 set p1ok = 0
@@ -27,6 +33,20 @@ set extensions = 0
 set direction = 0
 set tstart = 0
 set te = 0
+set preset = 0
+set xvrf = 0
+set slope = 0
+
+* OPERATING POINT
+* a false one leaves VDNW short of the supply
+destroy all
+delete all
+op
+let vdnw = v(xdut.vdnw)
+if vdnw lt 0.99 * vdd_v
+  echo "operating point false, VDNW at $&vdnw V: sweep not run"
+  set phase = 2
+end
 
 * BIAS TIME CONSTANT
 * The slowest bias pole is the common mode of the RF nodes: VRF's ladder against the DC blocks and
@@ -44,6 +64,8 @@ if f3 gt 0
   let halfw = 1n * floor(tau / 2n + 0.5)
   let tau_us = 1e6 * tau
   set halfw = "$&halfw"
+  let slope0 = -3 * tau_probes / ztxi[0]
+  set slope = "$&slope0"
   echo "$fig_tau = $&tau_us"
 else
   echo "no bias time constant measured: sweep not run"
@@ -96,10 +118,10 @@ end
 * straddles it. One transient, stopped at the end of each step or window, carries the whole sweep,
 * and its length only bounds the counts.
 if $phase eq 0
-  let tmax = $stair_cap * $step_len + $held_cap * (2 + $extension_cap) * $halfw
+  let tmax = $stair_cap * $step_len + $held_cap * ((2 + $extension_cap) * $halfw + 2 * $preset_len + $preset_set)
   set tmax = "$&tmax"
   delete all
-  save v(ant_c) v(ant_s) v(lp_txi) v(lp_txb) v(lp_bth1) v(lp_brs1)
+  save v(ant_c) v(ant_s) v(lp_txi) v(lp_txb) v(lp_bth1) v(lp_brs1) v(lp_vrf)
 end
 while $phase lt 2
   let dmax = 1e30
@@ -136,7 +158,10 @@ while $phase lt 2
     let qs = 1e30
     meas tran qc INTEG v(ant_c) from=$tm to=$te
     meas tran qs INTEG v(ant_s) from=$tm to=$te
-    if (qc ge 1e30) or (qs ge 1e30)
+    let xv = 1e30
+    meas tran xv AVG v(lp_vrf) from=$tm to=$te
+    set xvrf = "$&xv"
+    if (qc ge 1e30) or (qs ge 1e30) or (xv ge 1e30)
       echo "staircase gain not measured at $pin dBm: P1dB not printed"
       set phase = 2
     end
@@ -151,9 +176,9 @@ while $phase lt 2
     let drop = $gss - g
     echo "staircase step $nsteps: $pin dBm, gain $&g dB, drop $&drop dB"
 
-* the first 1 dB fall: hold this step, running since tstart, or a new one hold_below dB under the
-* crossing. The crossing reads 0.15 to 0.6 dB high, its steps being short beside the bias time
-* constant; from 0.4 dB under it most sweeps straddle in two held steps.
+* the first 1 dB fall: a held step hold_below dB under the crossing. The crossing reads 0.2 to 0.6 dB
+* high for a half and 0.3 to 0.7 dB for the pair, its steps being short beside the bias time
+* constant; from there most sweeps straddle in two held steps.
     if drop ge 1
       let pst = $plo + (1 - $dlo) * ($pin - $plo) / (drop - $dlo)
       set p1_staircase = "$&pst"
@@ -166,9 +191,13 @@ while $phase lt 2
         set pin = "$&pn"
         let vampv = sqrt(8 * 50 * 1e-3 * 10^($pin / 10))
         alter vamp dc = $&vampv
-        set tstart = $te
       end
-      let te = $tstart + 2 * $halfw
+      set tstart = $te
+      set preset = 1
+      set vpre = $xvrf
+      alter vvpre dc = $vpre
+      alter vgpre dc = $preset_g
+      let te = $te + $preset_len
       set te = "$&te"
     else
       if ($pin ge $p_cap) or ($nsteps ge $stair_cap)
@@ -189,11 +218,7 @@ while $phase lt 2
             if drop lt 0.5
               let pn = $pin + 1
             else
-              if drop lt 0.75
-                let pn = $pin + 0.5
-              else
-                let pn = $pin + 0.25
-              end
+              let pn = $pin + 0.5
             end
           end
           if pn gt $p_cap
@@ -205,11 +230,93 @@ while $phase lt 2
     end
   else
 
+* PRESET
+* VRF is held through preset_g where it stands, then where the slope puts its settled value, and
+* the current that holds it there corrects the slope by the secant. Each forced point is read three
+* times 30 ns apart and extrapolated, since the DC blocks follow VRF with about 36 ns. Once the
+* holding current is under what 1 mV of VRF would draw, the bias is let go, and the held step is
+* judged as ever from then on.
+    set presetting = $preset
+    if $preset gt 0
+      let tr1 = $te - 60n - $preset_read
+      let tr2 = $te - 60n
+      let tr3 = $te - 30n - $preset_read
+      let tr4 = $te - 30n
+      let tr5 = $te - $preset_read
+      set tr1 = "$&tr1"
+      set tr2 = "$&tr2"
+      set tr3 = "$&tr3"
+      set tr4 = "$&tr4"
+      set tr5 = "$&tr5"
+      let x1 = 1e30
+      let x2 = 1e30
+      let x3 = 1e30
+      meas tran x1 AVG v(lp_vrf) from=$tr1 to=$tr2
+      meas tran x2 AVG v(lp_vrf) from=$tr3 to=$tr4
+      meas tran x3 AVG v(lp_vrf) from=$tr5 to=$te
+      if max(max(x1, x2), x3) ge 1e30
+        echo "VRF not measured in the preset at $pin dBm: P1dB not printed"
+        set phase = 2
+      end
+    end
+    if ($phase eq 1) and ($preset gt 0) and ($preset lt 3)
+
+* Aitken's extrapolation where the three reads fall geometrically, else the last read
+      let xp = x3
+      let d1 = x2 - x1
+      let d2 = x3 - x2
+      if (abs(d1) gt 1u) and (d2 / d1 gt 0) and (d2 / d1 lt 0.8)
+        let xp = x3 - d2 * d2 / (d2 - d1)
+      end
+      let fp = $preset_g * (xp - $vpre)
+      let vn = xp - fp / $slope
+      if $preset eq 2
+        let dx = xp - $xa
+        if abs(dx) gt 2m
+          let sn = (fp - $fa) / dx
+          if sn lt 0
+            set slope = "$&sn"
+          end
+        end
+
+* the second move no longer than the first, as the secant of two close reads can run wide
+        let vn = xp - fp / $slope
+        let limit = abs(dx)
+        if vn gt xp + limit
+          let vn = xp + limit
+        end
+        if vn lt xp - limit
+          let vn = xp - limit
+        end
+      end
+      let f_ua = 1e6 * fp
+      echo "preset $preset at $pin dBm: VRF held at $vpre V reads $&xp V, $&f_ua uA; settles near $&vn V, slope $slope S"
+      set xa = "$&xp"
+      set fa = "$&fp"
+      set vpre = "$&vn"
+      alter vvpre dc = $vpre
+      if (abs(fp) lt 1m * abs($slope)) or ($preset eq 2)
+        let te = $te + $preset_set
+        set preset = 3
+      else
+        let te = $te + $preset_len
+        set preset = 2
+      end
+      set te = "$&te"
+    else
+      if ($phase eq 1) and ($preset eq 3)
+        alter vgpre dc = 0
+        let te = $te + 2 * $halfw
+        set te = "$&te"
+        set preset = 0
+      end
+    end
+
 * HELD STEP
 * Two adjacent windows of half the time constant each; the means of txi, txb and the outer bodies
 * must agree within drift_limit. Long windows average out the sampling noise of the floating
 * bodies at 12.5 ps steps.
-    if $phase eq 1
+    if ($phase eq 1) and ($presetting eq 0)
       let ta = $te - 2 * $halfw
       let tb = $te - $halfw
       set ta = "$&ta"
@@ -230,13 +337,17 @@ while $phase lt 2
       meas tran m3b AVG v(lp_bth1) from=$tb to=$te
       meas tran m4a AVG v(lp_brs1) from=$ta to=$tb
       meas tran m4b AVG v(lp_brs1) from=$tb to=$te
+      let m5b = 1e30
+      meas tran m5b AVG v(lp_vrf) from=$tb to=$te
+      set xvrf = "$&m5b"
       let unmeasured = max(max(max(m1a, m1b), max(m2a, m2b)), max(max(m3a, m3b), max(m4a, m4b)))
+      let unmeasured = max(unmeasured, m5b)
       if unmeasured ge 1e30
         echo "bias means not measured at $pin dBm: P1dB not printed"
         set phase = 2
       end
     end
-    if $phase eq 1
+    if ($phase eq 1) and ($presetting eq 0)
       let dtxi = 1e3 * (m1b - m1a)
       let dtxb = 1e3 * (m2b - m2a)
       let dbth1 = 1e3 * (m3b - m3a)
@@ -268,7 +379,7 @@ while $phase lt 2
         end
       end
     end
-    if ($phase eq 1) and (dmax lt $drift_limit)
+    if ($phase eq 1) and ($presetting eq 0) and (dmax lt $drift_limit)
       let vout = 2 / $halfw * sqrt(qc^2 + qs^2)
       let g = 10 * log10((vout^2 / 100) / (1e-3 * 10^($pin / 10)))
       let drop = $gss - g
@@ -309,9 +420,13 @@ while $phase lt 2
           let vampv = sqrt(8 * 50 * 1e-3 * 10^($pin / 10))
           alter vamp dc = $&vampv
           set tstart = $te
-          let te = $te + 2 * $halfw
-          set te = "$&te"
           set extensions = 0
+          set preset = 1
+          set vpre = $xvrf
+          alter vvpre dc = $vpre
+          alter vgpre dc = $preset_g
+          let te = $te + $preset_len
+          set te = "$&te"
         end
       end
     end

@@ -41,13 +41,13 @@ set fig_staircase = p1db_float_staircase_dbm
 set fig_gss = gain_ss_float_db
 set fig_tau = tau_bias_float_us
 set stack_split = 0
-set stair_first = 14
-set hold_below = 0.4
+set stair_first = 22
+set hold_below = 0.6
 .endc
 .include benches/compress_sweep.inc
 
 * SHORTED
-* with shorted bodies the gain falls from about 15 dBm, so this staircase starts at 9 dBm
+* with shorted bodies the gain falls from about 15 dBm, so this staircase starts at 12 dBm
 .control
 set p1float = $p1
 set okfloat = $p1ok
@@ -81,7 +81,8 @@ set fig = p1db_shorted_dbm
 set fig_staircase = p1db_shorted_staircase_dbm
 set fig_gss = gain_ss_shorted_db
 set fig_tau = tau_bias_shorted_us
-set stair_first = 9
+set stair_first = 12
+set hold_below = 0.2
 .endc
 .include benches/compress_sweep.inc
 

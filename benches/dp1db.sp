@@ -14,8 +14,8 @@ set fig_staircase = p1db_staircase_dbm
 set fig_gss = gain_ss_db
 set fig_tau = tau_bias_us
 set stack_split = 1
-set stair_first = 14
-set hold_below = 0.4
+set stair_first = 22
+set hold_below = 0.6
 .endc
 .include benches/compress_sweep.inc
 .end

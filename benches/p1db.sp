@@ -14,7 +14,7 @@ set fig_staircase = p1db_staircase_dbm
 set fig_gss = gain_ss_db
 set fig_tau = tau_bias_us
 set stack_split = 1
-set stair_first = 14
+set stair_first = 20
 set hold_below = 0.4
 .endc
 .include benches/compress_sweep.inc

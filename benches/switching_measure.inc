@@ -1,11 +1,16 @@
+* SOLVER
+* the default reltol signs off; the long-state check runs at 1e-4 (doc/switching_states.md)
+.param tol=1e-3
+.option reltol={tol}
+
 * MODE
 * States of tstate, 150 ns, with 100 ps edges: over four times the RF nodes' 36 ns bias time constant.
-* The bias under the carrier keeps moving for microseconds: states of 3 us read the pair's levels up
-* to 0.08 dB higher and its t90 up to 0.54 ns shorter (doc/switching_states.md).
+* States of 3 us at reltol 1e-4 read the final levels within 0.02 dB of these (doc/switching_states.md).
 * Drive MODE through 100 ohm, as a pin driver would. An ideal source's corner straight into the
 * driver's gates can stop ngspice on a timestep too small (seen at tt with the carrier off).
 .param tstate=150n
 .csparam t_state={tstate}
+
 Vmode mode0 0 pwl(0 {vdd} {tstate-50p} {vdd} {tstate+50p} 0 {2*tstate-50p} 0 {2*tstate+50p} {vdd})
 Rmode mode0 mode 100
 

@@ -3,7 +3,8 @@ Design review
 
 The architecture plan was reviewed before the design (R1 to R8), and the first cut was reviewed in
 the same way (R9 to R16). P1 and P2 are the project's own cases from a second review of the plan.
-D1 to D4 come from the third round, on the differential variant.
+D1 to D4 come from the third round, on the differential variant, and L1 and L2 from the review of
+its landing. E1 to E5 are the plan's findings for the next steps, listed here and not yet covered.
 Each row gives the failing case, its severity, what was done, and the bench, figure or run that
 shows where it stands. The figures quoted come from the runs named in the README's results.
 
@@ -166,18 +167,77 @@ shows where it stands. The figures quoted come from the runs named in the README
      - The pair's compression runs, twice the devices and a bias constant 1.95 times a half's, would
        put CI near two hours
      - high
-     - The pair's P1dB rows run at the corners, with mismatch judged on the balance rows. All four
-       compression decks start their held steps 0.4 dB under the staircase's crossing, which reads
-       0.15 to 0.6 dB high (doc/failures/10_held_step_start.md). serwell and serwell_diff run side
-       by side in make test
-     - dp1db took 203 to 571 s and dbody_float 645 and 882 s at ss_hot and ss_cold on a machine not
-       fully loaded. The whole CI time is in the README. Met
+     - The pair's P1dB rows run at the corners, with mismatch judged on the balance rows. The
+       compression decks start their held steps under the staircase's crossing
+       (doc/failures/10_held_step_start.md), each from a preset bias (L1)
+     - The CPU time of each compression run and of the whole CI is in doc/records.md. Met
    * - D4
      - Tying the switching bench's states to the pair's bias constant would make each run 27 to 40
        times longer
      - medium
-     - The states stay 150 ns. A run with 3 us states on the pair at ss_cold was to move the final
-       level by less than 0.05 dB. It moved the RX level by 0.083 dB and the TX level by 0.032 dB:
-       the 0 dBm carrier moves VRF for microseconds (doc/failures/09_carrier_bias_drift.md)
-     - doc/switching_states.md. The 150 ns states read the larger loss at tt, ss_cold and ss_hot,
-       so the route rows judge the pair on the safe side. Unmet as stated, on signoff/pending
+     - The states stay 150 ns. Runs with 3 us states were to move the final levels by less than
+       0.05 dB. At the default reltol the pair's RX level moved 0.083 dB at ss_cold, mostly the
+       solver's error adding up over microseconds (L2); at reltol 1e-4 the levels lie within
+       0.019 dB of the signed-off ones
+     - doc/switching_states.md: the switch and the pair at tt, ss_cold and ss_hot. Met
+   * - L1
+     - The sign-off did not pass on a slower machine: on 8 cores ``.ci/run`` took 54 min 52 s and
+       406 CPU-minutes, and serwell_diff failed with dp1db at ss_cold and dbody_float at three
+       corners past their time-outs. make test ran the two whole-switch configurations at -j 8 each
+       beside two hold runs, 16 to 18 ngspice on 8 cores
+     - high
+     - make test never runs more ngspice than the machine has cores: the two whole-switch
+       configurations side by side at half the cores each, the holds after them. Each held step
+       starts from a preset bias: VRF is held where the slope of its holding current puts its
+       settled value, then let go, and the step is judged settled as before. The staircase takes
+       0.5 dB steps near the fall. Each bench's minutes are at least three times its longest
+       unloaded run
+     - The whole run RUN_L1 and its figures table in doc/records.md (every P1dB and gain_db
+       within 0.05 dB of the run of 2682a5e; CPU and wall time). STATUS_L1
+   * - L2
+     - The bias drift under a 0 dBm carrier was put on rectification, but was mostly the solver's:
+       the switch at ss_cold, TX mode, no edge, 2 us, VRF fell 15.5 mV and the level rose 0.020 dB
+       at the default reltol, against 3.4 mV and 0.005 dB at 1e-4
+     - medium
+     - None in the circuit. The 3 us states check ran again at reltol 1e-4, for the switch and the
+       pair at tt, ss_cold and ss_hot: the final levels lie within 0.019 dB of the signed-off 150 ns
+       states, and doc/failures/09_carrier_bias_drift.md says so
+     - doc/switching_states.md. Met; the pending row switching_states:ss_cold is gone
+   * - E1
+     - A capacitance budget alone would be met by moving the fingers' current into li, unseen: the
+       extraction is capacitance only and the path resistance counts full met1 strips and no li
+     - high
+     - Plan: the budget becomes the drawn R_on·C_off, at most 1.5 times the device's own at
+       ss_hot; the layout script prints each device's strip resistance and extract.py adds it
+     - Not yet covered
+   * - E2
+     - The pair's pin plan broke its symmetry: pins on opposite sides put hundreds of microns of
+       feed on one half, against the 2 degree and 0.2 dB balance rows, and the feeds are in no row
+     - high
+     - Plan: the RF feeds drawn inside the leaf, each P feed the mirror image of its N feed, with
+       length, R and L printed and budgeted
+     - Not yet covered
+   * - E3
+     - The EN pull-down was not in the supply row, one long nfet is too strong, and an open MODE can
+       hold an ungated inverter near its threshold
+     - high
+     - Plan: the supply row sums every pin's current with a state of both pins undriven; the
+       pull-down is 1.1 Mohm or more of res_high_po or four stacked nfets of L 20 um; b = NAND(EN, a)
+     - Not yet covered
+   * - E4
+     - The whole macro's row would count the wells twice or lose them, and LVS could not read its
+       schematic
+     - high
+     - Plan: the macros signed off on the project's own extraction, the top cell labelling every
+       body, well and probed net, the macro's wells include written by its layout script, the top
+       files including their children
+     - Not yet covered
+   * - E5
+     - The driver's and ladder's matching geometry was not in their schematics: the replica MIMs are
+       17.5 and 14 um squares, not the kit's unit, and the ladder drawn as units reads 63.4 um of
+       resistor to netgen against one of 69.25 um in the schematic
+     - medium
+     - Plan: replica MIMs at their schematic sizes, only R said to track, C at least 1.15 times the
+       arm's extracted gate capacitance at ff; sw_bias.spice rewritten as units and dummies before
+       it is drawn
+     - Not yet covered

@@ -264,6 +264,18 @@ def spec_rows(*tables):
     return rows
 
 
+def configurations(name, core_name, run_folder, core_folder):
+    """A whole-switch configuration and its core's, each with its locked limits, rows and run."""
+    limits = read_toml(ROOT / f"signoff/{name}.limits.toml")
+    config = read_toml(ROOT / f"signoff/{name}.toml")
+    core_limits = read_toml(ROOT / f"signoff/{core_name}.limits.toml")
+    core_config = read_toml(ROOT / f"signoff/{core_name}.toml")
+    rows = spec_rows(limits, config)
+    core_rows = spec_rows(core_limits, core_config)
+    return (limits, config, rows, Run(ROOT / run_folder, config, rows),
+            core_config, core_rows, Run(ROOT / core_folder, core_config, core_rows))
+
+
 def limit_text(row):
     parts = []
     if "min" in row:
@@ -655,14 +667,8 @@ def balance_table(run, rows, corners):
 
 
 def pair_fields(arguments, fields, corners, folder):
-    limits = read_toml(ROOT / "signoff/serwell_diff.limits.toml")
-    config = read_toml(ROOT / "signoff/serwell_diff.toml")
-    core_limits = read_toml(ROOT / "signoff/sw_core_diff.limits.toml")
-    core_config = read_toml(ROOT / "signoff/sw_core_diff.toml")
-    rows = spec_rows(limits, config)
-    core_rows = spec_rows(core_limits, core_config)
-    pair = Run(ROOT / arguments.diff_signoff, config, rows)
-    core = Run(ROOT / arguments.diff_core, core_config, core_rows)
+    _, config, rows, pair, core_config, core_rows, core = configurations(
+        "serwell_diff", "sw_core_diff", arguments.diff_signoff, arguments.diff_core)
     runs = []
     for key, run in (("serwell_diff", pair), ("sw_core_diff", core)):
         runs.append(run_fields(key, run, fields))
@@ -767,15 +773,9 @@ def generate(arguments):
     template = template_path.read_text()
 
     # limits, configurations and runs
-    limits = read_toml(ROOT / "signoff/serwell.limits.toml")
-    config = read_toml(ROOT / "signoff/serwell.toml")
-    core_limits = read_toml(ROOT / "signoff/sw_core.limits.toml")
-    core_config = read_toml(ROOT / "signoff/sw_core.toml")
-    rows = spec_rows(limits, config)
-    core_rows = spec_rows(core_limits, core_config)
+    limits, config, rows, serwell, core_config, core_rows, core = configurations(
+        "serwell", "sw_core", arguments.signoff, arguments.core)
     corners = [corner["name"] for corner in limits["corner"]]
-    serwell = Run(ROOT / arguments.signoff, config, rows)
-    core = Run(ROOT / arguments.core, core_config, core_rows)
 
     fields = {}
     runs = []

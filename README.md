@@ -24,8 +24,10 @@ these commands do all the set-up and the work:
 
 `make` draws the core and the pair, extracts them, and runs each bench once at tt. `make test` runs
 the benches that no row reads, prints signoff/pending, and then runs `signoff run` on
-signoff/sw_core.toml and signoff/sw_core_diff.toml, then on signoff/serwell.toml and
-signoff/serwell_diff.toml side by side (see Sign-off below).
+signoff/sw_core.toml and signoff/sw_core_diff.toml on all the machine's cores, then on
+signoff/serwell.toml and signoff/serwell_diff.toml side by side on half the cores each, each followed
+on its half by its constant-power hold at tt. No more ngspice runs at once than the machine has
+cores (`make test CORES=N` sets the count; on one core every step runs alone).
 
 ## Block diagram
 
@@ -217,7 +219,7 @@ test-model` runs its tests on the cases in tests/cases/.
 | command | what it does |
 |---|---|
 | `make` | the layouts, their extraction and every bench once at tt (no mismatch samples) |
-| `make test` | the benches that no row reads, the pending list, then `signoff run` on all four configurations |
+| `make test` | the benches that no row reads, the pending list, then `signoff run` on all four configurations, never more ngspice at once than cores |
 | `make layout` | build/layout: the GDS, the wells include and the extracted netlist of the core and the pair |
 | `make test-model` | the model's tests (also run by `.ci/run`) |
 | `make test-scripts` | the tests of the record scripts, the pair's post script and the datasheet generator (also run by `.ci/run`) |

@@ -145,7 +145,7 @@ commit 1d3daca (2026-12-24), in build/records/hold, ten runs side by side on 8 c
 | half | ff_hot | 21.50 dBm | 1.031 dB | 0.00003 dB | |
 | half | ff_hot_hv | 23.28 dBm | 1.029 dB | 0.00001 dB | |
 | pair | tt | 25.73 dBm | 1.033 dB | 0.0004 dB | 25.66 dBm |
-| pair | ss_cold | 25.50 dBm | see below | | |
+| pair | ss_cold | 25.50 dBm | 1.027 dB, run again (below) | 0.0009 dB | |
 | pair | ss_hot | 24.23 dBm | 1.075 dB | 0.0003 dB | 24.00 dBm |
 | pair | ff_hot | 24.68 dBm | 1.032 dB | 0.0002 dB | |
 | pair | ff_hot_hv | 26.29 dBm | 1.026 dB | 0.0001 dB | |
@@ -153,11 +153,27 @@ commit 1d3daca (2026-12-24), in build/records/hold, ten runs side by side on 8 c
 Every drop that was read lies within the check's 0.1 dB of 1 dB, and the sweeps at reltol 1e-4 read
 P1dB 0.07 to 0.24 dB under the signed-off figures, 10 dB or more over the 14 dBm limit.
 
-The pair at ss_cold did not give a usable figure. With the source ramped over 5 ns from the operating
-point, ngspice stopped on a timestep too small at 3.2 ns, at b_ts_p. Run again with the ramp over
-50 ns (`--at tramp=50n`, build/records/hold/serwell_diff.ss_cold_ramp50) it held, with a gain change
-of 0.001 dB over the last window, but its small-signal reference read -0.984 dB against the
--1.194 dB of the sweep and of the same check at reltol 1e-3, so its printed drop of 1.241 dB is not
-the switch's. Against the sweep's small-signal gain its held gain of -2.225 dB is a drop of 1.031 dB.
-Why the longer ramp moves the small-signal reference was not traced; the row stands on
-signoff/pending.
+The pair at ss_cold did not give a usable figure in that run. With the source ramped over 5 ns from
+the operating point, ngspice stopped on a timestep too small at 3.2 ns, at b_ts_p. Run again with the
+ramp over 50 ns (`--at tramp=50n`, build/records/hold/serwell_diff.ss_cold_ramp50) it held, with a gain
+change of 0.001 dB over the last window, but its small-signal reference read -0.984 dB against the
+-1.194 dB of the sweep and of the same check at reltol 1e-3, so its printed drop of 1.241 dB was not
+the switch's.
+
+Both came from a false operating point. At ss_cold the pair's operating point ended with VDNW at
+0.75 V and VRF at 0.04 V, after gmin stepping completed on a point that the circuit cannot hold
+(doc/failures/11_false_operating_point.md). The compression networks now skip the plain Newton start
+(`.option noopiter`), and the sweep and the hold check stop if VDNW lies under 0.99 of the supply.
+Run again on the work tree of 2026-12-24 that followed commit 2682a5e, at the P1dB of the run of 2682a5e:
+
+    signoff sim signoff/serwell_diff.toml dp1db_hold --corner ss_cold --samples 0 --at pin=25.50 --at tol=1e-4
+
+the operating point holds VDNW at the supply (1.62 V) and VRF at 0.360 V, the 5 ns ramp runs through,
+the small-signal reference reads -1.196 dB (the sweep's -1.194 dB), and the held gain -2.223 dB: a
+drop of 1.027 dB, within the check's 0.1 dB of 1 dB. The gain over the last 1.5 us moved 0.0009 dB
+against the 1.5 us before, and txi 0.13 mV. The run took 1307 s of CPU, one run a core.
+The trapezoidal integrator was not changed. A run of the same hold with `.option method=gear`
+added, by hand outside the sign-off on the deck that signoff had written, was started as a further
+attempt on the timestep failure; it had gone past 36 minutes of CPU without finishing when the
+machine it ran on was shut down, and it has not been run again, since the operating point, not the
+integrator, was the cause.

@@ -1,20 +1,25 @@
 # The pair's final levels still moving at the end of 150 ns states
 
-**Seen.** The pair's switching bench run with 3 us states at ss_cold (2026-12-24, extracted pair) gave
-final levels 0.083 dB (RX) and 0.032 dB (TX) above those of its 150 ns states, against the 0.05 dB
-the states were to allow. tt moved 0.037 and 0.012 dB, ss_hot 0.082 and 0.045 dB. The switch alone
-moved 0.020 and 0.016 dB at ss_cold.
+**Seen.** The pair's switching bench run with 3 us states at ss_cold (2026-12-24, extracted pair,
+default reltol) gave final levels 0.083 dB (RX) and 0.032 dB (TX) above those of its 150 ns states,
+against the 0.05 dB the states were to allow. tt moved 0.037 and 0.012 dB, ss_hot 0.082 and 0.045 dB.
+The switch alone moved 0.020 and 0.016 dB at ss_cold.
 
-**Cause.** The 0 dBm carrier moves the bias, slowly. With the carrier on from the operating point and no
-MODE edge, the TX level rises 0.044 dB over 3 us at ss_cold. A run by hand of signoff's own ss_cold
-deck for that first state, with VRF and the P half's nodes saved, shows VRF falling from 360 to
-325 mV over 2.85 us and still falling. txi_p, anti_p and rxi_p follow it. The bodies, the wells, VDNW
-and the gate lines settle within 20 ns and then move by 0.5 mV or less. A lower RF-node bias gives
-the on devices more overdrive, so less loss. The drift runs on the common-mode constant of the ladder
-and the DC blocks and carries over a MODE edge, so the level after an edge depends on how long the
-states before it were: a 150 ns state reads it early in the drift.
+**Cause, first reading (wrong).** This note first put the drift on rectification of the 0 dBm carrier:
+with the carrier on from the operating point and no MODE edge, VRF fell from 360 to 325 mV over
+2.85 us at ss_cold and the TX level rose 0.044 dB, and a lower RF-node bias gives the on devices more
+overdrive.
 
-**Fix.** None in the circuit. The benches keep their 150 ns states, whose levels read more loss and t90
-a longer edge than the 3 us runs at tt, ss_cold and ss_hot. The route rows therefore judge the pair on
-the safe side at those corners, by up to 0.083 dB. ff_hot and ff_hot_hv were not run with 3 us states.
-The runs and their figures are in doc/switching_states.md.
+**Cause.** Mostly the solver's. The design review ran the switch at ss_cold on the extracted core
+(TX mode, 0 dBm, no MODE edge, 2 us of 5 ps steps): VRF fell 15.5 mV and the ANT level rose 0.020 dB
+at the default reltol of 1e-3, but 3.4 mV and 0.005 dB at reltol 1e-4. Each timestep's error in VRF,
+a node with megohms to the rails and picofarads of DC blocks on it, is small beside reltol's bound
+and always of one sign under the carrier, so it adds up over microseconds. At reltol 1e-4 the 3 us
+and 150 ns states of the pair and of the switch agree within 0.034 dB at tt, ss_cold and ss_hot, and
+the level still rises by up to 0.019 dB between 140 ns and 3 us after the RX edge, which is the
+carrier's own share (doc/switching_states.md).
+
+**Fix.** None in the circuit. The benches keep their 150 ns states at the default reltol, whose final
+levels lie within 0.019 dB of the 3 us levels at reltol 1e-4 at tt, ss_cold and ss_hot, for the pair
+and the switch: the RX level 0.012 to 0.019 dB on the side of more loss, the TX level 0.002 to
+0.011 dB on the side of less. ff_hot and ff_hot_hv were not run with 3 us states.
