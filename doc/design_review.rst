@@ -192,8 +192,10 @@ shows where it stands. The figures quoted come from the runs named in the README
        settled value, then let go, and the step is judged settled as before. The staircase takes
        0.5 dB steps near the fall. Each bench's minutes are at least three times its longest
        unloaded run
-     - The whole run RUN_L1 and its figures table in doc/records.md (every P1dB and gain_db
-       within 0.05 dB of the run of 2682a5e; CPU and wall time). STATUS_L1
+     - The whole run of 6d9708c (``.ci/run`` on a clean clone, 26 min 37 s and 155 CPU-minutes on
+       8 cores, four configurations SIGNOFF PASS, five faults caught) and the table in
+       doc/records.md, "The sign-off's cost": every P1dB and gain_db within 0.041 dB of the run of
+       2682a5e, each compression run's CPU time. Met
    * - L2
      - The bias drift under a 0 dBm carrier was put on rectification, but was mostly the solver's:
        the switch at ss_cold, TX mode, no edge, 2 us, VRF fell 15.5 mV and the level rose 0.020 dB

@@ -96,19 +96,21 @@ mismatch. layout/sw_core_diff.py draws sw_core and its mirror image as one flat 
 
 ## Results
 
-The whole sign-off, `make test` on the work tree of commit 1d3daca, ran on 2026-12-24 and took
-31 min 40 s on 8 cores, with serwell and serwell_diff side by side. All four configurations ended
-SIGNOFF PASS, and all five faults were caught. The figures below are from that run (its folders,
-build/runs/*_1d3daca, are not committed). Every figure is on the extracted core or pair, with the
-driver and the ladder as schematics. signoff marks each row "met on the schematic" because those two
-blocks are not drawn. Band figures are the worst point of 3.1 to 4.8 GHz.
+The whole sign-off, `.ci/run` on a clean clone of commit 6d9708c with an empty HOME, ran on
+2026-12-25 and took 26 min 37 s and 155 CPU-minutes (user time) on 8 cores, with serwell and
+serwell_diff side by side at four cores each and no run sharing a core. All four configurations
+ended SIGNOFF PASS, and all five faults were caught. The figures below are from that run (its
+folders, build/runs/*_6d9708c, are not committed). Every figure is on the extracted core or pair,
+with the driver and the ladder as schematics. signoff marks each row "met on the schematic" because
+those two blocks are not drawn. Band figures are the worst point of 3.1 to 4.8 GHz.
 
 The driver's output inverters went from 2 over 1 um to 4 over 2 um, since each output now drives
 the arms of both halves in the pair (doc/failures/08_driver_two_arms.md). The single-ended switch
 shares it. Against the run of b460225 that moved the switching time at ss_cold from 19.9 to 13.4 ns,
-the RX loss at tt from 1.58 to 1.59 dB, and P1dB at ss_hot from 20.96 to 21.41 dBm; the compression
-sweeps now start their held steps 0.4 dB under the staircase's crossing, which moved P1dB by 0.03 dB
-or less (doc/failures/10_held_step_start.md).
+the RX loss at tt from 1.58 to 1.59 dB, and P1dB at ss_hot from 20.96 to 21.41 dBm. The compression
+sweeps of 6d9708c hold their steps from a preset bias on a coarser staircase, which moved every
+P1dB and gain_db by 0.041 dB or less against the run of 2682a5e, and no other figure
+(doc/records.md, "The sign-off's cost").
 
 | row (limit) | switch, tt | switch, worst | pair, tt | pair, worst |
 |---|---|---|---|---|
@@ -116,14 +118,14 @@ or less (doc/failures/10_held_step_start.md).
 | ANT-to-RX insertion loss (<= 2.5 dB) | 1.59 dB | 1.99 dB, ss_hot | 1.62 dB | 2.02 dB, ss_hot |
 | TX-to-RX isolation, TX mode (>= 25 dB) | 32.3 dB | 30.3 dB, ss_hot | 32.3 dB | 30.3 dB, ss_hot |
 | ANT reflection, TX mode (<= -9 dB) | -11.1 dB | -11.0 dB, ss_hot | -11.1 dB | -11.0 dB, ss_hot |
-| TX-mode input P1dB at 4 GHz (>= 14 dBm; pair: total of two antiphase sources) | 22.84 dBm, 22.80 to 22.85 in 30 samples | 21.41 dBm, ss_hot | 25.73 dBm | 24.23 dBm, ss_hot |
-| P1dB over the shorted netlist (>= 3 dB) | 8.67 dB | 8.61 dB, ss_cold | 8.65 dB | 8.65 dB, tt |
+| TX-mode input P1dB at 4 GHz (>= 14 dBm; pair: total of two antiphase sources) | 22.81 dBm, 22.78 to 22.84 in 30 samples | 21.41 dBm, ss_hot | 25.72 dBm | 24.23 dBm, ss_hot |
+| P1dB over the shorted netlist (>= 3 dB) | 8.65 dB | 8.62 dB, ss_cold | 8.64 dB | 8.64 dB, tt |
 | supply current, tt at 1.62/1.98 V and -40/85 C (<= 40 uA) | 17.6 to 22.8 uA | 22.8 uA, 1.98 V, -40 C | 17.5 to 22.7 uA | 22.7 uA, 1.98 V, -40 C |
 | route TX, level at ANT after a MODE edge (>= -2.0 dB) | -1.13 dB | -1.37 dB, ss_hot | -1.13 dB | -1.38 dB, ff_hot |
 | route RX, level at RX after a MODE edge (>= -2.5 dB) | -1.54 dB | -1.93 dB, ss_hot | -1.56 dB | -1.95 dB, ss_hot |
 | drawn core or pair alone, TX loss (<= 2.0 dB) | 1.16 dB | 1.43 dB, ss_hot | 1.18 dB | 1.44 dB, ss_hot |
 | model against transistors, 4 GHz (<= 0.3 dB) | 0.0025 dB | 0.0038 dB, ff_hot | 0.016 dB | 0.018 dB, ff_hot |
-| stretch: P1dB (>= 16 dBm) | 22.84 dBm | 21.41 dBm, ss_hot | 25.73 dBm | 24.23 dBm, ss_hot |
+| stretch: P1dB (>= 16 dBm) | 22.81 dBm | 21.41 dBm, ss_hot | 25.72 dBm | 24.23 dBm, ss_hot |
 | stretch: switching time to 90 % (<= 20 ns) | 8.7 ns | 13.4 ns, ss_cold | 10.3 ns | 16.1 ns, ss_cold |
 | project: TX-to-RX isolation, RX mode (>= 25 dB) | 26.9 dB | 25.1 dB, ss_hot | 26.9 dB | 25.1 dB, ss_hot |
 | project: ANT reflection, RX mode (<= -9 dB) | -10.2 dB | -9.9 dB, ss_hot | -10.1 dB | -9.9 dB, ss_hot |
@@ -141,11 +143,14 @@ P1dB is printed only from a settled pair of 0.25 dB steps that straddle the 1 dB
 runs up to its first 1 dB fall, then each step near the fall is held until the means of txi, txb and
 the outer bodies move less than 2 mV between two windows of half the corner's bias time constant
 (measured in the deck: 0.50 us at ff to 0.78 us at ss_hot for a half, 0.95 to 1.47 us for the pair,
-whose twelve DC blocks charge from one ladder). The held steps start 0.4 dB under the staircase's own
-crossing, which reads 0.15 to 0.6 dB high (p1db_staircase_dbm). In make test a constant-power run at
-the printed P1dB at tt drops 1.021 dB from small signal for a half (5 us) and 1.001 dB for the pair
+whose twelve DC blocks charge from one ladder). The staircase climbs in steps of 2, 1 and then
+0.5 dB, and its crossing reads 0.2 to 0.7 dB high (p1db_staircase_dbm); the held steps start 0.4 dB
+under it for a half and 0.6 dB for the pair. Each held step starts from a preset bias: VRF is held
+where the slope of its holding current puts its settled value, then let go, and the step is judged
+settled as before (doc/records.md, "The sign-off's cost"). In make test a constant-power run at the
+printed P1dB at tt drops 1.012 dB from small signal for a half (5 us) and 0.996 dB for the pair
 (8 us). At ngspice's tighter reltol of 1e-4 the same holds drop 1.03 to 1.08 dB at every corner, and
-sweeps at 1e-4 read P1dB 0.07 to 0.24 dB lower at tt and ss_hot; doc/p1db_hold.md holds those runs and the datasheet quotes the sweeps at
+sweeps at 1e-4 read P1dB 0.06 to 0.24 dB lower at tt and ss_hot; doc/p1db_hold.md holds those runs and the datasheet quotes the sweeps at
 1e-4 beside the sign-off's. At 14 dBm the outer off devices' body shares are 0.85 to 0.90 and their
 stack splits 0.50 to 0.52, in a half and in the pair.
 
@@ -161,11 +166,13 @@ under the 150 fF budget. The capacitance-only extraction leaves out the RF paths
 From the drawn squares (doc/layout.md), metal and vias add 0.19 ohm from txi to anti and 0.28 ohm
 from anti to rxi, worth about 0.02 dB on each loss row. The diffusion contacts, at the tech file's
 185 ohm a licon, add 1.4 and 2.1 ohm that the device model does not carry either. That is about 0.12
-and 0.17 dB, which still leaves both loss rows met. Most of the run's CPU time goes to compression:
-35 p1db sweeps and five body_float runs for the switch, five dp1db sweeps and five dbody_float runs
-for the pair. On a machine alone a dp1db sweep took 3.4 to 9.5 minutes and a dbody_float run 11 and
-15 minutes at ss_hot and ss_cold (doc/failures/10_held_step_start.md); side by side in make test the
-longest single run, dbody_float at ss_cold, sets the pace.
+and 0.17 dB, which still leaves both loss rows met.
+
+Most of the run's CPU time goes to compression: in the run of 6d9708c the 35 p1db sweeps and five
+body_float runs of the switch and the five dp1db sweeps and five dbody_float runs of the pair took
+119 of its 155 CPU-minutes, and the two holds 9 more. The longest single run, dbody_float at
+ss_cold, took 10.2 minutes, one run a core; doc/records.md ("The sign-off's cost") gives each run's
+time, alone and in make test.
 
 ## Sign-off
 

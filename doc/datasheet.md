@@ -1,4 +1,4 @@
-<!-- scripts/datasheet.py writes this file from doc/datasheet.md.in; runs: serwell build/runs/serwell_1d3daca (commit 1d3daca, 2026-12-24); sw_core build/runs/sw_core_1d3daca (commit 1d3daca, 2026-12-24); serwell_diff build/runs/serwell_diff_1d3daca (commit 1d3daca, 2026-12-24); sw_core_diff build/runs/sw_core_diff_1d3daca (commit 1d3daca, 2026-12-24); records build/sparams, records -->
+<!-- scripts/datasheet.py writes this file from doc/datasheet.md.in; runs: serwell build/runs/serwell_6d9708c (commit 6d9708c, 2026-12-25); sw_core build/runs/sw_core_6d9708c (commit 6d9708c, 2026-12-25); serwell_diff build/runs/serwell_diff_6d9708c (commit 6d9708c, 2026-12-25); sw_core_diff build/runs/sw_core_diff_6d9708c (commit 6d9708c, 2026-12-25); records build/sparams, records -->
 # Serwell: SPDT T/R switch, 3.1 to 4.8 GHz
 
 Serwell is a single-pole double-throw transmit/receive switch for the 3.1 to 4.8 GHz band of a
@@ -79,26 +79,26 @@ Unless stated otherwise, the ports are 50 ohm, EN is 1, and a band figure is the
 
 | parameter | condition | limit | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|---|
-| TX-to-ANT insertion loss | TX mode, band | ≤ 2 | 1.17 | 1.17 | 1.44 | dB | extracted core, schematic driver and ladder; serwell run 1d3daca |
-| ANT-to-RX insertion loss | RX mode, band | ≤ 2.5 | 1.59 | 1.59 | 1.99 | dB | extracted core, schematic driver and ladder; serwell run 1d3daca |
-| TX-to-RX isolation | TX mode, band | ≥ 25 | 30.29 | 32.33 | 32.33 | dB | extracted core, schematic driver and ladder; serwell run 1d3daca |
-| ANT reflection (S22) | TX mode, band | ≤ -9 | -11.14 | -11.14 | -11.01 | dB | extracted core, schematic driver and ladder; serwell run 1d3daca |
-| input P1dB | TX mode, 4 GHz, from 50 ohm | ≥ 14, ≥ 16 (stretch) | 21.41 | 22.84 | 23.28 | dBm | extracted core, schematic driver and ladder; serwell run 1d3daca |
-| input P1dB, mismatch | as above, tt, 30 samples (typ is their mean) | ≥ 14 | 22.80 | 22.84 | 22.85 | dBm | extracted core, schematic driver and ladder; serwell run 1d3daca |
-| input P1dB, solver at reltol 1e-4 | as above, ss_hot (min) and tt (typ) | | 21.17 | 22.66 | | dBm | sweep at reltol 1e-4, build/records/converged/serwell (2026-12-24) |
-| P1dB above the netlist with body and well resistors shorted | as above | ≥ 3 | 8.61 | 8.67 | 9.22 | dB | extracted core, schematic driver and ladder; serwell run 1d3daca |
-| supply current | typical process at 1.62 and 1.98 V and -40 and 85 C, largest of the three modes | ≤ 40 | 17.6 | – | 22.8 | uA | extracted core, schematic driver and ladder; serwell run 1d3daca |
-| TX route level at ANT | whole switch in transient after a MODE edge, 4 GHz, 0 dBm available | ≥ -2 | -1.37 | -1.13 | -1.13 | dB | extracted core, schematic driver and ladder; serwell run 1d3daca |
-| RX route level at RX | as above, from ANT | ≥ -2.5 | -1.93 | -1.54 | -1.54 | dB | extracted core, schematic driver and ladder; serwell run 1d3daca |
-| switching time | MODE edge to 90 % of the final RF envelope, larger of both directions | ≤ 20 (stretch) | 6.7 | 8.7 | 13.4 | ns | extracted core, schematic driver and ladder; serwell run 1d3daca |
-| model against transistors | insertion loss, 4 GHz, larger of both paths | ≤ 0.3 | 0.0008 | 0.0025 | 0.0038 | dB | model; serwell run 1d3daca |
-| core alone, TX-to-ANT insertion loss | sw_core, gates at the rails, band | ≤ 2 | 1.16 | 1.16 | 1.43 | dB | extracted core alone; sw_core run 1d3daca |
-| core area | sw_core as drawn | ≤ 60,000 (project goal) | | 28,035 | | um² | extracted core alone; sw_core run 1d3daca |
+| TX-to-ANT insertion loss | TX mode, band | ≤ 2 | 1.17 | 1.17 | 1.44 | dB | extracted core, schematic driver and ladder; serwell run 6d9708c |
+| ANT-to-RX insertion loss | RX mode, band | ≤ 2.5 | 1.59 | 1.59 | 1.99 | dB | extracted core, schematic driver and ladder; serwell run 6d9708c |
+| TX-to-RX isolation | TX mode, band | ≥ 25 | 30.29 | 32.33 | 32.33 | dB | extracted core, schematic driver and ladder; serwell run 6d9708c |
+| ANT reflection (S22) | TX mode, band | ≤ -9 | -11.14 | -11.14 | -11.01 | dB | extracted core, schematic driver and ladder; serwell run 6d9708c |
+| input P1dB | TX mode, 4 GHz, from 50 ohm | ≥ 14, ≥ 16 (stretch) | 21.41 | 22.81 | 23.29 | dBm | extracted core, schematic driver and ladder; serwell run 6d9708c |
+| input P1dB, mismatch | as above, tt, 30 samples (typ is their mean) | ≥ 14 | 22.78 | 22.81 | 22.84 | dBm | extracted core, schematic driver and ladder; serwell run 6d9708c |
+| input P1dB, solver at reltol 1e-4 | as above, ss_hot (min) and tt (typ) | | 21.17 | 22.65 | | dBm | sweep at reltol 1e-4, build/records/converged/serwell (2026-12-25) |
+| P1dB above the netlist with body and well resistors shorted | as above | ≥ 3 | 8.62 | 8.65 | 9.22 | dB | extracted core, schematic driver and ladder; serwell run 6d9708c |
+| supply current | typical process at 1.62 and 1.98 V and -40 and 85 C, largest of the three modes | ≤ 40 | 17.6 | – | 22.8 | uA | extracted core, schematic driver and ladder; serwell run 6d9708c |
+| TX route level at ANT | whole switch in transient after a MODE edge, 4 GHz, 0 dBm available | ≥ -2 | -1.37 | -1.13 | -1.13 | dB | extracted core, schematic driver and ladder; serwell run 6d9708c |
+| RX route level at RX | as above, from ANT | ≥ -2.5 | -1.93 | -1.54 | -1.54 | dB | extracted core, schematic driver and ladder; serwell run 6d9708c |
+| switching time | MODE edge to 90 % of the final RF envelope, larger of both directions | ≤ 20 (stretch) | 6.7 | 8.7 | 13.4 | ns | extracted core, schematic driver and ladder; serwell run 6d9708c |
+| model against transistors | insertion loss, 4 GHz, larger of both paths | ≤ 0.3 | 0.0008 | 0.0025 | 0.0038 | dB | model; serwell run 6d9708c |
+| core alone, TX-to-ANT insertion loss | sw_core, gates at the rails, band | ≤ 2 | 1.16 | 1.16 | 1.43 | dB | extracted core alone; sw_core run 6d9708c |
+| core area | sw_core as drawn | ≤ 60,000 (project goal) | | 28,035 | | um² | extracted core alone; sw_core run 6d9708c |
 
 The figures come from two runs of the sign-off:
 
-- serwell: `signoff run signoff/serwell.toml`, signoff 1.6c, commit 1d3daca (from the run folder's name), 2026-12-24 (the time report.json was written), verdict SIGNOFF PASS, nothing is open
-- sw_core: `signoff run signoff/sw_core.toml`, signoff 1.6c, commit 1d3daca (from the run folder's name), 2026-12-24 (the time report.json was written), verdict SIGNOFF PASS, nothing is open
+- serwell: `signoff run signoff/serwell.toml`, signoff 1.6c, commit 6d9708c (from the run folder's name), 2026-12-25 (the time report.json was written), verdict SIGNOFF PASS, nothing is open
+- sw_core: `signoff run signoff/sw_core.toml`, signoff 1.6c, commit 6d9708c (from the run folder's name), 2026-12-25 (the time report.json was written), verdict SIGNOFF PASS, nothing is open
 
 Note that signoff's values.csv marks every serwell row as schematic, because the driver and the ladder are not drawn; the switch core in each of those benches is the extracted netlist of the drawn core, as the run's inputs show. The stretch limits are printed by the sign-off and gate nothing.
 
@@ -197,27 +197,27 @@ sources of 50 ohm each. Min and max are taken over the corners tt, ss_cold, ss_h
 
 | parameter | condition | limit | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|---|
-| TX-to-ANT insertion loss | TX mode, band | ≤ 2 | 1.18 | 1.18 | 1.44 | dB | extracted pair, schematic driver and ladder; serwell_diff run 1d3daca |
-| ANT-to-RX insertion loss | RX mode, band | ≤ 2.5 | 1.62 | 1.62 | 2.02 | dB | extracted pair, schematic driver and ladder; serwell_diff run 1d3daca |
-| TX-to-RX isolation | TX mode, band | ≥ 25 | 30.31 | 32.34 | 32.34 | dB | extracted pair, schematic driver and ladder; serwell_diff run 1d3daca |
-| ANT reflection | TX mode, band | ≤ -9 | -11.15 | -11.15 | -11.02 | dB | extracted pair, schematic driver and ladder; serwell_diff run 1d3daca |
-| TX-to-RX isolation | RX mode, band (project row) | ≥ 25 | 25.13 | 26.94 | 26.97 | dB | extracted pair, schematic driver and ladder; serwell_diff run 1d3daca |
-| ANT reflection | RX mode, band (project row) | ≤ -9 | -10.22 | -10.15 | -9.90 | dB | extracted pair, schematic driver and ladder; serwell_diff run 1d3daca |
-| input P1dB | TX mode, 4 GHz, total from two antiphase 50 ohm sources | ≥ 14, ≥ 16 (stretch) | 24.23 | 25.73 | 26.29 | dBm | extracted pair, schematic driver and ladder; serwell_diff run 1d3daca |
-| input P1dB, solver at reltol 1e-4 | as above, ss_hot (min) and tt (typ) | | 24.00 | 25.66 | | dBm | sweep at reltol 1e-4, build/records/converged/serwell_diff (2026-12-24) |
-| P1dB above the netlist with body and well resistors shorted | as above | ≥ 3 | 8.65 | 8.65 | 9.29 | dB | extracted pair, schematic driver and ladder; serwell_diff run 1d3daca |
-| supply current | typical process at 1.62 and 1.98 V and -40 and 85 C, largest of the three modes | ≤ 40 | 17.5 | – | 22.7 | uA | extracted pair, schematic driver and ladder; serwell_diff run 1d3daca |
-| TX route level at ANT | whole pair in transient after a MODE edge, 4 GHz, 0 dBm available | ≥ -2 | -1.38 | -1.13 | -1.13 | dB | extracted pair, schematic driver and ladder; serwell_diff run 1d3daca |
-| RX route level at RX | as above, from ANT | ≥ -2.5 | -1.95 | -1.56 | -1.56 | dB | extracted pair, schematic driver and ladder; serwell_diff run 1d3daca |
-| switching time | MODE edge to 90 % of the final RF envelope, larger of both directions | ≤ 20 (stretch) | 8.0 | 10.3 | 16.1 | ns | extracted pair, schematic driver and ladder; serwell_diff run 1d3daca |
-| model against transistors | differential insertion loss, 4 GHz, larger of both paths | ≤ 0.3 | 0.014 | 0.016 | 0.018 | dB | model; serwell_diff run 1d3daca |
-| pair alone, TX-to-ANT insertion loss | sw_core_diff, gates at the rails, band | ≤ 2 | 1.18 | 1.18 | 1.44 | dB | extracted pair alone; sw_core_diff run 1d3daca |
-| pair area | sw_core_diff as drawn | ≤ 65,000 (project goal) | | 56,745 | | um² | extracted pair alone; sw_core_diff run 1d3daca |
+| TX-to-ANT insertion loss | TX mode, band | ≤ 2 | 1.18 | 1.18 | 1.44 | dB | extracted pair, schematic driver and ladder; serwell_diff run 6d9708c |
+| ANT-to-RX insertion loss | RX mode, band | ≤ 2.5 | 1.62 | 1.62 | 2.02 | dB | extracted pair, schematic driver and ladder; serwell_diff run 6d9708c |
+| TX-to-RX isolation | TX mode, band | ≥ 25 | 30.31 | 32.34 | 32.34 | dB | extracted pair, schematic driver and ladder; serwell_diff run 6d9708c |
+| ANT reflection | TX mode, band | ≤ -9 | -11.15 | -11.15 | -11.02 | dB | extracted pair, schematic driver and ladder; serwell_diff run 6d9708c |
+| TX-to-RX isolation | RX mode, band (project row) | ≥ 25 | 25.13 | 26.94 | 26.97 | dB | extracted pair, schematic driver and ladder; serwell_diff run 6d9708c |
+| ANT reflection | RX mode, band (project row) | ≤ -9 | -10.22 | -10.15 | -9.90 | dB | extracted pair, schematic driver and ladder; serwell_diff run 6d9708c |
+| input P1dB | TX mode, 4 GHz, total from two antiphase 50 ohm sources | ≥ 14, ≥ 16 (stretch) | 24.23 | 25.72 | 26.29 | dBm | extracted pair, schematic driver and ladder; serwell_diff run 6d9708c |
+| input P1dB, solver at reltol 1e-4 | as above, ss_hot (min) and tt (typ) | | 24.00 | 25.66 | | dBm | sweep at reltol 1e-4, build/records/converged/serwell_diff (2026-12-25) |
+| P1dB above the netlist with body and well resistors shorted | as above | ≥ 3 | 8.64 | 8.64 | 9.30 | dB | extracted pair, schematic driver and ladder; serwell_diff run 6d9708c |
+| supply current | typical process at 1.62 and 1.98 V and -40 and 85 C, largest of the three modes | ≤ 40 | 17.5 | – | 22.7 | uA | extracted pair, schematic driver and ladder; serwell_diff run 6d9708c |
+| TX route level at ANT | whole pair in transient after a MODE edge, 4 GHz, 0 dBm available | ≥ -2 | -1.38 | -1.13 | -1.13 | dB | extracted pair, schematic driver and ladder; serwell_diff run 6d9708c |
+| RX route level at RX | as above, from ANT | ≥ -2.5 | -1.95 | -1.56 | -1.56 | dB | extracted pair, schematic driver and ladder; serwell_diff run 6d9708c |
+| switching time | MODE edge to 90 % of the final RF envelope, larger of both directions | ≤ 20 (stretch) | 8.0 | 10.3 | 16.1 | ns | extracted pair, schematic driver and ladder; serwell_diff run 6d9708c |
+| model against transistors | differential insertion loss, 4 GHz, larger of both paths | ≤ 0.3 | 0.014 | 0.016 | 0.018 | dB | model; serwell_diff run 6d9708c |
+| pair alone, TX-to-ANT insertion loss | sw_core_diff, gates at the rails, band | ≤ 2 | 1.18 | 1.18 | 1.44 | dB | extracted pair alone; sw_core_diff run 6d9708c |
+| pair area | sw_core_diff as drawn | ≤ 65,000 (project goal) | | 56,745 | | um² | extracted pair alone; sw_core_diff run 6d9708c |
 
 The figures come from two runs of the sign-off:
 
-- serwell_diff: `signoff run signoff/serwell_diff.toml`, signoff 1.6c, commit 1d3daca (from the run folder's name), 2026-12-24 (the time report.json was written), verdict SIGNOFF PASS, nothing is open
-- sw_core_diff: `signoff run signoff/sw_core_diff.toml`, signoff 1.6c, commit 1d3daca (from the run folder's name), 2026-12-24 (the time report.json was written), verdict SIGNOFF PASS, nothing is open
+- serwell_diff: `signoff run signoff/serwell_diff.toml`, signoff 1.6c, commit 6d9708c (from the run folder's name), 2026-12-25 (the time report.json was written), verdict SIGNOFF PASS, nothing is open
+- sw_core_diff: `signoff run signoff/sw_core_diff.toml`, signoff 1.6c, commit 6d9708c (from the run folder's name), 2026-12-25 (the time report.json was written), verdict SIGNOFF PASS, nothing is open
 
 The balance of the halves is judged at tt over mismatch samples, each device of each half drawing its
 own mismatch. Amplitude and phase are the differences between the P and N halves' through paths, and

@@ -153,6 +153,12 @@ commit 1d3daca (2026-12-24), in build/records/hold, ten runs side by side on 8 c
 Every drop that was read lies within the check's 0.1 dB of 1 dB, and the sweeps at reltol 1e-4 read
 P1dB 0.07 to 0.24 dB under the signed-off figures, 10 dB or more over the 14 dBm limit.
 
+`make p1db-converged` ran again on the work tree of commit 6d9708c (2026-12-25), whose sweeps hold
+each step from a preset bias on a coarser staircase. Its sweeps at reltol 1e-4 read 22.650 and
+21.169 dBm for a half at tt and ss_hot, and 25.660 and 23.999 dBm for the pair: within 0.01 dB of
+those above, and 0.06 to 0.24 dB under the figures of the whole run of 6d9708c. They took 240 and
+251 s of CPU for a half and 624 and 865 s for the pair, one run a core, up to eight at once.
+
 The pair at ss_cold did not give a usable figure in that run. With the source ramped over 5 ns from
 the operating point, ngspice stopped on a timestep too small at 3.2 ns, at b_ts_p. Run again with the
 ramp over 50 ns (`--at tramp=50n`, build/records/hold/serwell_diff.ss_cold_ramp50) it held, with a gain

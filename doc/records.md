@@ -23,17 +23,27 @@ for each mode and corner:
 The files are build outputs and are not committed. The post script fails if a file is missing or
 cannot be read, or if the grid misses one of the band's points.
 
-The run below was made on 2026-12-24 with
-`signoff sim signoff/serwell.toml sparam_modes --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_hv --samples 0 -j 3`.
-Every figure is at 4 GHz. The isolate column is the weaker of the two paths to ANT.
+The runs below were made on 2026-12-25 with `make sparams` on the work tree of commit 6d9708c,
+three corners at once: `signoff sim signoff/serwell.toml sparam_modes --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_hv --samples 0 -j 3`,
+then the same for the pair (serwell_diff.toml, dsparam_modes), whose files are
+build/sparams/serwell_diff_MODE_CORNER.s6p and whose figures are differential. Every figure is at
+4 GHz. The isolate column is the weaker of the two paths to ANT.
 
-| corner | TX loss | TX-to-RX isolation, TX mode | RX loss | TX-to-RX isolation, RX mode | isolation, isolate mode |
-|---|---|---|---|---|---|
-| tt | 1.116 dB | 33.77 dB | 1.502 dB | 28.34 dB | 21.82 dB |
-| ss_cold | 1.185 dB | 32.93 dB | 1.616 dB | 27.49 dB | 20.86 dB |
-| ss_hot | 1.370 dB | 31.76 dB | 1.882 dB | 26.52 dB | 19.64 dB |
-| ff_hot | 1.368 dB | 32.45 dB | 1.845 dB | 27.37 dB | 20.53 dB |
-| ff_hot_hv | 1.184 dB | 33.64 dB | 1.582 dB | 28.39 dB | 21.79 dB |
+| circuit | corner | TX loss | TX-to-RX isolation, TX mode | RX loss | TX-to-RX isolation, RX mode | isolation, isolate mode |
+|---|---|---|---|---|---|---|
+| switch | tt | 1.119 dB | 33.78 dB | 1.511 dB | 28.35 dB | 21.83 dB |
+| switch | ss_cold | 1.189 dB | 32.93 dB | 1.625 dB | 27.50 dB | 20.87 dB |
+| switch | ss_hot | 1.373 dB | 31.76 dB | 1.890 dB | 26.53 dB | 19.64 dB |
+| switch | ff_hot | 1.373 dB | 32.45 dB | 1.856 dB | 27.38 dB | 20.53 dB |
+| switch | ff_hot_hv | 1.188 dB | 33.65 dB | 1.592 dB | 28.40 dB | 21.79 dB |
+| pair | tt | 1.125 dB | 33.78 dB | 1.537 dB | 28.37 dB | 21.82 dB |
+| pair | ss_cold | 1.194 dB | 32.94 dB | 1.654 dB | 27.53 dB | 20.87 dB |
+| pair | ss_hot | 1.379 dB | 31.78 dB | 1.916 dB | 26.55 dB | 19.65 dB |
+| pair | ff_hot | 1.381 dB | 32.46 dB | 1.887 dB | 27.41 dB | 20.54 dB |
+| pair | ff_hot_hv | 1.195 dB | 33.65 dB | 1.621 dB | 28.42 dB | 21.80 dB |
+
+The switch's table that these replace, from a run of 2026-12-24 that did not name its commit, read
+TX loss 0.003 to 0.005 dB lower and RX loss 0.008 to 0.011 dB lower.
 
 The gate levels confirm that each analysis ran at its own operating point. In isolate mode both
 series gates are low and both shunt gates are at the supply.
@@ -145,3 +155,130 @@ The P1dB estimate is the gate limit of the outer off devices. It reads 0.2 dB un
 the transistors' P1dB at 4 GHz, so across the band it shows the trend and not the figure. Its junction
 limit (15.0 dBm at ss_hot, 16.4 dBm at tt) is where the curves above find the bodies forward-biased
 by 0.3 V (15 and 16 dBm).
+
+## The sign-off's cost
+
+Most of make test's CPU time goes to the compression benches: p1db at five corners and over 30
+mismatch samples at tt, and body_float, dp1db and dbody_float at five corners. Each holds steps of a
+4 GHz carrier at 12.5 ps for microseconds, since the bias pole lies at 0.5 to 1.5 us. Commit 02e044c
+changed how they run, and 6d9708c gave dbody_float 60 minutes:
+
+- make test runs serwell and serwell_diff side by side at half the machine's cores each
+  (`signoff run -j`), each followed by its hold, so no more ngspice run at once than the machine
+  has cores. Before, both ran at all the cores beside the two holds.
+- Each held step starts from a preset bias (benches/compress_sweep.inc, PRESET). VRF is held through
+  2 mS where it stands and read three times 30 ns apart; the reads, extrapolated, and the current that
+  holds VRF put its settled value along the ladder's slope, VRF is held there, and a secant corrects
+  the slope once. When the holding current is under what 1 mV of VRF would draw, or after the second
+  move, VRF is let go, and the step runs on and is judged settled exactly as before: the means of
+  txi, txb and the outer bodies over two windows of half the corner's bias constant agree within
+  2 mV.
+- The staircase climbs in steps of 2, 1 and 0.5 dB as its drop passes 0.1 and 0.5 dB (before:
+  0.25 dB steps near the fall). Its crossing then reads 0.2 to 0.7 dB high, and the held steps start
+  0.4 dB under it for a half and 0.6 dB for the pair (doc/failures/12_coarser_staircase.md).
+- The compression networks skip the plain Newton start and stop on a false operating point
+  (doc/failures/11_false_operating_point.md).
+
+A coarser time step was tried and left: on the work tree of 2026-12-24, 20 ps steps moved the
+switch's P1dB at tt by about 0.1 dB, more than the 0.05 dB allowed, and ngspice's KLU solver ran
+slower than its default. Those runs were not kept.
+
+### Figures against the run of 2682a5e
+
+Before: `signoff sim` of each bench on the tree of 2682a5e, whose circuit and extraction are those of
+1d3daca (runs of 2026-12-24 and 2026-12-25). After: the whole run of 6d9708c (`.ci/run` on a clean
+clone, 2026-12-25). All figures in dBm but gain_db, in dB.
+
+| circuit | corner | P1dB before | after | change | shorted P1dB before | after | change | gain_db before | after | change |
+|---|---|---|---|---|---|---|---|---|---|---|
+| switch | tt | 22.839 | 22.814 | -0.025 | 14.169 | 14.165 | -0.004 | 8.670 | 8.649 | -0.021 |
+| switch | ss_cold | 22.266 | 22.273 | +0.008 | 13.653 | 13.657 | +0.004 | 8.613 | 8.617 | +0.004 |
+| switch | ss_hot | 21.407 | 21.406 | -0.001 | 12.182 | 12.184 | +0.002 | 9.225 | 9.222 | -0.003 |
+| switch | ff_hot | 21.502 | 21.496 | -0.006 | 12.547 | 12.546 | -0.001 | 8.955 | 8.950 | -0.005 |
+| switch | ff_hot_hv | 23.282 | 23.286 | +0.004 | 14.631 | 14.628 | -0.003 | 8.651 | 8.658 | +0.007 |
+| pair | tt | 25.727 | 25.721 | -0.006 | 17.081 | 17.081 | -0.000 | 8.646 | 8.640 | -0.005 |
+| pair | ss_cold | 25.500 | 25.483 | -0.017 | 16.600 | 16.578 | -0.022 | 8.899 | 8.905 | +0.005 |
+| pair | ss_hot | 24.232 | 24.226 | -0.006 | 15.081 | 15.059 | -0.022 | 9.151 | 9.167 | +0.016 |
+| pair | ff_hot | 24.682 | 24.686 | +0.005 | 15.394 | 15.388 | -0.006 | 9.288 | 9.298 | +0.010 |
+| pair | ff_hot_hv | 26.285 | 26.286 | +0.001 | 17.489 | 17.526 | +0.037 | 8.797 | 8.760 | -0.037 |
+
+The shorted netlist's P1dB and gain_db come from body_float and dbody_float; the floating netlist's
+P1dB in those benches is p1db's and dp1db's within 0.0006 dB.
+
+Over the 30 mismatch samples at tt the switch's P1dB moved by -0.041 to -0.009 dB, -0.025 dB on
+average: from 22.802 to 22.853 dBm before to 22.780 to 22.843 dBm after, sample 16 the lowest in
+both. Before, the samples ran as `signoff sim signoff/serwell.toml p1db --corner tt -j 5` beside three
+other runs on 8 cores (2026-12-25).
+
+| sample | before | after | change | sample | before | after | change |
+|---|---|---|---|---|---|---|---|
+| 1 | 22.8421 | 22.8026 | -0.0395 | 16 | 22.8022 | 22.7800 | -0.0222 |
+| 2 | 22.8417 | 22.8236 | -0.0181 | 17 | 22.8466 | 22.8156 | -0.0310 |
+| 3 | 22.8447 | 22.8161 | -0.0286 | 18 | 22.8522 | 22.8308 | -0.0214 |
+| 4 | 22.8286 | 22.8185 | -0.0101 | 19 | 22.8388 | 22.8215 | -0.0173 |
+| 5 | 22.8443 | 22.8187 | -0.0256 | 20 | 22.8333 | 22.8149 | -0.0184 |
+| 6 | 22.8442 | 22.8187 | -0.0255 | 21 | 22.8357 | 22.8115 | -0.0242 |
+| 7 | 22.8314 | 22.8008 | -0.0306 | 22 | 22.8287 | 22.7996 | -0.0291 |
+| 8 | 22.8332 | 22.8113 | -0.0219 | 23 | 22.8423 | 22.8257 | -0.0166 |
+| 9 | 22.8395 | 22.8016 | -0.0379 | 24 | 22.8329 | 22.8018 | -0.0311 |
+| 10 | 22.8531 | 22.8159 | -0.0372 | 25 | 22.8471 | 22.8297 | -0.0174 |
+| 11 | 22.8520 | 22.8432 | -0.0088 | 26 | 22.8374 | 22.8246 | -0.0128 |
+| 12 | 22.8348 | 22.8101 | -0.0247 | 27 | 22.8408 | 22.8256 | -0.0152 |
+| 13 | 22.8316 | 22.8071 | -0.0245 | 28 | 22.8386 | 22.8108 | -0.0278 |
+| 14 | 22.8414 | 22.8007 | -0.0407 | 29 | 22.8296 | 22.7972 | -0.0324 |
+| 15 | 22.8467 | 22.8209 | -0.0258 | 30 | 22.8253 | 22.7906 | -0.0347 |
+
+Every P1dB and gain_db figure moved by 0.041 dB or less. The README's other results, to the digits
+it prints, are those of the run of 1d3daca.
+
+### CPU time
+
+ngspice's own count (`rusage time`, whose last line totals the run) for each compression run at each
+corner: in the whole run of 6d9708c, one run a core with every core busy, and alone on its core,
+three runs at once on 8 cores with five idle (`signoff sim ... --samples 0`, 2026-12-25, on the work
+tree of 6d9708c). Before: the tree of 2682a5e, run in the same batch of three, at tt and ss_cold only.
+body_float and dbody_float sweep the floating netlist and then the shorted one.
+
+| bench | corner | held steps | simulated, us | make test, 6d9708c | alone, 6d9708c | alone, 2682a5e |
+|---|---|---|---|---|---|---|
+| p1db | tt | 2 | 2.518 | 75 s | 83 s | 118 s (2 held, 3.666 us) |
+| p1db | ss_cold | 2 | 2.754 | 94 s | 105 s | 158 s (2 held, 4.358 us) |
+| p1db | ss_hot | 2 | 3.398 | 93 s | 99 s |  |
+| p1db | ff_hot | 2 | 2.066 | 59 s | 61 s |  |
+| p1db | ff_hot_hv | 2 | 2.535 | 73 s | 73 s |  |
+| body_float | tt | 2+2 | 2.518+2.408 | 153 s | 170 s | 250 s (2+3 held, 3.666+4.06 us) |
+| body_float | ss_cold | 2+2 | 2.754+2.754 | 192 s | 201 s | 357 s (2+3 held, 4.358+5.602 us) |
+| body_float | ss_hot | 2+2 | 3.398+2.622 | 173 s | 170 s |  |
+| body_float | ff_hot | 2+2 | 2.066+2.176 | 121 s | 131 s |  |
+| body_float | ff_hot_hv | 2+2 | 2.535+2.286 | 138 s | 145 s |  |
+| dp1db | tt | 2 | 4.904 | 233 s | 236 s | 210 s (2 held, 4.824 us) |
+| dp1db | ss_cold | 2 | 6.375 | 402 s | 396 s | 515 s (2 held, 8.71 us) |
+| dp1db | ss_hot | 2 | 4.865 | 208 s | 197 s |  |
+| dp1db | ff_hot | 3 | 5.248 | 245 s | 228 s |  |
+| dp1db | ff_hot_hv | 2 | 4.14 | 204 s | 197 s |  |
+| dbody_float | tt | 2+2 | 4.904+3.626 | 393 s | 366 s | 541 s (2+3 held, 4.824+7.304 us) |
+| dbody_float | ss_cold | 2+2 | 6.375+4.18 | 610 s | 600 s | 854 s (2+2 held, 8.71+6.77 us) |
+| dbody_float | ss_hot | 2+2 | 4.865+4.128 | 378 s | 391 s |  |
+| dbody_float | ff_hot | 3+2 | 5.248+3.084 | 354 s | 367 s |  |
+| dbody_float | ff_hot_hv | 2+2 | 4.14+3.19 | 306 s | 331 s |  |
+
+A run alone took within 12 % of its time in make test (4548 s against 4504 s over all twenty), so
+with one run a core the load hardly matters here. The 30 mismatch samples of p1db took 72 to 104 s
+each in make test, 2617 s in all; before, with eight runs at once on 8 cores, 3196 s in all and 119 s
+at the tt corner. The longest run is dbody_float at ss_cold, 10.2 minutes; dbody_float's bench has
+60 minutes and dp1db's 25, every other bench 20 or more, each over three times its longest run. Alone, the new
+sweeps took 23 % to 44 % less CPU than those of 2682a5e at tt and ss_cold, but for dp1db at tt,
+which took 12 % more (236 s against 210 s): its preset bias and two held steps simulate 4.90 us
+against 4.82 us.
+
+### The whole run
+
+| run | machine | wall | CPU (user) | verdict |
+|---|---|---|---|---|
+| `.ci/run` of 2682a5e, clean clone, empty HOME, at the review | the review's, 8 cores | 54 min 52 s | 406 min | serwell_diff SIGNOFF FAIL (time-outs), the rest PASS |
+| `.ci/run` of 02e044c, clean clone, empty HOME, 2026-12-25 01:14 | this machine, 8 cores | 27 min 47 s | 163.7 min | all four SIGNOFF PASS, 5 faults caught |
+| `.ci/run` of 6d9708c, clean clone, empty HOME, 2026-12-25 02:00 | this machine, 8 cores | 26 min 37 s | 155.3 min | all four SIGNOFF PASS, 5 faults caught |
+
+In the run of 6d9708c the twenty compression runs at the corners and the 30 samples took 119 of
+the 155 CPU-minutes and the two holds 9 more (173 s for the switch, 382 s for the pair). serwell's
+spec group took 1134 s of wall time and serwell_diff's 1151 s, side by side.
