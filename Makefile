@@ -2,12 +2,16 @@ SERWELL := signoff/serwell.toml
 CORE := signoff/sw_core.toml
 SERWELL_DIFF := signoff/serwell_diff.toml
 CORE_DIFF := signoff/sw_core_diff.toml
-BENCHES := device sparam_tx sparam_rx p1db body_float idd switching decode p1db_hold model sparam_modes
+DRIVER := signoff/sw_driver.toml
+BIAS := signoff/sw_bias.toml
+BENCHES := device sparam_tx sparam_rx sparam_iso p1db body_float idd switching decode p1db_hold model sparam_modes
 # the pair's; its decode is the same driver's, run in serwell_diff's sign-off
-BENCHES_DIFF := dsparam_tx dsparam_rx dbalance didd dswitching dp1db dbody_float dmodel dsparam_modes
+BENCHES_DIFF := dsparam_tx dsparam_rx dsparam_iso dbalance didd dswitching dp1db dbody_float dmodel dsparam_modes
 LAYOUT := build/layout
 GDS := $(LAYOUT)/sw_core.gds
 GDS_DIFF := $(LAYOUT)/sw_core_diff.gds
+GDS_DRIVER := $(LAYOUT)/sw_driver.gds
+GDS_BIAS := $(LAYOUT)/sw_bias.gds
 WELLS := build/models/serwell_wells.spice
 EXTRACTED := $(LAYOUT)/sw_core_extracted.spice
 EXTRACTED_DIFF := $(LAYOUT)/sw_core_diff_extracted.spice
@@ -18,7 +22,7 @@ space := $(subst ,, )
 CORNER_LIST := $(subst $(space),$(comma),$(CORNERS))
 RECORDS := build/records
 
-.PHONY: all tt test test-model test-scripts setup layout core core_diff plot hold hold-converged p1db-converged records \
+.PHONY: all tt test test-model test-scripts setup layout core core_diff driver bias plot hold hold-converged p1db-converged records \
 	records-model records-transistors sparams datasheet setup-datasheet clean $(BENCHES) $(BENCHES_DIFF)
 
 # P1dB printed by the last whole runs at tt and ss_hot, for the constant-power checks in CI and make hold
@@ -48,6 +52,12 @@ $(GDS) $(LAYOUT)/sw_core_wells.spice &: layout/sw_core.py | setup
 $(GDS_DIFF) $(LAYOUT)/sw_core_diff_wells.spice &: layout/sw_core_diff.py layout/sw_core.py | setup
 	python3 layout/sw_core_diff.py
 
+$(GDS_DRIVER): layout/sw_driver.py layout/sw_core.py | setup
+	python3 layout/sw_driver.py
+
+$(GDS_BIAS): layout/sw_bias.py layout/sw_core.py | setup
+	python3 layout/sw_bias.py
+
 # The signed-off netlists are remade from Magic's whenever the GDS changes.
 $(EXTRACTED): $(GDS) layout/extract.py $(wildcard cells/sw_*.spice) $(CORE)
 	python3 layout/extract.py
@@ -55,7 +65,7 @@ $(EXTRACTED): $(GDS) layout/extract.py $(wildcard cells/sw_*.spice) $(CORE)
 $(EXTRACTED_DIFF): $(GDS_DIFF) layout/extract.py $(wildcard cells/sw_*.spice) $(CORE_DIFF)
 	python3 layout/extract.py sw_core_diff
 
-layout: $(WELLS) $(GDS) $(EXTRACTED) $(GDS_DIFF) $(EXTRACTED_DIFF)
+layout: $(WELLS) $(GDS) $(EXTRACTED) $(GDS_DIFF) $(EXTRACTED_DIFF) $(GDS_DRIVER) $(GDS_BIAS)
 
 # ONE BENCH AT TT
 $(BENCHES): layout
@@ -69,6 +79,12 @@ $(BENCHES_DIFF): layout
 
 core_diff: layout
 	signoff sim $(CORE_DIFF) core_diff --corner tt
+
+driver: layout
+	signoff sim $(DRIVER) driver_edge --corner tt --samples 0
+
+bias: layout
+	signoff sim $(BIAS) ladder --corner tt --samples 0
 
 # SIGN-OFF
 # device, p1db_hold and dp1db_hold have no row, so they run here to keep them from breaking unseen.
@@ -84,6 +100,8 @@ test: layout
 	echo "== signoff/pending"; cat signoff/pending; \
 	signoff run $(CORE) -j $(CORES) || status=1; \
 	signoff run $(CORE_DIFF) -j $(CORES) || status=1; \
+	signoff run $(DRIVER) -j $(CORES) || status=1; \
+	signoff run $(BIAS) -j $(CORES) || status=1; \
 	one() { s=0; signoff run $(SERWELL) -j $(HALF) > build/serwell.log 2>&1 || s=1; \
 	  signoff sim $(SERWELL) p1db_hold --corner tt --samples 0 --at pin=$(HOLD_TT) > build/p1db_hold.log 2>&1 || s=1; \
 	  return $$s; }; \

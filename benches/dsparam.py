@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 from figures import print_figures
-from sparam import read_network
+from sparam import isolate, read_network
 
 # .sp ports, 1 to 6; se2gmm pairs neighbouring ports
 PORTS = ["TXP", "TXN", "ANTP", "ANTN", "RXP", "RXN"]
@@ -40,6 +40,8 @@ def differential(net, mode):
     """Worst point in the band of the differential S-parameters, and the through loss at 4 GHz."""
     band = in_band(net)
     s = mixed_mode(net).s[band]
+    if mode == "iso":
+        return isolate(db(s))
     out, inp = through(mode)
     il = -db(s[:, out, inp])
     if mode == "core":

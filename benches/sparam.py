@@ -21,6 +21,15 @@ def read_network(path, n=3):
     return skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="hz"), s=s, z0=50)
 
 
+def isolate(db):
+    """Isolate mode, ports 0 TX, 1 ANT, 2 RX: each path's worst isolation in the band. TX and RX
+    look into their on shunt arms, so their worst is the most reflection; ANT looks into two off
+    series arms and should reflect, so its worst is the least."""
+    return {"iso_tx_ant_db": -db[:, 1, 0].max(), "iso_ant_rx_db": -db[:, 2, 1].max(),
+            "iso_db": -db[:, 2, 0].max(), "s_tx_db": db[:, 0, 0].max(), "s_ant_db": db[:, 1, 1].min(),
+            "s_rx_db": db[:, 2, 2].max()}
+
+
 def main():
     mode = sys.argv[1]
     net = read_network(os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"sparam_{mode}.dat"))
@@ -36,6 +45,8 @@ def main():
     elif mode == "tx":
         fig = {"il_db": -db[:, 1, 0].min(), "iso_db": -db[:, 2, 0].max(),
                "s_ant_db": db[:, 1, 1].max(), "s_tx_db": db[:, 0, 0].max()}
+    elif mode == "iso":
+        return print_figures(isolate(db))
     else:
         fig = {"il_db": -db[:, 2, 1].min(), "iso_db": -db[:, 2, 0].max(),
                "s_ant_db": db[:, 1, 1].max(), "s_rx_db": db[:, 2, 2].max()}

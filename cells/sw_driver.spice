@@ -1,16 +1,23 @@
 .subckt sw_driver MODE EN G_TXS G_RXS G_TXH G_RXH VDD VSS
 * DECODE
-XMIP mb MODE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
-XMIN mb MODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-* a = !(EN & MODE), b = !(EN & !MODE)
+* a = !(EN & MODE), b = !(EN & a) = !(EN & !MODE). No stage on MODE alone, so an open MODE draws
+* nothing while EN is low.
 XMA1 a EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
 XMA2 a MODE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
 XMA3 a EN na VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
 XMA4 na MODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
 XMB1 b EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
-XMB2 b mb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
+XMB2 b a VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
 XMB3 b EN nb VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
-XMB4 nb mb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
+XMB4 nb a VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
+* EN PULL-DOWN
+* Four long devices in series, so that an open EN gives the isolate state: 1.48 uA at 1.98 V and -40 C
+* (tt), 1.68 uA at ff. W 0.5, since the kit's model for W 0.42 at L 8 to 20 stops at ss on a negative
+* Pclm.
+XMPD1 EN VDD pd1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+XMPD2 pd1 VDD pd2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+XMPD3 pd2 VDD pd3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+XMPD4 pd3 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
 * ta = EN & MODE, tb = EN & !MODE
 XMTP ta a VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35
 XMTN ta a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
@@ -21,9 +28,9 @@ XMUN tb b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 
 * that arm's gate (its own R_g into ~1.2x its gate capacitance). Plain inverters let RX see -22 dB
 * of the TX input during a MODE edge at ff_hot_hv.
 XRRX G_RXS rrx VSS sky130_fd_pr__res_high_po w=0.35 l=4.65
-XCRX rrx VSS sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5     $ 0.61 pF, RX arm C_g <= 0.5 pF
+XCRX rrx VSS sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5     $ 0.61 pF, 1.6 times M_RS1's gate at ff with cap low
 XRTX G_TXS rtx VSS sky130_fd_pr__res_high_po w=0.35 l=9.06
-XCTX rtx VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14         $ 0.40 pF, TX arm C_g ~0.33 pF
+XCTX rtx VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14         $ 0.40 pF, 1.6 times M_TS's gate at ff with cap low
 * Sense inverters trip near 0.8 V, below VRF + V_t (1.13 V at ff_hot_hv). A trip point of 0.65 V
 * cost 20.6 ns of switching time at ss_cold.
 XMSRP rxlo rrx VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35

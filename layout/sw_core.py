@@ -567,6 +567,14 @@ def write_gds(d, name):
     lib.write_gds(f"build/layout/{name}.gds")
 
 
+def drawn_cell(name, draw):
+    d = Drawing(name)
+    draw(d)
+    write_gds(d, name)
+    (x0, y0), (x1, y1) = d.cell.bounding_box()
+    print(f"{name}: {x1 - x0:.2f} x {y1 - y0:.2f} um, area {(x1 - x0) * (y1 - y0):.0f} um^2")
+
+
 def main():
     d = Drawing("sw_core")
     devices, paths = draw(d)

@@ -278,6 +278,7 @@ against 4.82 us.
 | `.ci/run` of 2682a5e, clean clone, empty HOME, at the review | the review's, 8 cores | 54 min 52 s | 406 min | serwell_diff SIGNOFF FAIL (time-outs), the rest PASS |
 | `.ci/run` of 02e044c, clean clone, empty HOME, 2026-12-25 01:14 | this machine, 8 cores | 27 min 47 s | 163.7 min | all four SIGNOFF PASS, 5 faults caught |
 | `.ci/run` of 6d9708c, clean clone, empty HOME, 2026-12-25 02:00 | this machine, 8 cores | 26 min 37 s | 155.3 min | all four SIGNOFF PASS, 5 faults caught |
+| `.ci/run` of 2375bee (6d9708c with these records), clean clone, empty HOME, 2026-12-25 03:42 | this machine, 8 cores | 25 min 29 s | 148.5 min | all four SIGNOFF PASS, 5 faults caught, the same figures |
 
 In the run of 6d9708c the twenty compression runs at the corners and the 30 samples took 119 of
 the 155 CPU-minutes and the two holds 9 more (173 s for the switch, 382 s for the pair). serwell's
