@@ -33,11 +33,13 @@ DHOLD_SS_HOT ?= 24.23
 
 all: tt
 
-tt: $(BENCHES) core $(BENCHES_DIFF) core_diff
+tt: $(BENCHES) core $(BENCHES_DIFF) core_diff driver bias
 	@for b in $(BENCHES); do echo "== $$b (tt)"; cat build/signoff/serwell.sim.$$b/spec/table.md 2>/dev/null || echo "no table"; done
 	@echo "== core (tt)"; cat build/signoff/sw_core.sim.core/spec/table.md 2>/dev/null || echo "no table"
 	@for b in $(BENCHES_DIFF); do echo "== $$b (tt)"; cat build/signoff/serwell_diff.sim.$$b/spec/table.md 2>/dev/null || echo "no table"; done
 	@echo "== core_diff (tt)"; cat build/signoff/sw_core_diff.sim.core_diff/spec/table.md 2>/dev/null || echo "no table"
+	@echo "== driver_edge (tt)"; cat build/signoff/sw_driver.sim.driver_edge/spec/table.md 2>/dev/null || echo "no table"
+	@echo "== ladder (tt)"; cat build/signoff/sw_bias.sim.ladder/spec/table.md 2>/dev/null || echo "no table"
 
 # PREREQUISITES
 setup:
@@ -176,17 +178,22 @@ DATASHEET_RUN ?= build/signoff/serwell
 DATASHEET_CORE ?= build/signoff/sw_core
 DATASHEET_DIFF_RUN ?= build/signoff/serwell_diff
 DATASHEET_DIFF_CORE ?= build/signoff/sw_core_diff
+DATASHEET_DRIVER ?= build/signoff/sw_driver
+DATASHEET_BIAS ?= build/signoff/sw_bias
 
 setup-datasheet: setup
 	@python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install -q matplotlib
 
 datasheet: setup-datasheet
 	python3 scripts/datasheet.py --signoff $(DATASHEET_RUN) --core $(DATASHEET_CORE) \
-		--diff-signoff $(DATASHEET_DIFF_RUN) --diff-core $(DATASHEET_DIFF_CORE)
+		--diff-signoff $(DATASHEET_DIFF_RUN) --diff-core $(DATASHEET_DIFF_CORE) \
+		--driver $(DATASHEET_DRIVER) --bias $(DATASHEET_BIAS)
 
-plot: $(GDS) $(GDS_DIFF)
+plot: $(GDS) $(GDS_DIFF) $(GDS_DRIVER) $(GDS_BIAS)
 	$(PYTHON_EXE) layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $(GDS_DIFF) doc/sw_core_diff_layout.png 1600 460
+	$(PYTHON_EXE) layout/plot.py $(GDS_DRIVER) doc/sw_driver_layout.png 1200 230
+	$(PYTHON_EXE) layout/plot.py $(GDS_BIAS) doc/sw_bias_layout.png 700 340
 
 clean:
 	rm -rf build

@@ -223,9 +223,12 @@ shows where it stands. The figures quoted come from the runs named in the README
      - The EN pull-down was not in the supply row, one long nfet is too strong, and an open MODE can
        hold an ungated inverter near its threshold
      - high
-     - Plan: the supply row sums every pin's current with a state of both pins undriven; the
-       pull-down is 1.1 Mohm or more of res_high_po or four stacked nfets of L 20 um; b = NAND(EN, a)
-     - Not yet covered
+     - EN is pulled down by four nfets of W 0.5 and L 20 um in series (1.48 uA with EN high at
+       1.98 V and -40 C, tt; W 0.42 stopped every ss run, doc/failures/13_pulldown_model_bin.md), and
+       b = NAND(EN, a), so no stage on MODE conducts while EN is low. The idd benches sum the currents
+       of VDD, EN and MODE and add a state with both pins undriven; the decode bench adds EN open
+     - The rows pins_open, pins_open_checked, en_pull_down and idd of serwell and serwell_diff in the
+       whole run of a22232b. Met
    * - E4
      - The whole macro's row would count the wells twice or lose them, and LVS could not read its
        schematic
@@ -239,7 +242,10 @@ shows where it stands. The figures quoted come from the runs named in the README
        17.5 and 14 um squares, not the kit's unit, and the ladder drawn as units reads 63.4 um of
        resistor to netgen against one of 69.25 um in the schematic
      - medium
-     - Plan: replica MIMs at their schematic sizes, only R said to track, C at least 1.15 times the
-       arm's extracted gate capacitance at ff; sw_bias.spice rewritten as units and dummies before
-       it is drawn
-     - Not yet covered
+     - sw_bias.spice is seven and two units of l 9.06 um with a dummy at each end (VRF/VDD moved
+       0.08 % or less at every corner), drawn with both groups' centroids at the centre of the row.
+       The replica MIMs are drawn at their schematic sizes, their resistors as the arms' gate
+       resistors, and each MIM is 1.6 times its arm's gate capacitance at ff with cap low
+     - LVS of sw_driver and sw_bias, the rows gate_settle of sw_driver and vrf_ratio and
+       vrf_ratio_mismatch of sw_bias, in the whole run of a22232b (doc/layout_driver.md,
+       doc/layout_bias.md). Met

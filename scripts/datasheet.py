@@ -95,6 +95,11 @@ def relative(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
+# project rows of pins left open and the isolate mode, the same in both configurations
+OPEN_AND_ISOLATE = ("pins_open", "en_pull_down", "isolate_tx_ant", "isolate_ant_rx", "isolate_tx_rx",
+                    "isolate_s_tx", "isolate_s_ant", "isolate_s_rx")
+
+
 # SIGN-OFF RUN
 def values_lines(path):
     """signoff's values.csv: (line number, entry) for each line after its header."""
@@ -153,6 +158,10 @@ class Run:
                 shown = ", ".join(f"{value:g}" for value in sorted(logged))
                 fail(self.folder / "spec" / "values.csv",
                      f"{entry['row']} at {entry['where']} is {entry['value']:g}, its bench printed {shown}")
+
+    def on_drawn_leaves(self):
+        """signoff marks a value 'schematic' while any leaf of the run is not drawn."""
+        return bool(self.values) and all(entry["netlist"] != "schematic" for entry in self.values)
 
     @staticmethod
     def folder_of(where):
@@ -634,6 +643,24 @@ def drawn_fields(run, config, cell, prefix, source, fields):
         fields[f"{prefix}core.{check}"] = "; ".join(item["text"] for item in items)
 
 
+def leaf_fields(folder, cell, fields):
+    """A drawn leaf's area and verdict, from its own sign-off run."""
+    path = folder / "report.json"
+    if not path.is_file():
+        fail(path, "missing")
+    try:
+        report = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        fail(path, f"cannot be parsed ({error})")
+    area = report.get("figures", {}).get(f"{cell}.area_um2")
+    if area is None or "verdict" not in report:
+        fail(path, f"has no figure {cell}.area_um2 or no verdict")
+    match = re.search(r"_([0-9a-f]{7,40})$", folder.resolve().name)
+    fields[f"{cell}.area"] = f"{area:,.0f}"
+    fields[f"{cell}.run"] = f"{cell} run {match[1][:7]}" if match else f"{cell} run in {folder}"
+    fields[f"{cell}.verdict"] = f"SIGNOFF {report['verdict']}"
+
+
 # THE PAIR
 def differential(network):
     """The differential 3-port (TX, ANT, RX at 100 ohm) of a record of the pair."""
@@ -672,7 +699,8 @@ def pair_fields(arguments, fields, corners, folder):
     runs = []
     for key, run in (("serwell_diff", pair), ("sw_core_diff", core)):
         runs.append(run_fields(key, run, fields))
-    source = ("extracted pair, schematic driver and ladder" if pair.netlist() == "sw_core_diff"
+    source = ((("extracted pair, driver and ladder" if pair.on_drawn_leaves()
+                else "extracted pair, schematic driver and ladder")) if pair.netlist() == "sw_core_diff"
               else "schematic")
     source += f"; {fields['run.serwell_diff.tag']}"
     core_source = ("extracted pair alone" if core.netlist() else "schematic pair alone")
@@ -684,6 +712,8 @@ def pair_fields(arguments, fields, corners, folder):
     row_fields(pair, "diff.p1db", rows["p1db_stretch"], pair.wheres("p1db_stretch", corners), source, fields)
     fields["diff.p1db.limit"] = f"{limit_text(rows['p1db'])}, {limit_text(rows['p1db_stretch'])}"
     row_fields(pair, "diff.idd", rows["idd"], pair.wheres("idd", corners), source, fields)
+    for key in OPEN_AND_ISOLATE:
+        row_fields(pair, f"diff.{key}", rows[key], pair.wheres(key, corners), source, fields)
     row_fields(pair, "diff.model", rows["model_il"], pair.wheres("model_il", corners),
                f"model; {fields['run.serwell_diff.tag']}", fields)
     row_fields(core, "diff.core", core_rows["il_tx_core_diff"], core.wheres("il_tx_core_diff", corners),
@@ -753,6 +783,8 @@ def main():
     parser.add_argument("--diff-signoff", default="build/signoff/serwell_diff", help="serwell_diff's sign-off folder")
     parser.add_argument("--diff-core", default="build/signoff/sw_core_diff", help="sw_core_diff's sign-off folder")
     parser.add_argument("--diff-layout", default="doc/sw_core_diff_layout.png")
+    parser.add_argument("--driver", default="build/signoff/sw_driver", help="sw_driver's sign-off folder")
+    parser.add_argument("--bias", default="build/signoff/sw_bias", help="sw_bias's sign-off folder")
     parser.add_argument("--converged", default="build/records/converged",
                         help="folder of make p1db-converged's runs, serwell/ and serwell_diff/")
     parser.add_argument("--template", default="doc/datasheet.md.in")
@@ -783,12 +815,20 @@ def generate(arguments):
         runs.append(run_fields(key, run, fields))
 
     drawn = serwell.netlist()
-    serwell_source = "extracted core, schematic driver and ladder" if drawn == "sw_core" else "schematic"
+    leaves = serwell.on_drawn_leaves()
+    serwell_source = (("extracted core, driver and ladder" if leaves else "extracted core, schematic driver and ladder")
+                      if drawn == "sw_core" else "schematic")
     fields["netlist.note"] = (
-        "signoff's values.csv marks every serwell row as schematic, because the driver and the ladder are not "
-        "drawn; the switch core in each of those benches is the extracted netlist of the drawn core, as the run's "
-        "inputs show" if drawn == "sw_core" else
+        ("every serwell row rests on drawn leaves: the core from its own extraction, the driver and the ladder from "
+         "Magic's, as the run's values.csv and inputs show" if leaves else
+         "signoff's values.csv marks every serwell row as schematic, because the driver and the ladder are not "
+         "drawn; the switch core in each of those benches is the extracted netlist of the drawn core, as the run's "
+         "inputs show") if drawn == "sw_core" else
         "the serwell run did not read the extracted core, so every serwell figure is on the schematic")
+    fields["blocks.drawn"] = ("The switch core (sw_core), the gate drivers (sw_driver) and the bias ladder (sw_bias) "
+                              "are drawn, and every figure below is on their extracted netlists." if leaves else
+                              "The switch core (sw_core) is drawn and signed off as its extracted netlist. The gate "
+                              "drivers and the bias ladder are schematics.")
     serwell_source += f"; {fields['run.serwell.tag']}"
     model_source = f"model; {fields['run.serwell.tag']}"
     core_drawn = core.netlist()
@@ -826,11 +866,21 @@ def generate(arguments):
     at = rows["idd"].get("at", {})
     fields["idd.at"] = " and ".join(f"{' and '.join(f'{v:g}' for v in at[name])} {'V' if name == 'vdd' else 'C'}"
                                     for name in sorted(at, reverse=True))
+    for key in OPEN_AND_ISOLATE:
+        row_fields(serwell, key, rows[key], serwell.wheres(key, corners), serwell_source, fields)
+    fields["pins_open.errors"] = f"{max(serwell.figure('decode', c, 'open_errors') for c in corners):g}"
+    fields["pins_open.checked"] = f"{min(serwell.figure('decode', c, 'open_checked') for c in corners):g}"
+    pull_down = {where: serwell.figure("idd", where, "idd_en_ua") for where in serwell.wheres("en_pull_down", corners)}
+    worst = max(pull_down, key=pull_down.get)
+    point = dict(re.findall(r"(temp|vdd)_(-?[\d.]+)", worst))
+    fields["en_pull_down.point"] = f"{point.get('vdd', '?')} V and {point.get('temp', '?')} C"
     model = row_fields(serwell, "model", rows["model_il"], serwell.wheres("model_il", corners), model_source, fields)
     row_fields(core, "core", core_rows["il_tx_core"], core.wheres("il_tx_core", corners), core_source, fields)
 
     # core area against the project's goal
     drawn_fields(core, core_config, "sw_core", "", core_source, fields)
+    for cell, leaf in (("sw_driver", arguments.driver), ("sw_bias", arguments.bias)):
+        leaf_fields(ROOT / leaf, cell, fields)
 
     # more figures from the logs
     def spread(bench, name, unit, wheres=corners):

@@ -20,11 +20,12 @@ these commands do all the set-up and the work:
     make               # every bench at the typical corner (installs scikit-rf and gdstk if missing)
     make test-model    # the model's own tests
     make test-scripts  # the record scripts', the mixed-mode post script's and the datasheet generator's tests
-    make test          # the pending list, then the whole sign-off of all four configurations
+    make test          # the pending list, then the whole sign-off of all six configurations
 
-`make` draws the core and the pair, extracts them, and runs each bench once at tt. `make test` runs
-the benches that no row reads, prints signoff/pending, and then runs `signoff run` on
-signoff/sw_core.toml and signoff/sw_core_diff.toml on all the machine's cores, then on
+`make` draws the core, the pair, the driver and the ladder, extracts the core and the pair, and runs
+each bench once at tt. `make test` runs the benches that no row reads, prints signoff/pending, and
+then runs `signoff run` on signoff/sw_core.toml, signoff/sw_core_diff.toml, signoff/sw_driver.toml and
+signoff/sw_bias.toml on all the machine's cores, then on
 signoff/serwell.toml and signoff/serwell_diff.toml side by side on half the cores each, each followed
 on its half by its constant-power hold at tt. No more ngspice runs at once than the machine has
 cores (`make test CORES=N` sets the count; on one core every step runs alone).
@@ -45,25 +46,41 @@ cores (`make test CORES=N` sets the count; on one core every step runs alone).
                                                                    = Cbyp_RX
                                                                    |
                                                                   VSS
-  sw_bias:   VDD -- 70k -- VRF (0.4 V at 1.8 V, 1.8 pF) -- 20k -- VSS ;  VDNW = VDD through 2k
+  sw_bias:   VDD -- 7 x 10k -- VRF (2/9 of VDD, 0.4 V at 1.8 V, 1.8 pF) -- 2 x 10k -- VSS ;
+             VDNW = VDD through 2k
   sw_core:   VRF -- 5k --> txi, anti, rxi, txb, rxb ;  20k across every switch device
   sw_driver: MODE, EN --> G_TXS, G_RXS, G_TXH, G_RXH (0 V or VDD), each through its arm's R_g to each
              gate (10k; 5.6k on the RX series arm), with non-overlap: a series gate turns on only
-             once the other series gate is low, and each shunt switches with its own series arm
+             once the other series gate is low, and each shunt switches with its own series arm.
+             EN is pulled down (four nfets of L 20 um in series), and MODE enters only NAND gates
+             with EN, so an open EN isolates and an open MODE draws nothing while EN is low
 ```
 
 | pin | meaning |
 |---|---|
 | TX, ANT, RX | RF, 50 ohm, DC-blocked inside (7.2 pF MIM) |
 | MODE | 1 connects TX to ANT, 0 connects ANT to RX |
-| EN | 1 enables the mode above, 0 isolates (both series arms off, both shunt arms on) |
+| EN | 1 enables the mode above, 0 or open isolates (both series arms off, both shunt arms on); its pull-down draws 1.48 uA with EN high at 1.98 V and -40 C (tt) |
 | VDD, VSS | 1.62 to 1.98 V, with VSS as the substrate and RF ground |
 
 The core, sw_core, holds the six switch devices, their resistors, the DC blocks and the bypasses.
-It is drawn by layout/sw_core.py and signed off as extracted, while the driver and the ladder stay
-schematic.
+It is drawn by layout/sw_core.py and signed off on the project's own extraction. The driver and the
+ladder are drawn by layout/sw_driver.py and layout/sw_bias.py with the core's primitives and signed
+off on Magic's extraction (doc/layout_driver.md, doc/layout_bias.md). serwell.spice and
+serwell_diff.spice stay schematic wiring between the drawn leaves.
 
 ![sw_core](doc/sw_core_layout.png)
+
+The driver (108 x 19 um) and the ladder (63 x 31 um):
+
+![sw_driver](doc/sw_driver_layout.png)
+
+![sw_bias](doc/sw_bias_layout.png)
+
+The driver's RC replicas track the arms' gate resistors only: each replica's res_high_po is drawn
+as the arm's gate resistor, but its MIM does not track the gate oxide, so each MIM is 1.6 times its
+arm's gate capacitance at ff with cap low. The ladder's seven top and two bottom units are placed
+with their centroids at the centre of the row, between two dummies.
 
 The pair:
 
@@ -96,21 +113,24 @@ mismatch. layout/sw_core_diff.py draws sw_core and its mirror image as one flat 
 
 ## Results
 
-The whole sign-off, `.ci/run` on a clean clone of commit 6d9708c with an empty HOME, ran on
-2026-12-25 and took 26 min 37 s and 155 CPU-minutes (user time) on 8 cores, with serwell and
-serwell_diff side by side at four cores each and no run sharing a core. All four configurations
-ended SIGNOFF PASS, and all five faults were caught. The figures below are from that run (its
-folders, build/runs/*_6d9708c, are not committed). Every figure is on the extracted core or pair,
-with the driver and the ladder as schematics. signoff marks each row "met on the schematic" because
-those two blocks are not drawn. Band figures are the worst point of 3.1 to 4.8 GHz.
+The whole sign-off, `.ci/run` on a clean clone of commit a22232b with an empty HOME, ran on
+2026-12-25 and took 29 min 37 s and 179 CPU-minutes (user time) on 8 cores, with serwell and
+serwell_diff side by side at four cores each and no run sharing a core. All six configurations
+ended SIGNOFF PASS, and all seven faults were caught. The figures below are from that run (its
+folders, build/runs/*_a22232b, are not committed). Every figure rests on drawn leaves: the core or
+the pair from the project's own extraction, the driver and the ladder from Magic's. Band figures
+are the worst point of 3.1 to 4.8 GHz.
 
 The driver's output inverters went from 2 over 1 um to 4 over 2 um, since each output now drives
 the arms of both halves in the pair (doc/failures/08_driver_two_arms.md). The single-ended switch
 shares it. Against the run of b460225 that moved the switching time at ss_cold from 19.9 to 13.4 ns,
 the RX loss at tt from 1.58 to 1.59 dB, and P1dB at ss_hot from 20.96 to 21.41 dBm. The compression
 sweeps of 6d9708c hold their steps from a preset bias on a coarser staircase, which moved every
-P1dB and gain_db by 0.041 dB or less against the run of 2682a5e, and no other figure
-(doc/records.md, "The sign-off's cost").
+P1dB and gain_db by 0.041 dB or less against the run of 2682a5e (doc/records.md, "The sign-off's
+cost"). Drawing the driver and the ladder, the EN pull-down and the new decode moved the figures of
+the run of 6d9708c as doc/records.md ("Every block drawn") shows: the switching time at ss_cold by
+0.63 ns (switch) and 0.50 ns (pair), the supply row by the pull-down's 1.4 uA, the pair's balance
+over its samples (below), and every other row by 0.06 dB or less.
 
 | row (limit) | switch, tt | switch, worst | pair, tt | pair, worst |
 |---|---|---|---|---|
@@ -118,22 +138,31 @@ P1dB and gain_db by 0.041 dB or less against the run of 2682a5e, and no other fi
 | ANT-to-RX insertion loss (<= 2.5 dB) | 1.59 dB | 1.99 dB, ss_hot | 1.62 dB | 2.02 dB, ss_hot |
 | TX-to-RX isolation, TX mode (>= 25 dB) | 32.3 dB | 30.3 dB, ss_hot | 32.3 dB | 30.3 dB, ss_hot |
 | ANT reflection, TX mode (<= -9 dB) | -11.1 dB | -11.0 dB, ss_hot | -11.1 dB | -11.0 dB, ss_hot |
-| TX-mode input P1dB at 4 GHz (>= 14 dBm; pair: total of two antiphase sources) | 22.81 dBm, 22.78 to 22.84 in 30 samples | 21.41 dBm, ss_hot | 25.72 dBm | 24.23 dBm, ss_hot |
-| P1dB over the shorted netlist (>= 3 dB) | 8.65 dB | 8.62 dB, ss_cold | 8.64 dB | 8.64 dB, tt |
-| supply current, tt at 1.62/1.98 V and -40/85 C (<= 40 uA) | 17.6 to 22.8 uA | 22.8 uA, 1.98 V, -40 C | 17.5 to 22.7 uA | 22.7 uA, 1.98 V, -40 C |
+| TX-mode input P1dB at 4 GHz (>= 14 dBm; pair: total of two antiphase sources) | 22.81 dBm, 22.80 to 22.84 in 30 samples | 21.42 dBm, ss_hot | 25.72 dBm | 24.25 dBm, ss_hot |
+| P1dB over the shorted netlist (>= 3 dB) | 8.65 dB | 8.65 dB, tt | 8.64 dB | 8.64 dB, tt |
+| supply current of VDD, EN and MODE, tt at 1.62/1.98 V and -40/85 C (<= 40 uA) | 18.1 to 24.1 uA | 24.1 uA, 1.98 V, -40 C | 18.1 to 24.1 uA | 24.1 uA, 1.98 V, -40 C |
 | route TX, level at ANT after a MODE edge (>= -2.0 dB) | -1.13 dB | -1.37 dB, ss_hot | -1.13 dB | -1.38 dB, ff_hot |
-| route RX, level at RX after a MODE edge (>= -2.5 dB) | -1.54 dB | -1.93 dB, ss_hot | -1.56 dB | -1.95 dB, ss_hot |
+| route RX, level at RX after a MODE edge (>= -2.5 dB) | -1.54 dB | -1.92 dB, ss_hot | -1.56 dB | -1.95 dB, ss_hot |
 | drawn core or pair alone, TX loss (<= 2.0 dB) | 1.16 dB | 1.43 dB, ss_hot | 1.18 dB | 1.44 dB, ss_hot |
-| model against transistors, 4 GHz (<= 0.3 dB) | 0.0025 dB | 0.0038 dB, ff_hot | 0.016 dB | 0.018 dB, ff_hot |
-| stretch: P1dB (>= 16 dBm) | 22.81 dBm | 21.41 dBm, ss_hot | 25.72 dBm | 24.23 dBm, ss_hot |
-| stretch: switching time to 90 % (<= 20 ns) | 8.7 ns | 13.4 ns, ss_cold | 10.3 ns | 16.1 ns, ss_cold |
+| model against transistors, 4 GHz (<= 0.3 dB) | 0.0024 dB | 0.0037 dB, ff_hot | 0.014 dB | 0.017 dB, ff_hot |
+| stretch: P1dB (>= 16 dBm) | 22.81 dBm | 21.42 dBm, ss_hot | 25.72 dBm | 24.25 dBm, ss_hot |
+| stretch: switching time to 90 % (<= 20 ns) | 8.9 ns | 14.1 ns, ss_cold | 10.4 ns | 16.6 ns, ss_cold |
 | project: TX-to-RX isolation, RX mode (>= 25 dB) | 26.9 dB | 25.1 dB, ss_hot | 26.9 dB | 25.1 dB, ss_hot |
 | project: ANT reflection, RX mode (<= -9 dB) | -10.2 dB | -9.9 dB, ss_hot | -10.1 dB | -9.9 dB, ss_hot |
+| project: EN open, decode outputs off the isolate state (0 of 12) | 0 | 0, every corner | 0 | 0, every corner |
+| project: EN pull-down's current with EN high, tt (<= 2 uA) | 0.54 to 1.48 uA | 1.48 uA, 1.98 V, -40 C | 0.54 to 1.48 uA | 1.48 uA, 1.98 V, -40 C |
+| project: isolate mode, TX-to-ANT isolation (>= 15 dB) | 20.5 dB | 18.3 dB, ss_hot | 20.5 dB | 18.3 dB, ss_hot |
+| project: isolate mode, ANT-to-RX isolation (>= 20 dB) | 26.3 dB | 24.1 dB, ss_hot | 26.3 dB | 24.1 dB, ss_hot |
+| project: isolate mode, TX-to-RX isolation (>= 40 dB) | 51.7 dB | 47.2 dB, ss_hot | 51.6 dB | 47.2 dB, ss_hot |
+| project: isolate mode, TX and RX reflection (<= -6 and -5 dB) | -9.4 and -7.3 dB | the same, tt | -9.4 and -7.3 dB | the same, tt |
+| project: isolate mode, ANT reflection (>= -1 dB) | -0.54 dB | -0.58 dB, ff_hot | -0.55 dB | -0.59 dB, ff_hot |
 
 The pair's balance, over 30 mismatch samples at tt (project rows, targets 0.2 dB, 2 degrees and
--30 dB): amplitude difference of the halves at most 0.0045 dB (TX path) and 0.0061 dB (RX path),
-phase at most 0.008 and 0.010 degrees, and mode conversion Sdc21 and Scd21 at most -72.7 and
--70.6 dB. The pair's loss reads 0.01 to 0.04 dB above a half's: in differential mode VRF and VDNW
+-30 dB): amplitude difference of the halves at most 0.0045 dB (TX path) and 0.0060 dB (RX path),
+phase at most 0.059 and 0.054 degrees, and mode conversion Sdc21 and Scd21 at most -66.9 and
+-68.1 dB. In the run of 6d9708c, with the driver and the ladder as schematics, phase read at most
+0.008 and 0.010 degrees and mode conversion -72.7 and -70.6 dB; we have not traced which of the
+samples' draws moved them. The pair's loss reads 0.01 to 0.04 dB above a half's: in differential mode VRF and VDNW
 are virtual grounds, so each half's feeds stand straight across its nodes (doc/layout_diff.md). Its
 P1dB at ss_hot is 2.8 dB above a half's, 0.2 dB short of the ideal 3 dB, as the two halves'
 rectified currents add on the shared VRF. The pair's drawn area is 56,745 um² against the project's
@@ -182,13 +211,17 @@ everything that failed stands on signoff/pending, the list of every figure not m
 built yet, which `make test` prints. `.ci/run` installs what the project uses (scikit-rf, gdstk and
 matplotlib from PyPI) and calls `make test-model`, `make test-scripts` and `make test`.
 
-There are four configurations. signoff/serwell.toml (kind models) holds every row of the
-specification on the whole switch, with sw_core extracted and the driver and ladder as schematics.
+There are six configurations. signoff/serwell.toml (kind models) holds every row of the
+specification on the whole switch, with every leaf drawn: sw_core from the project's extraction, the
+driver and the ladder from Magic's.
 signoff/sw_core.toml (kind analog) holds the drawn core: DRC in the kit's KLayout deck and Magic's
 full rules, LVS against cells/sw_core.spice, and one row on the core alone. signoff/serwell_diff.toml
 and signoff/sw_core_diff.toml do the same for the pair, with the drawn pair sw_core_diff as the
 listed leaf, and add the project's balance rows at 30 mismatch samples. All four include their locked
-limits files.
+limits files. signoff/sw_driver.toml and signoff/sw_bias.toml (kind analog) hold the drawn driver and
+ladder, each with DRC, LVS and one project row in its own limits file (the driver's gate settling
+after a MODE edge at every corner, the ladder's VRF/VDD at every corner and over 30 samples), which
+is the project's and not in the lock.
 
 The extraction signed off is the project's own. layout/extract.py takes Magic's netlist of the GDS,
 merges each device's fingers into one nf instance and removes the well capacitors, since every deck
@@ -196,13 +229,14 @@ places the kit's well diodes at the drawn wells (benches/wells.inc and the inclu
 script writes). Extraction is capacitance only. The RF paths are wide stacked metal, and the layout
 script prints their resistance from the drawn squares (see Results).
 
-Five planted faults, each a patch that signoff applies to a copy, show that the checks catch a
+Seven planted faults, each a patch that signoff applies to a copy, show that the checks catch a
 designer's slip:
 
 | fault | slip | caught by |
 |---|---|---|
-| tests/faults/ladder_top_copied.patch | the ladder's top resistor copied from the bottom one | supply current (idd) |
-| tests/faults/ladder_upside_down.patch | the ladder drawn upside down, which puts VRF at 1.4 V and takes the model's R_on of the TX series device from 6.8 ohm to 29 kohm at tt | TX loss (il_tx) |
+| tests/faults/ladder_top_one_unit.patch | the ladder's first top unit drawn to VRF, one unit above VRF for seven | supply current (idd, serwell.toml) |
+| tests/faults/ladder_ends_drawn_swapped.patch | the ladder's VDD and VSS ends swapped in the drawing, which puts VRF at 7/9 of the supply | TX loss (il_tx, serwell.toml) and LVS (sw_bias.toml) |
+| tests/faults/replica_mims_swapped.patch | the driver's two replica MIMs drawn at each other's size | LVS (sw_driver.toml) |
 | tests/faults/layout_slip.patch | the resistors' rpm implant left out | LVS (sw_core.toml), while both DRC decks pass |
 | tests/faults/pair_pins_crossed.patch | the pair wired into serwell_diff with the N half's TX and RX pins swapped, which no layout check sees | differential TX loss (il_tx, serwell_diff.toml) |
 | tests/faults/pair_pins_swapped.patch | the mirror copy drawn with its TXN and RXN labels swapped | LVS (sw_core_diff.toml) |
@@ -226,8 +260,8 @@ test-model` runs its tests on the cases in tests/cases/.
 | command | what it does |
 |---|---|
 | `make` | the layouts, their extraction and every bench once at tt (no mismatch samples) |
-| `make test` | the benches that no row reads, the pending list, then `signoff run` on all four configurations, never more ngspice at once than cores |
-| `make layout` | build/layout: the GDS, the wells include and the extracted netlist of the core and the pair |
+| `make test` | the benches that no row reads, the pending list, then `signoff run` on all six configurations, never more ngspice at once than cores |
+| `make layout` | build/layout: the GDS of the core, the pair, the driver and the ladder, and the wells include and the extracted netlist of the core and the pair |
 | `make test-model` | the model's tests (also run by `.ci/run`) |
 | `make test-scripts` | the tests of the record scripts, the pair's post script and the datasheet generator (also run by `.ci/run`) |
 | `make hold` | the constant-power check of P1dB at tt and ss_hot, switch and pair (doc/p1db_hold.md), outside CI |
@@ -235,7 +269,7 @@ test-model` runs its tests on the cases in tests/cases/.
 | `make sparams` | Touchstone files of the TX, RX and isolate modes at every corner, switch (.s3p) and pair (.s6p), build/sparams/ |
 | `make records` | the model's sweeps (records/model_sweep.csv) and the transistors' compression curves at tt and ss_hot (records/compression_*.csv), outside CI (doc/records.md) |
 | `make datasheet` | doc/datasheet.md and its curves, from the last whole run and the records |
-| `make plot` | doc/sw_core_layout.png and doc/sw_core_diff_layout.png, with KLayout's Python module ($PYTHON_EXE) |
+| `make plot` | doc/sw_core_layout.png, doc/sw_core_diff_layout.png, doc/sw_driver_layout.png and doc/sw_bias_layout.png, with KLayout's Python module ($PYTHON_EXE) |
 
 ## Repository
 
@@ -253,7 +287,7 @@ test-model` runs its tests on the cases in tests/cases/.
   dsparam_tx, dsparam_rx, core_diff and dbalance (dsparam_net.inc, dsparam.py), dp1db, dbody_float
   and dp1db_hold (compress_net_diff.inc), didd, dswitching, dsparam_modes and the model bench's
   pair mode.
-- `signoff/` holds the four configurations, their locked limits files and the pending list.
+- `signoff/` holds the six configurations, their limits files (four locked, two the project's) and the pending list.
 - `records/` holds results and configurations of runs outside CI (corner crossings, model sweeps,
   compression curves).
 - `tests/` holds the tests of the model (test_model.py), of the record scripts (test_records.py), of
@@ -268,10 +302,8 @@ test-model` runs its tests on the cases in tests/cases/.
 
 ## Open
 
-Every part of the specification is built. signoff/pending holds two rows of the project's own. In the
-first, the pair's switching bench with 3 us states at ss_cold moves the final RX level by 0.083 dB against its
-150 ns states, where under 0.05 dB was the aim. The 0 dBm carrier moves VRF for microseconds, and the
-150 ns states read the larger loss, so the route rows judge the pair on the safe side
-(doc/switching_states.md). A second row records that the pair's constant-power check at reltol 1e-4
-gave no usable figure at ss_cold, outside CI (doc/p1db_hold.md). The driver and the ladder are still
-schematics.
+Every part of the specification is built, every leaf is drawn, and signoff/pending is empty. Of the
+design review's findings, E1 (the drawn switch device's R_on·C_off), E2 (the pair's feeds) and E4
+(the whole macro) are not yet covered. The isolate mode of the S-parameter post script
+(benches/sparam.py, isolate) has no tests of its own yet. Drawing the driver moved the switch's switching
+time at ss_cold by 0.63 ns, over the 0.5 ns that the plan allowed, and still under the 20 ns limit.

@@ -1,4 +1,4 @@
-<!-- scripts/datasheet.py writes this file from doc/datasheet.md.in; runs: serwell build/runs/serwell_6d9708c (commit 6d9708c, 2026-12-25); sw_core build/runs/sw_core_6d9708c (commit 6d9708c, 2026-12-25); serwell_diff build/runs/serwell_diff_6d9708c (commit 6d9708c, 2026-12-25); sw_core_diff build/runs/sw_core_diff_6d9708c (commit 6d9708c, 2026-12-25); records build/sparams, records -->
+<!-- scripts/datasheet.py writes this file from doc/datasheet.md.in; runs: serwell build/runs/serwell_a22232b (commit a22232b, 2026-12-25); sw_core build/runs/sw_core_a22232b (commit a22232b, 2026-12-25); serwell_diff build/runs/serwell_diff_a22232b (commit a22232b, 2026-12-25); sw_core_diff build/runs/sw_core_diff_a22232b (commit a22232b, 2026-12-25); records build/sparams, records -->
 # Serwell: SPDT T/R switch, 3.1 to 4.8 GHz
 
 Serwell is a single-pole double-throw transmit/receive switch for the 3.1 to 4.8 GHz band of a
@@ -7,7 +7,7 @@ receiver port RX, and isolates all three ports when it is disabled. Every switch
 in its own deep n-well, and its p-well body, its deep n-well and its gate each return through a
 res_high_po resistor. Body and gate therefore follow the RF swing, and no junction forward-biases on the
 negative half-cycle, which is what compresses a plain bulk switch early. The TX-mode input P1dB is
-guaranteed at 14 dBm or more, and the sign-off run reads 21.41 dBm at its worst corner
+guaranteed at 14 dBm or more, and the sign-off run reads 21.42 dBm at its worst corner
 (ss_hot).
 
 | block | cell | contents |
@@ -20,8 +20,7 @@ guaranteed at 14 dBm or more, and the sign-off run reads 21.41 dBm at its worst 
 | gate drivers | sw_driver | the decode of MODE and EN, and four CMOS inverters that feed the gate resistors |
 | bias ladder | sw_bias | a res_high_po divider that biases the RF nodes at a fixed fraction of VDD, and the deep n-wells at VDD |
 
-The switch core (sw_core) is drawn and signed off as its extracted netlist. The gate drivers and the
-bias ladder are schematics.
+The switch core (sw_core), the gate drivers (sw_driver) and the bias ladder (sw_bias) are drawn, and every figure below is on their extracted netlists.
 
 ## Pins
 
@@ -31,7 +30,7 @@ bias ladder are schematics.
 | ANT | RF, 50 ohm | antenna port, DC-blocked inside |
 | RX | RF, 50 ohm | receiver port, DC-blocked inside |
 | MODE | CMOS input, VDD domain | 1 connects TX to ANT, 0 connects ANT to RX |
-| EN | CMOS input, VDD domain | 1 enables the path that MODE selects, 0 isolates every port |
+| EN | CMOS input, VDD domain, pulled down inside | 1 enables the path that MODE selects, 0 or open isolates every port |
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | substrate and RF ground |
 
@@ -47,6 +46,25 @@ The decode holds no state and the switch has no trim, so every figure in this sh
 series arm turns on only once the other series arm's gate is low, so the two series arms are not on
 together, even during a MODE edge. The decode bench compared 16 driver outputs with this
 table at every corner and found 0 in error.
+
+A pin left open leaves no gate floating. EN is pulled down by four long nfets in series, so an open EN
+gives the isolate state whatever MODE does, and MODE enters only gates that EN holds off. With EN open
+and MODE high, low or open, the decode bench compared 12 driver outputs with the
+isolate state at every corner and found 0 in error. With EN high the pull-down draws
+at most 1.5 uA (typical process, 1.98 V and -40 C), which the supply current
+below includes, as it includes the current of EN and MODE.
+
+| isolate mode, EN = 0 | condition | limit | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|---|
+| TX-to-ANT isolation | band | ≥ 15 | 18.32 | 20.48 | 20.48 | dB | extracted core, driver and ladder; serwell run a22232b |
+| ANT-to-RX isolation | band | ≥ 20 | 24.07 | 26.32 | 26.32 | dB | extracted core, driver and ladder; serwell run a22232b |
+| TX-to-RX isolation | band | ≥ 40 | 47.22 | 51.70 | 51.70 | dB | extracted core, driver and ladder; serwell run a22232b |
+| TX reflection | band, most reflection | ≤ -6 | -12.25 | -9.35 | -9.35 | dB | extracted core, driver and ladder; serwell run a22232b |
+| ANT reflection | band, least reflection | ≥ -1 | -0.58 | -0.54 | -0.54 | dB | extracted core, driver and ladder; serwell run a22232b |
+| RX reflection | band, most reflection | ≤ -5 | -10.84 | -7.29 | -7.29 | dB | extracted core, driver and ladder; serwell run a22232b |
+
+These are project rows. TX and RX look into their on shunt arms, so they absorb part of the wave; ANT
+looks into two off series arms and reflects.
 
 ## Ratings
 
@@ -79,28 +97,28 @@ Unless stated otherwise, the ports are 50 ohm, EN is 1, and a band figure is the
 
 | parameter | condition | limit | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|---|
-| TX-to-ANT insertion loss | TX mode, band | ≤ 2 | 1.17 | 1.17 | 1.44 | dB | extracted core, schematic driver and ladder; serwell run 6d9708c |
-| ANT-to-RX insertion loss | RX mode, band | ≤ 2.5 | 1.59 | 1.59 | 1.99 | dB | extracted core, schematic driver and ladder; serwell run 6d9708c |
-| TX-to-RX isolation | TX mode, band | ≥ 25 | 30.29 | 32.33 | 32.33 | dB | extracted core, schematic driver and ladder; serwell run 6d9708c |
-| ANT reflection (S22) | TX mode, band | ≤ -9 | -11.14 | -11.14 | -11.01 | dB | extracted core, schematic driver and ladder; serwell run 6d9708c |
-| input P1dB | TX mode, 4 GHz, from 50 ohm | ≥ 14, ≥ 16 (stretch) | 21.41 | 22.81 | 23.29 | dBm | extracted core, schematic driver and ladder; serwell run 6d9708c |
-| input P1dB, mismatch | as above, tt, 30 samples (typ is their mean) | ≥ 14 | 22.78 | 22.81 | 22.84 | dBm | extracted core, schematic driver and ladder; serwell run 6d9708c |
+| TX-to-ANT insertion loss | TX mode, band | ≤ 2 | 1.17 | 1.17 | 1.44 | dB | extracted core, driver and ladder; serwell run a22232b |
+| ANT-to-RX insertion loss | RX mode, band | ≤ 2.5 | 1.59 | 1.59 | 1.99 | dB | extracted core, driver and ladder; serwell run a22232b |
+| TX-to-RX isolation | TX mode, band | ≥ 25 | 30.30 | 32.33 | 32.33 | dB | extracted core, driver and ladder; serwell run a22232b |
+| ANT reflection (S22) | TX mode, band | ≤ -9 | -11.14 | -11.14 | -11.01 | dB | extracted core, driver and ladder; serwell run a22232b |
+| input P1dB | TX mode, 4 GHz, from 50 ohm | ≥ 14, ≥ 16 (stretch) | 21.42 | 22.81 | 23.29 | dBm | extracted core, driver and ladder; serwell run a22232b |
+| input P1dB, mismatch | as above, tt, 30 samples (typ is their mean) | ≥ 14 | 22.80 | 22.82 | 22.84 | dBm | extracted core, driver and ladder; serwell run a22232b |
 | input P1dB, solver at reltol 1e-4 | as above, ss_hot (min) and tt (typ) | | 21.17 | 22.65 | | dBm | sweep at reltol 1e-4, build/records/converged/serwell (2026-12-25) |
-| P1dB above the netlist with body and well resistors shorted | as above | ≥ 3 | 8.62 | 8.65 | 9.22 | dB | extracted core, schematic driver and ladder; serwell run 6d9708c |
-| supply current | typical process at 1.62 and 1.98 V and -40 and 85 C, largest of the three modes | ≤ 40 | 17.6 | – | 22.8 | uA | extracted core, schematic driver and ladder; serwell run 6d9708c |
-| TX route level at ANT | whole switch in transient after a MODE edge, 4 GHz, 0 dBm available | ≥ -2 | -1.37 | -1.13 | -1.13 | dB | extracted core, schematic driver and ladder; serwell run 6d9708c |
-| RX route level at RX | as above, from ANT | ≥ -2.5 | -1.93 | -1.54 | -1.54 | dB | extracted core, schematic driver and ladder; serwell run 6d9708c |
-| switching time | MODE edge to 90 % of the final RF envelope, larger of both directions | ≤ 20 (stretch) | 6.7 | 8.7 | 13.4 | ns | extracted core, schematic driver and ladder; serwell run 6d9708c |
-| model against transistors | insertion loss, 4 GHz, larger of both paths | ≤ 0.3 | 0.0008 | 0.0025 | 0.0038 | dB | model; serwell run 6d9708c |
-| core alone, TX-to-ANT insertion loss | sw_core, gates at the rails, band | ≤ 2 | 1.16 | 1.16 | 1.43 | dB | extracted core alone; sw_core run 6d9708c |
-| core area | sw_core as drawn | ≤ 60,000 (project goal) | | 28,035 | | um² | extracted core alone; sw_core run 6d9708c |
+| P1dB above the netlist with body and well resistors shorted | as above | ≥ 3 | 8.65 | 8.65 | 9.24 | dB | extracted core, driver and ladder; serwell run a22232b |
+| supply current | typical process at 1.62 and 1.98 V and -40 and 85 C, largest of the three modes | ≤ 40 | 18.1 | – | 24.1 | uA | extracted core, driver and ladder; serwell run a22232b |
+| TX route level at ANT | whole switch in transient after a MODE edge, 4 GHz, 0 dBm available | ≥ -2 | -1.37 | -1.13 | -1.13 | dB | extracted core, driver and ladder; serwell run a22232b |
+| RX route level at RX | as above, from ANT | ≥ -2.5 | -1.92 | -1.54 | -1.54 | dB | extracted core, driver and ladder; serwell run a22232b |
+| switching time | MODE edge to 90 % of the final RF envelope, larger of both directions | ≤ 20 (stretch) | 6.9 | 8.9 | 14.1 | ns | extracted core, driver and ladder; serwell run a22232b |
+| model against transistors | insertion loss, 4 GHz, larger of both paths | ≤ 0.3 | 0.0007 | 0.0024 | 0.0037 | dB | model; serwell run a22232b |
+| core alone, TX-to-ANT insertion loss | sw_core, gates at the rails, band | ≤ 2 | 1.16 | 1.16 | 1.43 | dB | extracted core alone; sw_core run a22232b |
+| core area | sw_core as drawn | ≤ 60,000 (project goal) | | 28,035 | | um² | extracted core alone; sw_core run a22232b |
 
 The figures come from two runs of the sign-off:
 
-- serwell: `signoff run signoff/serwell.toml`, signoff 1.6c, commit 6d9708c (from the run folder's name), 2026-12-25 (the time report.json was written), verdict SIGNOFF PASS, nothing is open
-- sw_core: `signoff run signoff/sw_core.toml`, signoff 1.6c, commit 6d9708c (from the run folder's name), 2026-12-25 (the time report.json was written), verdict SIGNOFF PASS, nothing is open
+- serwell: `signoff run signoff/serwell.toml`, signoff 1.6c, commit a22232b (from the run folder's name), 2026-12-25 (the time report.json was written), verdict SIGNOFF PASS, nothing is open
+- sw_core: `signoff run signoff/sw_core.toml`, signoff 1.6c, commit a22232b (from the run folder's name), 2026-12-25 (the time report.json was written), verdict SIGNOFF PASS, nothing is open
 
-Note that signoff's values.csv marks every serwell row as schematic, because the driver and the ladder are not drawn; the switch core in each of those benches is the extracted netlist of the drawn core, as the run's inputs show. The stretch limits are printed by the sign-off and gate nothing.
+Note that every serwell row rests on drawn leaves: the core from its own extraction, the driver and the ladder from Magic's, as the run's values.csv and inputs show. The stretch limits are printed by the sign-off and gate nothing.
 
 The sign-off's compression sweeps run ngspice at its default reltol of 1e-3. The same sweep at reltol
 1e-4, outside the sign-off, reads P1dB lower by the difference between the two P1dB rows, and a
@@ -110,13 +128,13 @@ The same runs give the following figures over the corners. At 4 GHz the TX-to-AN
 and the ANT-to-RX loss is 1.51 to 1.89 dB. In RX mode, the TX-to-RX isolation is 25.10 to 26.95 dB and the
 reflection at ANT is -10.26 to -9.93 dB at the worst point of the band. The small-signal gain of the
 compression bench at 4 GHz is -1.37 to -1.12 dB, and with the body and well resistors shorted the P1dB falls
-to 12.18 to 14.63 dBm. During a MODE edge, RX sees a peak of -28.24 to -26.08 dB against 0 dBm available at TX.
+to 12.18 to 14.63 dBm. During a MODE edge, RX sees a peak of -27.73 to -25.99 dB against 0 dBm available at TX.
 
 ## Typical curves
 
 The S-parameter curves are read from the Touchstone records in build/sparams, one a mode and
 corner, made on transistors with the extracted core. Their worst points in the band agree with the
-serwell run's loss, isolation and reflection rows to 0.001 dB or better at every corner. The band
+serwell run's loss, isolation and reflection rows within 0.005 dB at every corner. The band
 is shaded, and the dashed black lines are the specification's limits within it.
 
 ![Insertion loss](datasheet_loss.png)
@@ -143,30 +161,35 @@ passed (40 devices and 10 ports match).
 
 ![sw_core](sw_core_layout.png)
 
+The driver (2,069 um²) and the ladder (1,932 um²) are drawn with the core's
+primitives and signed off on their own (sw_driver run a22232b, SIGNOFF PASS; sw_bias run a22232b,
+SIGNOFF PASS), each with DRC in both decks, LVS and one row of its own (doc/layout_driver.md,
+doc/layout_bias.md).
+
 ## Model
 
 The Python model is a network of each switch device's on-resistance or off-capacitance, the capacitance
 of each RF node to ground, the DC blocks and the shunt bypasses. Its values are taken at each corner from
 the node admittances of the extracted core, with its driver and ladder, in the same run as the
 transistors. It gives loss, isolation, reflection and an estimate of the compression point. At 4 GHz
-its insertion loss agrees with the transistors' within 0.0038 dB at every corner, against the
+its insertion loss agrees with the transistors' within 0.0037 dB at every corner, against the
 specification's 0.3 dB, and the largest difference is at ff_hot. The
 table lists the model bench's figures at each corner, with the transistors' own from the same bench.
 
 | figure | unit | tt | ss_cold | ss_hot | ff_hot | ff_hot_hv |
 |---|---|---|---|---|---|---|
-| insertion loss against the transistors, 4 GHz, worse path | dB | 0.0025 | 0.0008 | 0.0029 | 0.0038 | 0.0031 |
-| TX-to-ANT insertion loss, 4 GHz, model | dB | 1.12 | 1.19 | 1.37 | 1.37 | 1.18 |
+| insertion loss against the transistors, 4 GHz, worse path | dB | 0.0024 | 0.0007 | 0.0029 | 0.0037 | 0.003 |
+| TX-to-ANT insertion loss, 4 GHz, model | dB | 1.12 | 1.19 | 1.37 | 1.37 | 1.19 |
 | TX-to-ANT insertion loss, 4 GHz, transistors | dB | 1.12 | 1.19 | 1.37 | 1.37 | 1.19 |
-| ANT-to-RX insertion loss, 4 GHz, model | dB | 1.51 | 1.62 | 1.89 | 1.86 | 1.59 |
-| ANT-to-RX insertion loss, 4 GHz, transistors | dB | 1.51 | 1.62 | 1.89 | 1.86 | 1.59 |
-| TX-to-RX isolation, TX mode, 4 GHz, model | dB | 33.79 | 32.95 | 31.79 | 32.47 | 33.66 |
-| TX-to-RX isolation, TX mode, 4 GHz, transistors | dB | 33.78 | 32.93 | 31.76 | 32.45 | 33.65 |
+| ANT-to-RX insertion loss, 4 GHz, model | dB | 1.51 | 1.63 | 1.89 | 1.86 | 1.59 |
+| ANT-to-RX insertion loss, 4 GHz, transistors | dB | 1.51 | 1.63 | 1.89 | 1.86 | 1.59 |
+| TX-to-RX isolation, TX mode, 4 GHz, model | dB | 33.79 | 32.96 | 31.79 | 32.47 | 33.66 |
+| TX-to-RX isolation, TX mode, 4 GHz, transistors | dB | 33.78 | 32.94 | 31.77 | 32.46 | 33.65 |
 | ANT reflection, TX mode, 4 GHz, model | dB | -11.62 | -11.70 | -11.56 | -11.44 | -11.51 |
-| ANT reflection, TX mode, 4 GHz, transistors | dB | -11.63 | -11.68 | -11.58 | -11.46 | -11.52 |
+| ANT reflection, TX mode, 4 GHz, transistors | dB | -11.63 | -11.68 | -11.58 | -11.46 | -11.53 |
 | on-resistance of M_TS | ohm | 6.79 | 7.86 | 10.13 | 9.46 | 7.28 |
-| off-capacitance of M_RS1 | fF | 144.2 | 148.9 | 150.8 | 140.5 | 138.9 |
-| capacitance of anti to ground | fF | 89.8 | 94.0 | 95.2 | 85.8 | 85.0 |
+| off-capacitance of M_RS1 | fF | 144.1 | 148.9 | 150.8 | 140.5 | 138.9 |
+| capacitance of anti to ground | fF | 89.8 | 94.1 | 95.2 | 85.9 | 85.0 |
 | TX-mode input P1dB estimate, 4 GHz | dBm | 23.04 | 23.07 | 22.25 | 22.18 | 23.06 |
 
 The model's sweep from 1 to 10 GHz (records/model_sweep.csv) is drawn against the Touchstone records at
@@ -197,27 +220,32 @@ sources of 50 ohm each. Min and max are taken over the corners tt, ss_cold, ss_h
 
 | parameter | condition | limit | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|---|
-| TX-to-ANT insertion loss | TX mode, band | ≤ 2 | 1.18 | 1.18 | 1.44 | dB | extracted pair, schematic driver and ladder; serwell_diff run 6d9708c |
-| ANT-to-RX insertion loss | RX mode, band | ≤ 2.5 | 1.62 | 1.62 | 2.02 | dB | extracted pair, schematic driver and ladder; serwell_diff run 6d9708c |
-| TX-to-RX isolation | TX mode, band | ≥ 25 | 30.31 | 32.34 | 32.34 | dB | extracted pair, schematic driver and ladder; serwell_diff run 6d9708c |
-| ANT reflection | TX mode, band | ≤ -9 | -11.15 | -11.15 | -11.02 | dB | extracted pair, schematic driver and ladder; serwell_diff run 6d9708c |
-| TX-to-RX isolation | RX mode, band (project row) | ≥ 25 | 25.13 | 26.94 | 26.97 | dB | extracted pair, schematic driver and ladder; serwell_diff run 6d9708c |
-| ANT reflection | RX mode, band (project row) | ≤ -9 | -10.22 | -10.15 | -9.90 | dB | extracted pair, schematic driver and ladder; serwell_diff run 6d9708c |
-| input P1dB | TX mode, 4 GHz, total from two antiphase 50 ohm sources | ≥ 14, ≥ 16 (stretch) | 24.23 | 25.72 | 26.29 | dBm | extracted pair, schematic driver and ladder; serwell_diff run 6d9708c |
+| TX-to-ANT insertion loss | TX mode, band | ≤ 2 | 1.18 | 1.18 | 1.44 | dB | extracted pair, driver and ladder; serwell_diff run a22232b |
+| ANT-to-RX insertion loss | RX mode, band | ≤ 2.5 | 1.62 | 1.62 | 2.02 | dB | extracted pair, driver and ladder; serwell_diff run a22232b |
+| TX-to-RX isolation | TX mode, band | ≥ 25 | 30.31 | 32.34 | 32.34 | dB | extracted pair, driver and ladder; serwell_diff run a22232b |
+| ANT reflection | TX mode, band | ≤ -9 | -11.15 | -11.15 | -11.02 | dB | extracted pair, driver and ladder; serwell_diff run a22232b |
+| TX-to-RX isolation | RX mode, band (project row) | ≥ 25 | 25.13 | 26.94 | 26.97 | dB | extracted pair, driver and ladder; serwell_diff run a22232b |
+| ANT reflection | RX mode, band (project row) | ≤ -9 | -10.22 | -10.15 | -9.90 | dB | extracted pair, driver and ladder; serwell_diff run a22232b |
+| input P1dB | TX mode, 4 GHz, total from two antiphase 50 ohm sources | ≥ 14, ≥ 16 (stretch) | 24.25 | 25.72 | 26.29 | dBm | extracted pair, driver and ladder; serwell_diff run a22232b |
 | input P1dB, solver at reltol 1e-4 | as above, ss_hot (min) and tt (typ) | | 24.00 | 25.66 | | dBm | sweep at reltol 1e-4, build/records/converged/serwell_diff (2026-12-25) |
-| P1dB above the netlist with body and well resistors shorted | as above | ≥ 3 | 8.64 | 8.64 | 9.30 | dB | extracted pair, schematic driver and ladder; serwell_diff run 6d9708c |
-| supply current | typical process at 1.62 and 1.98 V and -40 and 85 C, largest of the three modes | ≤ 40 | 17.5 | – | 22.7 | uA | extracted pair, schematic driver and ladder; serwell_diff run 6d9708c |
-| TX route level at ANT | whole pair in transient after a MODE edge, 4 GHz, 0 dBm available | ≥ -2 | -1.38 | -1.13 | -1.13 | dB | extracted pair, schematic driver and ladder; serwell_diff run 6d9708c |
-| RX route level at RX | as above, from ANT | ≥ -2.5 | -1.95 | -1.56 | -1.56 | dB | extracted pair, schematic driver and ladder; serwell_diff run 6d9708c |
-| switching time | MODE edge to 90 % of the final RF envelope, larger of both directions | ≤ 20 (stretch) | 8.0 | 10.3 | 16.1 | ns | extracted pair, schematic driver and ladder; serwell_diff run 6d9708c |
-| model against transistors | differential insertion loss, 4 GHz, larger of both paths | ≤ 0.3 | 0.014 | 0.016 | 0.018 | dB | model; serwell_diff run 6d9708c |
-| pair alone, TX-to-ANT insertion loss | sw_core_diff, gates at the rails, band | ≤ 2 | 1.18 | 1.18 | 1.44 | dB | extracted pair alone; sw_core_diff run 6d9708c |
-| pair area | sw_core_diff as drawn | ≤ 65,000 (project goal) | | 56,745 | | um² | extracted pair alone; sw_core_diff run 6d9708c |
+| P1dB above the netlist with body and well resistors shorted | as above | ≥ 3 | 8.64 | 8.64 | 9.30 | dB | extracted pair, driver and ladder; serwell_diff run a22232b |
+| supply current | typical process at 1.62 and 1.98 V and -40 and 85 C, largest of the three modes | ≤ 40 | 18.1 | – | 24.1 | uA | extracted pair, driver and ladder; serwell_diff run a22232b |
+| TX route level at ANT | whole pair in transient after a MODE edge, 4 GHz, 0 dBm available | ≥ -2 | -1.38 | -1.13 | -1.13 | dB | extracted pair, driver and ladder; serwell_diff run a22232b |
+| RX route level at RX | as above, from ANT | ≥ -2.5 | -1.95 | -1.56 | -1.56 | dB | extracted pair, driver and ladder; serwell_diff run a22232b |
+| switching time | MODE edge to 90 % of the final RF envelope, larger of both directions | ≤ 20 (stretch) | 8.1 | 10.4 | 16.6 | ns | extracted pair, driver and ladder; serwell_diff run a22232b |
+| model against transistors | differential insertion loss, 4 GHz, larger of both paths | ≤ 0.3 | 0.013 | 0.014 | 0.017 | dB | model; serwell_diff run a22232b |
+| pair alone, TX-to-ANT insertion loss | sw_core_diff, gates at the rails, band | ≤ 2 | 1.18 | 1.18 | 1.44 | dB | extracted pair alone; sw_core_diff run a22232b |
+| pair area | sw_core_diff as drawn | ≤ 65,000 (project goal) | | 56,745 | | um² | extracted pair alone; sw_core_diff run a22232b |
+| isolate mode, TX-to-ANT isolation | EN = 0, band | ≥ 15 | 18.32 | 20.48 | 20.48 | dB | extracted pair, driver and ladder; serwell_diff run a22232b |
+| isolate mode, ANT-to-RX isolation | EN = 0, band | ≥ 20 | 24.08 | 26.33 | 26.33 | dB | extracted pair, driver and ladder; serwell_diff run a22232b |
+| isolate mode, TX-to-RX isolation | EN = 0, band | ≥ 40 | 47.19 | 51.65 | 51.65 | dB | extracted pair, driver and ladder; serwell_diff run a22232b |
+| isolate mode, ANT reflection | EN = 0, band, least reflection | ≥ -1 | -0.59 | -0.55 | -0.55 | dB | extracted pair, driver and ladder; serwell_diff run a22232b |
+| EN open | decode outputs in error, MODE high, low or open | ≤ 0 | | 0.00 | 0.00 | outputs | extracted pair, driver and ladder; serwell_diff run a22232b |
 
 The figures come from two runs of the sign-off:
 
-- serwell_diff: `signoff run signoff/serwell_diff.toml`, signoff 1.6c, commit 6d9708c (from the run folder's name), 2026-12-25 (the time report.json was written), verdict SIGNOFF PASS, nothing is open
-- sw_core_diff: `signoff run signoff/sw_core_diff.toml`, signoff 1.6c, commit 6d9708c (from the run folder's name), 2026-12-25 (the time report.json was written), verdict SIGNOFF PASS, nothing is open
+- serwell_diff: `signoff run signoff/serwell_diff.toml`, signoff 1.6c, commit a22232b (from the run folder's name), 2026-12-25 (the time report.json was written), verdict SIGNOFF PASS, nothing is open
+- sw_core_diff: `signoff run signoff/sw_core_diff.toml`, signoff 1.6c, commit a22232b (from the run folder's name), 2026-12-25 (the time report.json was written), verdict SIGNOFF PASS, nothing is open
 
 The balance of the halves is judged at tt over mismatch samples, each device of each half drawing its
 own mismatch. Amplitude and phase are the differences between the P and N halves' through paths, and
@@ -227,17 +255,17 @@ project's; a sample that misses one is counted and the row stays as it is.
 | balance | target | min | mean | max | unit | samples | misses |
 |---|---|---|---|---|---|---|---|
 | TX mode, TX-to-ANT: amplitude difference of the P and N halves | ≤ 0.2 | 0.0002 | 0.0018 | 0.0045 | dB | 30 | 0 |
-| TX mode, TX-to-ANT: phase difference of the P and N halves | ≤ 2 | 0.0001 | 0.0032 | 0.0082 | degrees | 30 | 0 |
-| TX mode, TX-to-ANT: common mode in to differential out, Sdc21 | ≤ -30 | -96.84 | -82.46 | -72.72 | dB | 30 | 0 |
-| TX mode, TX-to-ANT: differential in to common mode out, Scd21 | ≤ -30 | -96.74 | -82.46 | -72.71 | dB | 30 | 0 |
-| RX mode, ANT-to-RX: amplitude difference of the P and N halves | ≤ 0.2 | 0.00 | 0.0023 | 0.0061 | dB | 30 | 0 |
-| RX mode, ANT-to-RX: phase difference of the P and N halves | ≤ 2 | 0.0001 | 0.0037 | 0.01 | degrees | 30 | 0 |
-| RX mode, ANT-to-RX: common mode in to differential out, Sdc21 | ≤ -30 | -95.73 | -80.46 | -70.59 | dB | 30 | 0 |
-| RX mode, ANT-to-RX: differential in to common mode out, Scd21 | ≤ -30 | -95.77 | -80.36 | -70.59 | dB | 30 | 0 |
+| TX mode, TX-to-ANT: phase difference of the P and N halves | ≤ 2 | 0.0001 | 0.005 | 0.059 | degrees | 30 | 0 |
+| TX mode, TX-to-ANT: common mode in to differential out, Sdc21 | ≤ -30 | -97.00 | -81.81 | -66.95 | dB | 30 | 0 |
+| TX mode, TX-to-ANT: differential in to common mode out, Scd21 | ≤ -30 | -96.90 | -81.81 | -66.92 | dB | 30 | 0 |
+| RX mode, ANT-to-RX: amplitude difference of the P and N halves | ≤ 0.2 | 0.00 | 0.0022 | 0.006 | dB | 30 | 0 |
+| RX mode, ANT-to-RX: phase difference of the P and N halves | ≤ 2 | 0.0001 | 0.0054 | 0.053 | degrees | 30 | 0 |
+| RX mode, ANT-to-RX: common mode in to differential out, Sdc21 | ≤ -30 | -95.66 | -80.19 | -68.23 | dB | 30 | 0 |
+| RX mode, ANT-to-RX: differential in to common mode out, Scd21 | ≤ -30 | -95.73 | -80.09 | -68.12 | dB | 30 | 0 |
 
 The curves are read from the Touchstone records of the pair in build/sparams (six single-ended
 ports, TXP, TXN, ANTP, ANTN, RXP, RXN), converted to differential three-ports. Their worst points in
-the band agree with the serwell_diff run's rows to 0.001 dB or better at every corner.
+the band agree with the serwell_diff run's rows within 0.003 dB at every corner.
 
 ![Differential insertion loss](datasheet_diff_loss.png)
 
@@ -257,8 +285,8 @@ and LVS passed.
 - With EN low, both series arms are off and both shunt arms are on. Over the band and every corner the
   records then show at least 18.32 dB from TX to ANT, 24.06 dB from ANT to RX and
   47.22 dB from TX to RX.
-- The bias ladder draws its current in every mode. With EN low the supply current is 17.6 to 22.8 uA at
+- The bias ladder draws its current in every mode. With EN low the supply current is 17.6 to 22.7 uA at
   typical process, 1.62 and 1.98 V and -40 and 85 C.
-- Allow at least 13.4 ns, the switching time at the slowest corner, between a MODE edge and the
+- Allow at least 14.1 ns, the switching time at the slowest corner, between a MODE edge and the
   start of a burst.
 - Keep the RF input at TX at or below 19.50 dBm in TX mode, the rating above.

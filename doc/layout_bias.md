@@ -34,7 +34,7 @@ ties the substrate to VSS.
 
 ## Checks
 
-`signoff run signoff/sw_bias.toml -j 1` (2026-12-25, work tree of 2375bee) ends SIGNOFF PASS. Both
+`signoff run signoff/sw_bias.toml -j 2` (2026-12-25, commit a22232b) ends SIGNOFF PASS. Both
 DRC decks report no violation, LVS matches 13 devices and 4 ports, and Magic's own extraction
 (parasitics "c") holds 101.1 fF of wiring, 85 fF of it in parallel with the decap. The netlist
 keeps the nine units, the two dummies, the feed and the MIM with its top plate on VRF.
@@ -79,3 +79,11 @@ l 69.25 um, RB of l 19.1 um) with `signoff sim ... ladder --corner tt,ss_cold,ss
 `ladder_ends_drawn_swapped` exchanges the ladder's VDD and VSS ends in the drawing, so the two RB
 units hang from VDD. Both DRC decks still pass. LVS reports 18.12 um of res_high_po above VRF
 where the schematic has 63.42 um, and the ladder row reads 0.778 at every corner.
+
+## The ladder's faults in serwell
+
+Since serwell simulates the ladder from its drawing, serwell's two ladder faults patch the drawing
+too. ladder_ends_drawn_swapped (above) fails the TX loss row, since VRF at 7/9 of the supply leaves
+an on switch device off. ladder_top_one_unit draws the first top unit's upper head to VRF, so one
+unit stands above VRF where seven should and the ladder draws about three times its current, over
+the supply-current row. Both were caught in the whole run of a22232b.

@@ -283,3 +283,95 @@ against 4.82 us.
 In the run of 6d9708c the twenty compression runs at the corners and the 30 samples took 119 of
 the 155 CPU-minutes and the two holds 9 more (173 s for the switch, 382 s for the pair). serwell's
 spec group took 1134 s of wall time and serwell_diff's 1151 s, side by side.
+
+## Every block drawn
+
+The whole run of a22232b (`.ci/run` on a clean clone, empty HOME, 2026-12-25 05:14, 29 min 37 s and
+179.2 CPU-minutes on 8 cores, all six configurations SIGNOFF PASS, seven faults caught) simulates
+the driver and the ladder from their drawings, with the EN pull-down, the decode b = NAND(EN, a) and
+the ladder as units. Against the whole run of 6d9708c, each row's worst value and the largest change
+at any one corner or sample:
+
+| row, switch | 6d9708c | a22232b | largest change |
+|---|---|---|---|
+| il_tx | 1.437 (ss_hot) | 1.438 (ss_hot) | 0.0009 |
+| il_rx | 1.991 (ss_hot) | 1.994 (ss_hot) | 0.0031 |
+| iso_tx | 30.29 (ss_hot) | 30.3 (ss_hot) | 0.0047 |
+| rl_ant | -11.01 (ss_hot) | -11.01 (ss_hot) | 0.0004 |
+| p1db | 22.78 (tt sample 16) | 22.8 (tt sample 30) | 0.0234 |
+| p1db_body_float | 8.617 (ss_cold) | 8.653 (tt) | 0.0402 |
+| idd | 22.76 (1.98 V, -40 C) | 24.13 (1.98 V, -40 C) | 1.36 |
+| route_tx_tt | -1.129 (tt) | -1.128 (tt) | 0.0002 |
+| route_tx | -1.374 (ss_hot) | -1.374 (ss_hot) | 0.0021 |
+| route_rx_tt | -1.542 (tt) | -1.54 (tt) | 0.0018 |
+| route_rx | -1.932 (ss_hot) | -1.923 (ss_hot) | 0.0089 |
+| model_il | 0.0038 (ff_hot) | 0.0037 (ff_hot) | 0.0001 |
+| p1db_stretch | 21.41 (ss_hot) | 21.42 (ss_hot) | 0.0597 |
+| t_switch | 13.44 (ss_cold) | 14.07 (ss_cold) | 0.627 |
+| decode | 0 (tt) | 0 (tt) | 0 |
+| decode_checked | 16 (tt) | 16 (tt) | 0 |
+| iso_rx | 25.1 (ss_hot) | 25.1 (ss_hot) | 0.003 |
+| rl_ant_rx | -9.927 (ss_hot) | -9.926 (ss_hot) | 0.0011 |
+| pins_open | new | 0 (tt) | |
+| pins_open_checked | new | 12 (tt) | |
+| en_pull_down | new | 1.477 (1.98 V, -40 C) | |
+| isolate_tx_ant | new | 18.32 (ss_hot) | |
+| isolate_ant_rx | new | 24.07 (ss_hot) | |
+| isolate_tx_rx | new | 47.22 (ss_hot) | |
+| isolate_s_tx | new | -9.355 (tt) | |
+| isolate_s_ant | new | -0.5784 (ff_hot) | |
+| isolate_s_rx | new | -7.294 (tt) | |
+
+| row, pair | 6d9708c | a22232b | largest change |
+|---|---|---|---|
+| il_tx | 1.443 (ss_hot) | 1.443 (ss_hot) | 0.0004 |
+| il_rx | 2.018 (ss_hot) | 2.018 (ss_hot) | 0.003 |
+| iso_tx | 30.31 (ss_hot) | 30.31 (ss_hot) | 0.0023 |
+| rl_ant | -11.02 (ss_hot) | -11.02 (ss_hot) | 0.0001 |
+| p1db | 24.23 (ss_hot) | 24.25 (ss_hot) | 0.0242 |
+| p1db_body_float | 8.64 (tt) | 8.641 (tt) | 0.0215 |
+| idd | 22.75 (1.98 V, -40 C) | 24.13 (1.98 V, -40 C) | 1.38 |
+| route_tx_tt | -1.134 (tt) | -1.133 (tt) | 0.0001 |
+| route_tx | -1.381 (ff_hot) | -1.38 (ff_hot) | 0.0005 |
+| route_rx_tt | -1.565 (tt) | -1.564 (tt) | 0.0002 |
+| route_rx | -1.948 (ss_hot) | -1.947 (ss_hot) | 0.0015 |
+| model_il | 0.0183 (ff_hot) | 0.0165 (ff_hot) | 0.0036 |
+| p1db_stretch | 24.23 (ss_hot) | 24.25 (ss_hot) | 0.0242 |
+| t_switch | 16.08 (ss_cold) | 16.58 (ss_cold) | 0.499 |
+| decode | 0 (tt) | 0 (tt) | 0 |
+| decode_checked | 16 (tt) | 16 (tt) | 0 |
+| iso_rx | 25.13 (ss_hot) | 25.13 (ss_hot) | 0.0006 |
+| rl_ant_rx | -9.899 (ss_hot) | -9.899 (ss_hot) | 0.0212 |
+| pins_open | new | 0 (tt) | |
+| pins_open_checked | new | 12 (tt) | |
+| en_pull_down | new | 1.477 (1.98 V, -40 C) | |
+| isolate_tx_ant | new | 18.32 (ss_hot) | |
+| isolate_ant_rx | new | 24.08 (ss_hot) | |
+| isolate_tx_rx | new | 47.19 (ss_hot) | |
+| isolate_s_tx | new | -9.355 (tt) | |
+| isolate_s_ant | new | -0.5893 (ff_hot) | |
+| isolate_s_rx | new | -7.269 (tt) | |
+| balance_amp_tx | 0.0045 (tt sample 8) | 0.0045 (tt sample 8) | 0.0003 |
+| balance_phase_tx | 0.0082 (tt sample 23) | 0.0586 (tt sample 15) | 0.0539 |
+| balance_sdc_tx | -72.72 (tt sample 8) | -66.95 (tt sample 15) | 19.1 |
+| balance_scd_tx | -72.71 (tt sample 8) | -66.92 (tt sample 15) | 19.2 |
+| balance_amp_rx | 0.0061 (tt sample 8) | 0.006 (tt sample 8) | 0.0017 |
+| balance_phase_rx | 0.01 (tt sample 21) | 0.0535 (tt sample 29) | 0.0523 |
+| balance_sdc_rx | -70.59 (tt sample 8) | -68.23 (tt sample 29) | 8.7 |
+| balance_scd_rx | -70.59 (tt sample 8) | -68.12 (tt sample 29) | 8.82 |
+
+The supply row now sums VDD, EN and MODE and holds a state with both pins undriven; its worst point
+rose by the pull-down's current. The switching time at ss_cold rose by 0.63 ns for the switch and
+0.50 ns for the pair (doc/layout_driver.md puts 0.49 ns of the pair's on the drawing). The edge leakage
+that the non-overlap holds down (leak_db, no row) and the RX edge:
+
+| run | switch, leak_db at ff_hot_hv | switch, RX edge at ss_cold | pair, leak_db at ff_hot_hv | pair, RX edge at ss_cold |
+|---|---|---|---|---|
+| 6d9708c | -28.24 dB | 13.44 ns | -28.30 dB | 16.08 ns |
+| a22232b | -27.36 dB | 14.07 ns | -28.29 dB | 16.58 ns |
+
+Both RX edges stay under 20 ns. The pair's balance rows are judged over mismatch samples, and their
+worst values moved more than their tt figures would suggest (phase 0.008 to 0.059 degrees, mode
+conversion -72.7 to -66.9 dB, against targets of 2 degrees and -30 dB); we have not traced which
+samples' draws moved them. The CPU time rose from 148.5 to 179.2 minutes against the run of 2375bee; we have not
+broken the rise down by bench.
