@@ -273,16 +273,19 @@ def spec_rows(*tables):
     return rows
 
 
-def configurations(name, core_name, run_folder, core_folder):
-    """A whole-switch configuration and its core's, each with its locked limits, rows and run."""
+def configuration(name, run_folder):
+    """A configuration with its limits file, rows and run."""
     limits = read_toml(ROOT / f"signoff/{name}.limits.toml")
     config = read_toml(ROOT / f"signoff/{name}.toml")
-    core_limits = read_toml(ROOT / f"signoff/{core_name}.limits.toml")
-    core_config = read_toml(ROOT / f"signoff/{core_name}.toml")
     rows = spec_rows(limits, config)
-    core_rows = spec_rows(core_limits, core_config)
-    return (limits, config, rows, Run(ROOT / run_folder, config, rows),
-            core_config, core_rows, Run(ROOT / core_folder, core_config, core_rows))
+    return limits, config, rows, Run(ROOT / run_folder, config, rows)
+
+
+def configurations(name, core_name, run_folder, core_folder):
+    """A whole-switch configuration and its core's, each with its locked limits, rows and run."""
+    limits, config, rows, run = configuration(name, run_folder)
+    _, core_config, core_rows, core = configuration(core_name, core_folder)
+    return limits, config, rows, run, core_config, core_rows, core
 
 
 def limit_text(row):
@@ -643,24 +646,6 @@ def drawn_fields(run, config, cell, prefix, source, fields):
         fields[f"{prefix}core.{check}"] = "; ".join(item["text"] for item in items)
 
 
-def leaf_fields(folder, cell, fields):
-    """A drawn leaf's area and verdict, from its own sign-off run."""
-    path = folder / "report.json"
-    if not path.is_file():
-        fail(path, "missing")
-    try:
-        report = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        fail(path, f"cannot be parsed ({error})")
-    area = report.get("figures", {}).get(f"{cell}.area_um2")
-    if area is None or "verdict" not in report:
-        fail(path, f"has no figure {cell}.area_um2 or no verdict")
-    match = re.search(r"_([0-9a-f]{7,40})$", folder.resolve().name)
-    fields[f"{cell}.area"] = f"{area:,.0f}"
-    fields[f"{cell}.run"] = f"{cell} run {match[1][:7]}" if match else f"{cell} run in {folder}"
-    fields[f"{cell}.verdict"] = f"SIGNOFF {report['verdict']}"
-
-
 # THE PAIR
 def differential(network):
     """The differential 3-port (TX, ANT, RX at 100 ohm) of a record of the pair."""
@@ -870,9 +855,7 @@ def generate(arguments):
         row_fields(serwell, key, rows[key], serwell.wheres(key, corners), serwell_source, fields)
     fields["pins_open.errors"] = f"{max(serwell.figure('decode', c, 'open_errors') for c in corners):g}"
     fields["pins_open.checked"] = f"{min(serwell.figure('decode', c, 'open_checked') for c in corners):g}"
-    pull_down = {where: serwell.figure("idd", where, "idd_en_ua") for where in serwell.wheres("en_pull_down", corners)}
-    worst = max(pull_down, key=pull_down.get)
-    point = dict(re.findall(r"(temp|vdd)_(-?[\d.]+)", worst))
+    point = dict(re.findall(r"(temp|vdd)_(-?[\d.]+)", fields["en_pull_down.worst_where"]))
     fields["en_pull_down.point"] = f"{point.get('vdd', '?')} V and {point.get('temp', '?')} C"
     model = row_fields(serwell, "model", rows["model_il"], serwell.wheres("model_il", corners), model_source, fields)
     row_fields(core, "core", core_rows["il_tx_core"], core.wheres("il_tx_core", corners), core_source, fields)
@@ -880,7 +863,9 @@ def generate(arguments):
     # core area against the project's goal
     drawn_fields(core, core_config, "sw_core", "", core_source, fields)
     for cell, leaf in (("sw_driver", arguments.driver), ("sw_bias", arguments.bias)):
-        leaf_fields(ROOT / leaf, cell, fields)
+        _, leaf_config, _, leaf_run = configuration(cell, leaf)
+        runs.append(run_fields(cell, leaf_run, fields))
+        drawn_fields(leaf_run, leaf_config, cell, f"{cell}.", fields[f"run.{cell}.tag"], fields)
 
     # more figures from the logs
     def spread(bench, name, unit, wheres=corners):

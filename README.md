@@ -306,4 +306,4 @@ Every part of the specification is built, every leaf is drawn, and signoff/pendi
 design review's findings, E1 (the drawn switch device's R_on·C_off), E2 (the pair's feeds) and E4
 (the whole macro) are not yet covered. The isolate mode of the S-parameter post script
 (benches/sparam.py, isolate) has no tests of its own yet. Drawing the driver moved the switch's switching
-time at ss_cold by 0.63 ns, over the 0.5 ns that the plan allowed, and still under the 20 ns limit.
+time at ss_cold by 0.63 ns, over the 0.5 ns budgeted for it, and still under the 20 ns limit.

@@ -1,4 +1,4 @@
-<!-- scripts/datasheet.py writes this file from doc/datasheet.md.in; runs: serwell build/runs/serwell_a22232b (commit a22232b, 2026-12-25); sw_core build/runs/sw_core_a22232b (commit a22232b, 2026-12-25); serwell_diff build/runs/serwell_diff_a22232b (commit a22232b, 2026-12-25); sw_core_diff build/runs/sw_core_diff_a22232b (commit a22232b, 2026-12-25); records build/sparams, records -->
+<!-- scripts/datasheet.py writes this file from doc/datasheet.md.in; runs: serwell build/runs/serwell_a22232b (commit a22232b, 2026-12-25); sw_core build/runs/sw_core_a22232b (commit a22232b, 2026-12-25); sw_driver build/runs/sw_driver_a22232b (commit a22232b, 2026-12-25); sw_bias build/runs/sw_bias_a22232b (commit a22232b, 2026-12-25); serwell_diff build/runs/serwell_diff_a22232b (commit a22232b, 2026-12-25); sw_core_diff build/runs/sw_core_diff_a22232b (commit a22232b, 2026-12-25); records build/sparams, records -->
 # Serwell: SPDT T/R switch, 3.1 to 4.8 GHz
 
 Serwell is a single-pole double-throw transmit/receive switch for the 3.1 to 4.8 GHz band of a
@@ -161,10 +161,14 @@ passed (40 devices and 10 ports match).
 
 ![sw_core](sw_core_layout.png)
 
-The driver (2,069 um²) and the ladder (1,932 um²) are drawn with the core's
-primitives and signed off on their own (sw_driver run a22232b, SIGNOFF PASS; sw_bias run a22232b,
-SIGNOFF PASS), each with DRC in both decks, LVS and one row of its own (doc/layout_driver.md,
-doc/layout_bias.md).
+The driver (2,069 um²) and the ladder (1,932 um²) are drawn with the
+core's primitives and signed off on their own, each with one row of its own (doc/layout_driver.md,
+doc/layout_bias.md). In the sw_driver run DRC passed and LVS
+passed, and in the sw_bias run DRC passed and LVS
+passed.
+
+- sw_driver: `signoff run signoff/sw_driver.toml`, signoff 1.6c, commit a22232b (from the run folder's name), 2026-12-25 (the time report.json was written), verdict SIGNOFF PASS, nothing is open
+- sw_bias: `signoff run signoff/sw_bias.toml`, signoff 1.6c, commit a22232b (from the run folder's name), 2026-12-25 (the time report.json was written), verdict SIGNOFF PASS, nothing is open
 
 ## Model
 
