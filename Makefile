@@ -48,10 +48,10 @@ setup:
 $(WELLS): scripts/well_diodes.py
 	python3 scripts/well_diodes.py $@
 
-$(GDS) $(LAYOUT)/sw_core_wells.spice &: layout/sw_core.py | setup
+$(GDS) $(LAYOUT)/sw_core_wells.spice $(LAYOUT)/sw_core_strips.json &: layout/sw_core.py | setup
 	python3 layout/sw_core.py
 
-$(GDS_DIFF) $(LAYOUT)/sw_core_diff_wells.spice &: layout/sw_core_diff.py layout/sw_core.py | setup
+$(GDS_DIFF) $(LAYOUT)/sw_core_diff_wells.spice $(LAYOUT)/sw_core_diff_strips.json &: layout/sw_core_diff.py layout/sw_core.py | setup
 	python3 layout/sw_core_diff.py
 
 $(GDS_DRIVER): layout/sw_driver.py layout/sw_core.py | setup
@@ -61,10 +61,10 @@ $(GDS_BIAS): layout/sw_bias.py layout/sw_core.py | setup
 	python3 layout/sw_bias.py
 
 # The signed-off netlists are remade from Magic's whenever the GDS changes.
-$(EXTRACTED): $(GDS) layout/extract.py $(wildcard cells/sw_*.spice) $(CORE)
+$(EXTRACTED): $(GDS) $(LAYOUT)/sw_core_strips.json layout/extract.py $(wildcard cells/sw_*.spice) $(CORE)
 	python3 layout/extract.py
 
-$(EXTRACTED_DIFF): $(GDS_DIFF) layout/extract.py $(wildcard cells/sw_*.spice) $(CORE_DIFF)
+$(EXTRACTED_DIFF): $(GDS_DIFF) $(LAYOUT)/sw_core_diff_strips.json layout/extract.py $(wildcard cells/sw_*.spice) $(CORE_DIFF)
 	python3 layout/extract.py sw_core_diff
 
 layout: $(WELLS) $(GDS) $(EXTRACTED) $(GDS_DIFF) $(EXTRACTED_DIFF) $(GDS_DRIVER) $(GDS_BIAS)

@@ -1,24 +1,24 @@
 * device: one switch device at the corner's bias
 .option num_threads=1
 .param vrf={0.4*vdd/1.8}
-.param wd=10 wf=5
-* two fingers of 5 um, sources outside, one shared drain, strips 0.29 um long
+.param wd=10 wf=2.5
+* four fingers of 2.5 um, sources outside, drains between, strips 0.29 um long
 * pd and ps include the gate edge, as the kit's permod = 1 expects
-.param adv={wf*0.29} asv={2*wf*0.29} pdv={2*0.29+wd} psv={2*(wf+2*0.29)+wd}
+.param adv={2*wf*0.29} asv={3*wf*0.29} pdv={4*(wf+0.29)} psv={6*(wf+0.29)}
 
 * ON-RESISTANCE
 * The arms are sized from R_on*W at ss_hot. Drain 1 mV above the source at VRF, body at DC ground.
 Vsup sup 0 {vdd}
 Vd1 d1 0 {vrf+1m}
 Vs1 s1 0 {vrf}
-Xm1 d1 sup s1 0 sky130_fd_pr__nfet_01v8 w={wd} l=0.15 nf=2 ad={adv} as={asv} pd={pdv} ps={psv} nrd={0.29/wd} nrs={0.29/wd}
+Xm1 d1 sup s1 0 sky130_fd_pr__nfet_01v8 w={wd} l=0.15 nf=4 ad={adv} as={asv} pd={pdv} ps={psv} nrd={0.29/wd} nrs={0.29/wd}
 
 * THRESHOLD
 * constant current 100 nA*W/L, drain 50 mV above the source at VRF, body grounded
 Vd2 d2 0 {vrf+0.05}
 Vs2 s2 0 {vrf}
 Vg2 g2 0 0
-Xm2 d2 g2 s2 0 sky130_fd_pr__nfet_01v8 w={wd} l=0.15 nf=2 ad={adv} as={asv} pd={pdv} ps={psv} nrd={0.29/wd} nrs={0.29/wd}
+Xm2 d2 g2 s2 0 sky130_fd_pr__nfet_01v8 w={wd} l=0.15 nf=4 ad={adv} as={asv} pd={pdv} ps={psv} nrd={0.29/wd} nrs={0.29/wd}
 
 * OFF CAPACITANCE, BODY FLOATING
 * Gate and body through their resistors, a 12 x 3 um p-well in a 15 x 6 um deep n-well fed from VDD
@@ -27,7 +27,7 @@ Vs3 s3 0 dc {vrf}
 Rg3 g3 0 10k
 Rb3 b3 0 10k
 Rw3 w3 sup 20k
-Xm3 d3 g3 s3 b3 sky130_fd_pr__nfet_01v8 w={wd} l=0.15 nf=2 ad={adv} as={asv} pd={pdv} ps={psv} nrd={0.29/wd} nrs={0.29/wd}
+Xm3 d3 g3 s3 b3 sky130_fd_pr__nfet_01v8 w={wd} l=0.15 nf=4 ad={adv} as={asv} pd={pdv} ps={psv} nrd={0.29/wd} nrs={0.29/wd}
 Xpw3 b3 w3 serwell_pw2dn area=36 perim=30
 Xps3 0 w3 serwell_ps2dn area=90 perim=42
 
@@ -36,7 +36,7 @@ Xps3 0 w3 serwell_ps2dn area=90 perim=42
 Vd4 d4 0 dc {vrf} ac 1
 Vs4 s4 0 dc {vrf}
 Vb4 b4 0 0
-Xm4 d4 0 s4 b4 sky130_fd_pr__nfet_01v8 w={wd} l=0.15 nf=2 ad={adv} as={asv} pd={pdv} ps={psv} nrd={0.29/wd} nrs={0.29/wd}
+Xm4 d4 0 s4 b4 sky130_fd_pr__nfet_01v8 w={wd} l=0.15 nf=4 ad={adv} as={asv} pd={pdv} ps={psv} nrd={0.29/wd} nrs={0.29/wd}
 
 .control
 set num_threads=1

@@ -19,46 +19,46 @@ Vrf vrf 0 {0.4*vdd/1.8}
 
 * G_TXS: TX series
 XRTS1 g_txs gts1 0 sky130_fd_pr__res_high_po w=0.35 l=9.06
-XMTS1 vrf gts1 vrf 0 sky130_fd_pr__nfet_01v8 w=180 l=0.15 nf=36 ad=26.1 as=27.55 pd=190.44 ps=201.02
+XMTS1 vrf gts1 vrf 0 sky130_fd_pr__nfet_01v8 w=180 l=0.15 nf=72 ad=26.1 as=26.825 pd=200.88 ps=206.46
 + nrd=0.00161 nrs=0.00161
 XRTS2 g_txs gts2 0 sky130_fd_pr__res_high_po w=0.35 l=9.06
-XMTS2 vrf gts2 vrf 0 sky130_fd_pr__nfet_01v8 w=180 l=0.15 nf=36 ad=26.1 as=27.55 pd=190.44 ps=201.02
+XMTS2 vrf gts2 vrf 0 sky130_fd_pr__nfet_01v8 w=180 l=0.15 nf=72 ad=26.1 as=26.825 pd=200.88 ps=206.46
 + nrd=0.00161 nrs=0.00161
 
 * G_RXS: RX series, two stacked devices an arm
 XRRS1 g_rxs grs1 0 sky130_fd_pr__res_high_po w=0.35 l=4.65
-XMRS1 vrf grs1 vrf 0 sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=56 ad=40.6 as=42.05 pd=296.24 ps=306.82
+XMRS1 vrf grs1 vrf 0 sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=112 ad=40.6 as=41.325 pd=312.48 ps=318.06
 + nrd=0.00104 nrs=0.00104
 XRRS2 g_rxs grs2 0 sky130_fd_pr__res_high_po w=0.35 l=4.65
-XMRS2 vrf grs2 vrf 0 sky130_fd_pr__nfet_01v8 w=220 l=0.15 nf=44 ad=33.35 as=31.9 pd=243.34 ps=232.76
+XMRS2 vrf grs2 vrf 0 sky130_fd_pr__nfet_01v8 w=220 l=0.15 nf=88 ad=32.625 as=31.9 pd=251.1 ps=245.52
 + nrd=0.00132 nrs=0.00132
 XRRS3 g_rxs grs3 0 sky130_fd_pr__res_high_po w=0.35 l=4.65
-XMRS3 vrf grs3 vrf 0 sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=56 ad=40.6 as=42.05 pd=296.24 ps=306.82
+XMRS3 vrf grs3 vrf 0 sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=112 ad=40.6 as=41.325 pd=312.48 ps=318.06
 + nrd=0.00104 nrs=0.00104
 XRRS4 g_rxs grs4 0 sky130_fd_pr__res_high_po w=0.35 l=4.65
-XMRS4 vrf grs4 vrf 0 sky130_fd_pr__nfet_01v8 w=220 l=0.15 nf=44 ad=33.35 as=31.9 pd=243.34 ps=232.76
+XMRS4 vrf grs4 vrf 0 sky130_fd_pr__nfet_01v8 w=220 l=0.15 nf=88 ad=32.625 as=31.9 pd=251.1 ps=245.52
 + nrd=0.00132 nrs=0.00132
 
 * G_TXH: TX shunt, two stacked devices an arm
 XRTH1 g_txh gth1 0 sky130_fd_pr__res_high_po w=0.35 l=9.06
-XMTH1 vrf gth1 vrf 0 sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+XMTH1 vrf gth1 vrf 0 sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=40 ad=14.5 as=15.225 pd=111.6 ps=117.18
 + nrd=0.0029 nrs=0.0029
 XRTH2 g_txh gth2 0 sky130_fd_pr__res_high_po w=0.35 l=9.06
-XMTH2 vrf gth2 vrf 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=10.15 as=8.7 pd=74.06 ps=63.48
+XMTH2 vrf gth2 vrf 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=24 ad=9.425 as=8.7 pd=72.54 ps=66.96
 + nrd=0.00483 nrs=0.00483
 XRTH3 g_txh gth3 0 sky130_fd_pr__res_high_po w=0.35 l=9.06
-XMTH3 vrf gth3 vrf 0 sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+XMTH3 vrf gth3 vrf 0 sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=40 ad=14.5 as=15.225 pd=111.6 ps=117.18
 + nrd=0.0029 nrs=0.0029
 XRTH4 g_txh gth4 0 sky130_fd_pr__res_high_po w=0.35 l=9.06
-XMTH4 vrf gth4 vrf 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=10.15 as=8.7 pd=74.06 ps=63.48
+XMTH4 vrf gth4 vrf 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=24 ad=9.425 as=8.7 pd=72.54 ps=66.96
 + nrd=0.00483 nrs=0.00483
 
 * G_RXH: RX shunt
 XRRH1 g_rxh grh1 0 sky130_fd_pr__res_high_po w=0.35 l=9.06
-XMRH1 vrf grh1 vrf 0 sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+XMRH1 vrf grh1 vrf 0 sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=20 ad=7.25 as=7.975 pd=55.8 ps=61.38
 + nrd=0.0058 nrs=0.0058
 XRRH2 g_rxh grh2 0 sky130_fd_pr__res_high_po w=0.35 l=9.06
-XMRH2 vrf grh2 vrf 0 sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+XMRH2 vrf grh2 vrf 0 sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=20 ad=7.25 as=7.975 pd=55.8 ps=61.38
 + nrd=0.0058 nrs=0.0058
 
 .control

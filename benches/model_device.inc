@@ -1,7 +1,7 @@
 * Outer off devices alone, sized as M_TH1 and M_RS1
-XMTH d1 g1 s1 0 sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+XMTH d1 g1 s1 0 sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=40 ad=14.5 as=15.225 pd=111.6 ps=117.18
 + nrd=0.0029 nrs=0.0029
-XMRS d2 g2 s2 0 sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=56 ad=40.6 as=42.05 pd=296.24 ps=306.82
+XMRS d2 g2 s2 0 sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=112 ad=40.6 as=41.325 pd=312.48 ps=318.06
 + nrd=0.00104 nrs=0.00104
 Vd1 d1 0 {vrf + 0.05}
 Vg1 g1 0 0

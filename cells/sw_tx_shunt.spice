@@ -1,9 +1,9 @@
 .subckt sw_tx_shunt A B M G VDNW VSS BODY1 BODY2 DNW1 DNW2
 * Graded stack, 100 over 60 um, which gives the outer device 0.51 to 0.53 of the TX swing. 80 over
 * 60 um gave 0.57. On, 49 ohm at ss_hot is enough to short txi for RX-mode isolation.
-XM1 A g1 M BODY1 sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+XM1 A g1 M BODY1 sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=40 ad=14.5 as=15.225 pd=111.6 ps=117.18
 + nrd=0.0029 nrs=0.0029
-XM2 M g2 B BODY2 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=10.15 as=8.7 pd=74.06 ps=63.48
+XM2 M g2 B BODY2 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=24 ad=9.425 as=8.7 pd=72.54 ps=66.96
 + nrd=0.00483 nrs=0.00483
 XRG1 G g1 VSS sky130_fd_pr__res_high_po w=0.35 l=9.06        $ 10 kohm
 XRG2 G g2 VSS sky130_fd_pr__res_high_po w=0.35 l=9.06

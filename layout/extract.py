@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 import hashlib
+import json
 import os
+import re
 import subprocess
 import sys
 from collections import defaultdict
@@ -12,7 +14,13 @@ GDS = f"build/layout/{CELL}.gds"
 MAGIC = f"build/magic/{CELL}.spice"
 LOG = "build/magic/log" if CELL == "sw_core" else f"build/magic/log_{CELL}"
 OUT = f"build/layout/{CELL}_extracted.spice"
+STRIPS = f"build/layout/{CELL}_strips.json"
 NFET = "sky130_fd_pr__nfet_01v8"
+MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                      "sky130A/libs.tech/combined/continuous/models_fet.spice")
+# The device's own at ss_hot, from benches/device.sp (four fingers of 2.5 um): R_on*W (ohm*um)
+# and C_off (fF/um), signoff sim signoff/serwell.toml device --corner ss_hot
+RON_W, COFF = 1957.5, 0.16898
 
 
 def lines_of(path):
@@ -64,6 +72,25 @@ def schematic_devices(subs, cell, prefix="", nets=None):
     return devices
 
 
+def sheet():
+    """nfet_01v8's rsh in the kit's continuous models, swx_nrds = a*nf/w + b (ohm/sq, w in um):
+    it scales nrd and nrs, so an added resistance goes in as ohms over it."""
+    inside = False
+    for line in open(MODELS):
+        tok = line.split()
+        if tok[:2] == [".subckt", NFET]:
+            inside = True
+        elif inside and line.startswith("+ swx_nrds"):
+            m = re.fullmatch(r"\+ swx_nrds = \{([\d.]+)\*nf/w\+([\d.]+)\}", line.strip())
+            if not m:
+                sys.exit(f"extract.py: unread swx_nrds in {MODELS}: {line.strip()}")
+            a, b = float(m.group(1)), float(m.group(2))
+            return lambda nf, w: a * nf / w + b
+        elif inside and tok[:1] == [".ends"]:
+            break
+    sys.exit(f"extract.py: no swx_nrds for {NFET} in {MODELS}")
+
+
 def model_of(tok):
     return [t for t in tok if "=" not in t][-1]
 
@@ -111,7 +138,8 @@ def main():
             caps.append(tok)
         elif tok[0][0] in "Xx":
             others.append(line)
-    merged = []
+    strips, rsh = json.load(open(STRIPS)), sheet()
+    merged, budget = [], []
     for name, d, g, s, b, nf in fets:
         group = fingers.pop((g, b), [])
         if len(group) != nf or any({fd, fs} != {d, s} for fd, fs, _ in group):
@@ -128,9 +156,19 @@ def main():
         # Read the strip length back from area and perimeter, where Magic's perimeter takes in the
         # gate edge. nrd and nrs are squares over the whole width, as in the cells.
         strip = {n: 2 / (perim[n] / area[n] - 2 * nf / w) for n in (d, s)}
+        # The strips' li, licon, mcon, met1 and via1 as drawn, by layout/CELL.py, added to the
+        # diffusion's squares: the outer set of strips is the one with more area.
+        drawn = strips[b[2:]]
+        if drawn["nf"] != nf:
+            sys.exit(f"extract.py: {name} has {nf} fingers, {STRIPS} {drawn['nf']}")
+        outer = d if area[d] > area[s] else s
+        ohm = {n: sum(drawn["outer" if n == outer else "inner"].values()) for n in (d, s)}
         merged.append(f"X{name} {d} {g} {s} {b} {NFET} w={w:g} l={lg:g} nf={nf} "
                       f"ad={area[d]:.6g} as={area[s]:.6g} pd={perim[d]:.6g} ps={perim[s]:.6g} "
-                      f"nrd={strip[d] / w:.3g} nrs={strip[s] / w:.3g}")
+                      f"nrd={(strip[d] / w + ohm[d] / rsh(nf, w)):.4g} "
+                      f"nrs={(strip[s] / w + ohm[s] / rsh(nf, w)):.4g}")
+        wiring = sum(float(t[3]) for t in caps if {t[1], t[2]} == {d, s}) * 1e15
+        budget.append((name, b[2:], w, wiring, ohm[d] + ohm[s]))
     if fingers:
         sys.exit(f"extract.py: fingers of no schematic device: {sorted(fingers)}")
 
@@ -163,6 +201,13 @@ def main():
         f.write("\n".join([head] + body + [f".ends {CELL}"]) + "\n")
     for name, c in sorted(dropped.items()):
         print(f"removed {name}: {c * 1e15:.2f} fF")
+    print("drawn R_on*C_off against the device's own at ss_hot, "
+          "(R_on + strips)(C_off + wiring drain to source):")
+    for name, key, w, wiring, ohm in budget:
+        ron, coff = RON_W / w, COFF * w
+        print(f"  M_{key.upper()}: W {w:g} um, wiring {wiring:.1f} fF against C_off {coff:.1f} fF, "
+              f"strips {ohm:.2f} ohm against R_on {ron:.2f} ohm, ratio "
+              f"{(1 + ohm / ron) * (1 + wiring / coff):.2f}")
     total = sum(float(t[3]) for t in caps)
     print(f"capacitance kept {sum(float(l.split()[3]) for l in kept) * 1e15:.1f} fF "
           f"of Magic's {total * 1e15:.1f} fF")

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import json
 import os
 
 import gdstk
@@ -98,72 +99,102 @@ class Drawing:
 
 
 # SWITCH DEVICE
-FINGER, GATE, STRIP = 5.0, 0.15, 0.29
+FINGER, GATE, STRIP = 2.5, 0.15, 0.29
 PITCH = GATE + STRIP
+REACH = 0.5                             # of each strip under met1, from its own strap's end
+STRAP, STRAP_GAP = 0.8, 0.4             # straps beyond the diffusion, this far from it
+GATE_BAR = 0.6                          # li over the poly bar; 21 ohm/um along it
 PTAP_GAP, NWELL_GAP = 0.3, 0.85         # rings' inner edges from the device
+GATE_PAD = 0.9                          # p-tap ring's gap on the gate's side, for the bar's mcon
 EXIT = 2.6                              # gate, body and well leave here, past the n-well ring
+Y0 = 5.32 - (FINGER + 0.13 + GATE_BAR / 2)  # diffusion's edge: exits at 0.9, 3.1 and 5.32
 
 
-def switch_device(d, nf, a_even):
+def switch_device(d, nf, a_even, ohms=None):
     """One nfet_01v8 of nf fingers in its p-tap ring, deep n-well and n-well ring. Local frame:
-    fingers along y, strap a on the lower half (strips 0, 2, .., nf when a_even), b on the upper,
-    gate bar on top; gate, body and well leave on met1 to the right."""
-    X, W = nf * PITCH + STRIP, FINGER
-    top = W + 0.51
-    d.rect("diff", 0, 0, X, W)
-    d.rect("nsdm", -0.125, -0.125, X + 0.125, W + 0.125)
+    fingers along y, strap a below the diffusion (strips 0, 2, .., nf when a_even), b above the
+    gate bar; gate, body and well leave on met1 to the right."""
+    X, L = nf * PITCH + STRIP, FINGER
+    y0, y1 = Y0, Y0 + L
+    g0, g1 = y1 + 0.13, y1 + 0.13 + GATE_BAR
+    d.rect("diff", 0, y0, X, y1)
+    d.rect("nsdm", -0.125, y0 - 0.125, X + 0.125, y1 + 0.125)
 
-    # gates and their bar
+    # gates, their bar and its pad past the last strip
     for i in range(nf):
-        d.rect("poly", STRIP + i * PITCH, -0.13, STRIP + i * PITCH + GATE, top)
-    d.rect("poly", STRIP, W + 0.13, X - STRIP, top)
-    d.cuts("licon", STRIP + 0.08, W + 0.235, X - STRIP - 0.08, W + 0.405)
-    d.rect("npc", STRIP - 0.02, W + 0.135, X - STRIP + 0.02, W + 0.505)
-    d.rect("li", STRIP, W + 0.13, X - STRIP, top)
-    d.cuts("mcon", STRIP + 0.03, W + 0.235, X - STRIP - 0.03, W + 0.405)
-    d.rect("m1", STRIP, W + 0.175, X + EXIT, W + 0.465)
+        d.rect("poly", STRIP + i * PITCH, y0 - 0.13, STRIP + i * PITCH + GATE, g1)
+    d.rect("poly", STRIP, g0, X - STRIP, g1)
+    d.cuts("licon", STRIP + 0.08, g0 + 0.105, X - STRIP - 0.08, g1 - 0.105)
+    d.rect("npc", STRIP - 0.02, g0 + 0.005, X - STRIP + 0.02, g1 - 0.005)
+    d.rect("li", STRIP, g0, X + 0.5, g1)
+    d.cuts("mcon", X + 0.2, g0 + 0.075, X + 0.43, g1 - 0.075)
+    end = X + GATE_PAD - PTAP_GAP + EXIT
+    d.rect("m1", X + 0.17, g0 + 0.155, end, g1 - 0.155)
 
-    # drain and source strips
-    straps = {"a": (0.125, 2.35), "b": (2.65, W - 0.125)}
+    # drain and source strips: li the whole length, met1 over the half next to the strip's strap
+    ya = (y0 - STRAP_GAP - STRAP, y0 - STRAP_GAP)
+    yb = (g1 + STRAP_GAP, g1 + STRAP_GAP + STRAP)
+    strip = {}
     for j in range(nf + 1):
         x = j * PITCH
-        d.cuts("licon", x + 0.06, 0.12, x + 0.23, W - 0.12)
-        d.rect("li", x + 0.06, 0.125, x + 0.23, W - 0.125)
-        d.cuts("mcon", x + 0.06, 0.185, x + 0.23, W - 0.185)
-        d.rect("m1", x + 0.015, 0.125, x + 0.275, W - 0.125)
-        y0, y1 = straps["a" if (j % 2 == 0) == a_even else "b"]
-        d.cuts("via1", x + 0.07, y0 + 0.085, x + 0.22, y1 - 0.085)
-
-    # straps: wide metal, 0.3 um apart on met2 and 0.4 um on met3 and met4
-    cuts = {}
-    for name, (y0, y1) in straps.items():
-        d.rect("m2", 0, y0, X, y1)
-        y0, y1 = (y0, y1 - 0.05) if name == "a" else (y0 + 0.05, y1)
-        cuts[name] = d.stack("m2", "m4", 0, y0, X, y1)
+        licon = d.cuts("licon", x + 0.06, y0 + 0.12, x + 0.23, y1 - 0.12)
+        d.rect("li", x + 0.06, y0 + 0.065, x + 0.23, y1 - 0.065)
+        if (j % 2 == 0) == a_even:
+            side, m1 = "a", (ya[1] - 0.01, y0 + REACH * L)
+            mcon = d.cuts("mcon", x + 0.06, y0 + 0.185, x + 0.23, m1[1] - 0.06)
+        else:
+            side, m1 = "b", (y1 - REACH * L, yb[0] + 0.01)
+            mcon = d.cuts("mcon", x + 0.06, m1[0] + 0.06, x + 0.23, y1 - 0.185)
+        d.rect("m1", x + 0.015, m1[0], x + 0.275, m1[1])
+        strip[side] = {"licon": licon, "mcon": mcon}
+    cuts = {name: d.stack("m1", "m4", 0, y0_, X, y1_) for name, (y0_, y1_) in (("a", ya), ("b", yb))}
 
     # rings
-    d.tap_ring("psdm", -PTAP_GAP, -PTAP_GAP, X + PTAP_GAP, top + 0.2)
-    pw = (-NWELL_GAP, -NWELL_GAP, X + NWELL_GAP, top + 0.2 + NWELL_GAP - PTAP_GAP)
+    d.tap_ring("psdm", -PTAP_GAP, ya[0] - PTAP_GAP, X + GATE_PAD, yb[1] + PTAP_GAP)
+    pw = (-NWELL_GAP, ya[0] - NWELL_GAP, X + GATE_PAD - PTAP_GAP + NWELL_GAP, yb[1] + NWELL_GAP)
     dn = (pw[0] - 1.05, pw[1] - 1.05, pw[2] + 1.05, pw[3] + 1.05)
     d.ring("nwell", dn[0] - 0.42, dn[1] - 0.42, dn[2] + 0.42, dn[3] + 0.42, 1.47)
     d.rect("dnwell", *dn)
     d.tap_ring("nsdm", pw[0] - 0.59, pw[1] - 0.59, pw[2] + 0.59, pw[3] + 0.59)
 
     # body and well exits
-    yb, yw = 0.9, 3.1
-    d.cuts("mcon", X + PTAP_GAP, yb - 0.3, X + PTAP_GAP + 0.29, yb + 0.3)
-    d.rect("m1", X + PTAP_GAP, yb - 0.3, X + EXIT, yb + 0.3)
+    yb_, yw = 0.9, 3.1
+    d.cuts("mcon", X + GATE_PAD, yb_ - 0.3, X + GATE_PAD + 0.29, yb_ + 0.3)
+    d.rect("m1", X + GATE_PAD, yb_ - 0.3, end, yb_ + 0.3)
     d.cuts("mcon", pw[2] + 0.59, yw - 0.3, pw[2] + 0.88, yw + 0.3)
-    d.rect("m1", pw[2] + 0.59, yw - 0.3, X + EXIT, yw + 0.3)
+    d.rect("m1", pw[2] + 0.59, yw - 0.3, end, yw + 0.3)
 
     size = lambda r: (r[2] - r[0], r[3] - r[1])
     (pw_w, pw_h), (dn_w, dn_h) = size(pw), size(dn)
-    return {"X": X, "a": d.box(0, 0.125, X, 2.3), "b": d.box(0, 2.7, X, W - 0.125), "cuts": cuts,
-            "gate": d.box(X + EXIT - 0.29, W + 0.175, X + EXIT, W + 0.465),
-            "body": d.box(X + EXIT - 0.6, yb - 0.3, X + EXIT, yb + 0.3),
-            "well": d.box(X + EXIT - 0.6, yw - 0.3, X + EXIT, yw + 0.3),
-            "pw_area": pw_w * pw_h, "pw_perim": 2 * (pw_w + pw_h),
-            "dn_area": dn_w * dn_h, "dn_perim": 2 * (dn_w + dn_h)}
+    device = {"X": X, "end": end, "nf": nf, "a_even": a_even,
+              "a": d.box(0, ya[0], X, ya[1]), "b": d.box(0, yb[0], X, yb[1]), "cuts": cuts,
+              "gate": d.box(end - 0.29, g0 + 0.155, end, g1 - 0.155),
+              "body": d.box(end - 0.6, yb_ - 0.3, end, yb_ + 0.3),
+              "well": d.box(end - 0.6, yw - 0.3, end, yw + 0.3),
+              "pw_area": pw_w * pw_h, "pw_perim": 2 * (pw_w + pw_h),
+              "dn_area": dn_w * dn_h, "dn_perim": 2 * (dn_w + dn_h)}
+    if ohms:
+        device["strips"] = {k: strip_resistance(ohms, nf, (k == "a") == a_even, cuts[k]["via1"], **v)
+                            for k, v in strip.items()}
+    return device
+
+
+def strip_resistance(ohms, nf, outer, via1, licon, mcon):
+    """One side's strips in parallel, by part (ohm). The channel sets each strip's current, two
+    fingers' worth inside and one at an edge, fed evenly along it: the li beyond the met1 carries
+    what the strip gathers there, the met1 what it has gathered up to each point."""
+    L = FINGER
+    beyond = (L - 0.065) - REACH * L                  # li alone, to the far end of the strip
+    r_li, r_m1 = ohms["li"] / 0.17, ohms["m1"] / 0.26
+    one = {"licon": ohms["licon"] / licon,
+           "li": r_li * beyond ** 3 / (3 * L * L),
+           "mcon": ohms["mcon"] / mcon,
+           "m1": r_m1 * (STRAP_GAP + L * (1 - (1 - REACH) ** 3) / 3)}
+    # sum of the squared strip currents over the square of their sum
+    share = (2 * nf - 2) / nf ** 2 if outer else 2 / nf
+    parts = {k: v * share for k, v in one.items()}
+    parts["via1"] = ohms["via1"] / via1
+    return parts
 
 
 # RESISTOR
@@ -267,7 +298,7 @@ def tech_resistance():
 class Path:
     """Metal and via resistance of one RF path, summed over its drawn pieces in series."""
     def __init__(self, name, ohms):
-        self.name, self.ohms, self.metal, self.vias = name, ohms, 0.0, {}
+        self.name, self.ohms, self.metal, self.vias, self.strips = name, ohms, 0.0, {}, {}
 
     def run(self, layers, length, width, share=1.0):
         """Metals in parallel, length along the current; share < 1 where the current is gathered
@@ -277,14 +308,11 @@ class Path:
     def via(self, kind, n):
         self.vias[kind] = self.vias.get(kind, 0.0) + self.ohms[kind] / n
 
-    def device(self, nf, strap, outer):
-        """A device's strips on one side (the outer set, or the inner), their cuts and strap."""
-        n = nf // 2 + 1 if outer else nf // 2
-        self.run(["m1"], FINGER, 0.26 * n, 1 / 24)
-        self.via("licon", 14 * n)
-        self.via("mcon", 13 * n)
-        self.via("via1", 6 * n)
-        self.run(["m2", "m3", "m4"], 2.2, strap, 1 / 3)
+    def device(self, device, side):
+        """One side of a device: its strips, and its strap out to the edge where its exit starts."""
+        for part, r in device["strips"][side].items():
+            self.strips[part] = self.strips.get(part, 0.0) + r
+        self.run(["m1", "m2", "m3", "m4"], STRAP, device["X"])
 
     def bypass(self, top, plate, pin_x):
         """The bypass's top plate from the device to its far end, and its bottom plate from
@@ -293,16 +321,17 @@ class Path:
         self.run(["m3"], max(pin_x - plate[0], plate[2] - pin_x), plate[3] - plate[1], 1 / 3)
 
     def report(self):
-        vias = {k: v for k, v in sorted(self.vias.items()) if k != "licon"}
+        vias = {k: v for k, v in sorted(self.vias.items())}
         each = ", ".join(f"{k} {v:.3f}" for k, v in vias.items())
-        print(f"{self.name}: metal {self.metal:.3f} ohm, vias {sum(vias.values()):.3f} ohm "
-              f"({each}); diffusion contacts, apart, {self.vias['licon']:.3f} ohm")
+        parts = ", ".join(f"{k} {v:.3f}" for k, v in self.strips.items())
+        print(f"{self.name}: strips {sum(self.strips.values()):.3f} ohm ({parts}), "
+              f"metal {self.metal:.3f} ohm, vias {sum(vias.values()):.3f} ohm ({each})")
 
 
 # PLACEMENT (um): DC blocks on the top row, bypasses at the bottom, DC tracks between
-ROW = 64.5
+ROW = 80.0
 TRACKS = {"VRF": 59.6, "VDNW": 60.8, "VSS": 62.0}
-TRACK_ENDS = {"VRF": (23.9, 214.9), "VDNW": (38.95, 190.65), "VSS": (29.9, 200.7)}
+TRACK_ENDS = {"VRF": (33.3, 209.9), "VDNW": (48.35, 185.65), "VSS": (39.3, 195.7)}
 LANE_TOP = 58.8                     # lanes from below leave met2 here for their track
 R_G, R_G_RS, R_B, R_W, R_DS, R_FEED = 9.06, 4.65, 9.06, 19.1, 19.1, 4.05
 
@@ -316,7 +345,11 @@ def track_drop(d, x, y, net, from_below):
 
 
 def to_plate(d, x, y, plate_x, w=0.9):
-    """Vias from met1 to met3 at (x, y), and met3 on to a MIM plate's edge."""
+    """Vias from met1 to met3 at (x, y), and met3 on to a MIM plate's edge; from below the top
+    row, met1 up to it first."""
+    if y < ROW + 0.5:
+        wire(d, "m1", x, y, x, ROW + 0.5)
+        y = ROW + 0.5
     d.stack("m1", "m3", x - 0.35, y - w / 2, x + 0.35, y + w / 2)
     d.rect("m3", min(x, plate_x), y - w / 2, max(x, plate_x), y + w / 2)
 
@@ -339,7 +372,7 @@ def side_bars(d, rows, x_body, leftward=False):
 
 def placed(d, x, y, turns, mirror, nf, a_even):
     d.place = (x, y, turns, mirror)
-    device = switch_device(d, nf, a_even)
+    device = switch_device(d, nf, a_even, tech_resistance())
     d.place = (0.0, 0.0, 0, False)
     return device
 
@@ -360,8 +393,8 @@ def draw(d):
     d.pin("m4", "RX", top_rx[2] - 3, top_rx[1] + 20, top_rx[2] - 1, top_rx[1] + 22)
 
     # TX SERIES: M_TS between the TX and ANT blocks, txi on the left, anti on the right
-    ox, oy = 65.12, 122.0
-    ts = placed(d, ox, oy, 3, False, 36, False)
+    ox, oy = 65.12, 137.5
+    ts = placed(d, ox, oy, 3, False, 72, False)
     a, b = ts["a"], ts["b"]
     ea = exit_strap(d, a, "left", cb_tx[2] + 0.3, m3_end=cb_tx[2] - 0.3)
     eb = exit_strap(d, b, "right", cb_ant[0] - 0.3, m3_end=cb_ant[0] + 0.3)
@@ -370,13 +403,13 @@ def draw(d):
     path = Path("TX series, txi to anti through M_TS", ohms)
     path.run(["m2", "m3", "m4"], a[0] - cb_tx[2], a[3] - a[1])
     path.via("via2", ea["via2"] + ts["cuts"]["a"]["via2"])
-    path.device(36, a[3] - a[1], False)
-    path.device(36, b[3] - b[1], True)
+    path.device(ts, "a")
+    path.device(ts, "b")
     path.via("via2", eb["via2"] + ts["cuts"]["b"]["via2"])
     path.run(["m2", "m3", "m4"], cb_ant[0] - b[2], b[3] - b[1])
     paths.append(path)
 
-    top = oy - ts["X"] - 4.6
+    top = oy - ts["end"] - 2.0
     bars = hanging_bars(d, {"rf1": (ox - 1.3, R_FEED), "rb": (ox + 0.9, R_B), "rw": (ox + 3.1, R_W),
                             "rg": (ox + 5.32, R_G), "rds": (ox + 7.52, R_DS)}, top)
     for name in ("body", "well", "gate"):
@@ -392,11 +425,11 @@ def draw(d):
         track_drop(d, (h[0] + h[2]) / 2, h[1] + 0.1, net, False)
 
     # RX SERIES: M_RS1 and M_RS2 mirror images about rxm, between the ANT and RX blocks
-    ox1, oy1 = 139.12, 123.0
-    xm = ox1 + 10.46
+    ox1, oy1 = 137.71, 138.5
+    xm = ox1 + 11.87
     ox2 = 2 * xm - ox1
-    rs1 = placed(d, ox1, oy1, 3, False, 56, False)
-    rs2 = placed(d, ox2, oy1 - rs1["X"] / 2 + (44 * PITCH + STRIP) / 2, 1, True, 44, False)
+    rs1 = placed(d, ox1, oy1, 3, False, 112, False)
+    rs2 = placed(d, ox2, oy1 - rs1["X"] / 2 + (88 * PITCH + STRIP) / 2, 1, True, 88, False)
     a1, b1, a2, b2 = rs1["a"], rs1["b"], rs2["a"], rs2["b"]
     e1 = exit_strap(d, a1, "left", cb_ant[2] + 0.3, m3_end=cb_ant[2] - 0.3)
     e2 = exit_strap(d, a2, "right", cb_rx[0] - 0.3, m3_end=cb_rx[0] + 0.3)
@@ -408,21 +441,21 @@ def draw(d):
     path = Path("RX series, anti to rxi through M_RS1 and M_RS2", ohms)
     path.run(["m2", "m3", "m4"], a1[0] - cb_ant[2], a1[3] - a1[1])
     path.via("via2", e1["via2"] + rs1["cuts"]["a"]["via2"])
-    path.device(56, a1[3] - a1[1], False)
-    path.device(56, b1[3] - b1[1], True)
+    path.device(rs1, "a")
+    path.device(rs1, "b")
     path.run(["m2", "m3", "m4"], b2[0] - b1[2], b2[3] - b2[1])
-    path.device(44, b2[3] - b2[1], True)
-    path.device(44, a2[3] - a2[1], False)
+    path.device(rs2, "b")
+    path.device(rs2, "a")
     path.via("via2", e2["via2"] + rs2["cuts"]["a"]["via2"])
     path.run(["m2", "m3", "m4"], cb_rx[0] - a2[2], a2[3] - a2[1])
     paths.append(path)
 
-    top = oy1 - rs1["X"] - 4.6
+    top = oy1 - rs1["end"] - 2.0
     bars = hanging_bars(d, {
-        "rf2": (ox1 - 1.3, R_FEED), "rb1": (ox1 + 0.9, R_B), "rw1": (ox1 + 3.1, R_W),
+        "rf2": (ox1 + 7.52, R_FEED), "rb1": (ox1 + 0.9, R_B), "rw1": (ox1 + 3.1, R_W),
         "rg1": (ox1 + 5.32, R_G_RS), "rds1": (xm - 1.1, R_DS), "rds2": (xm + 1.1, R_DS),
         "rg2": (ox2 - 5.32, R_G_RS), "rw2": (ox2 - 3.1, R_W), "rb2": (ox2 - 0.9, R_B),
-        "rf3": (ox2 + 1.3, R_FEED)}, top)
+        "rf3": (ox2 - 7.52, R_FEED)}, top)
     for k, rs in (("1", rs1), ("2", rs2)):
         for name in ("body", "well", "gate"):
             link(d, bars["r" + name[0] + k][1], rs[name])
@@ -431,8 +464,8 @@ def draw(d):
     d.rect("m2", xm - 1.25, top + 1.1, xm + 1.25, b2[1] + 0.1)
     d.rect("m1", xm - 1.25, top + 1.1, xm + 1.25, top + 2.055)
     d.cuts("via1", xm - 1.25, top + 1.1, xm + 1.25, top + 2.055, inset=0.085)
-    to_plate(d, ox1 - 1.3, bars["rf2"][1][3] - 0.45, cb_ant[2] - 0.3)
-    to_plate(d, ox2 + 1.3, bars["rf3"][1][3] - 0.45, cb_rx[0] + 0.3)
+    to_plate(d, ox1 + 7.52, bars["rf2"][1][3] - 0.45, cb_ant[2] - 0.3)
+    to_plate(d, ox2 - 7.52, bars["rf3"][1][3] - 0.45, cb_rx[0] + 0.3)
     to_plate(d, xm - 1.1, bars["rds1"][0][1] + 0.45, cb_ant[2] - 0.3)
     to_plate(d, xm + 1.1, bars["rds2"][0][1] + 0.45, cb_rx[0] + 0.3)
     yg = bars["rg1"][0][1] + 0.3
@@ -446,76 +479,76 @@ def draw(d):
         track_drop(d, (h[0] + h[2]) / 2, h[1] + 0.1, net, False)
 
     # TX SHUNT: M_TH1 over M_TH2, mirror images about txm, above the TX bypass
-    th1 = placed(d, 3.5, 51.1, 0, False, 20, True)
-    th2 = placed(d, 3.5 + th1["X"] / 2 - (12 * PITCH + STRIP) / 2, 41.0, 2, True, 12, True)
+    th1 = placed(d, 3.5, 51.1, 0, False, 40, True)
+    th2 = placed(d, 3.5 + th1["X"] / 2 - (24 * PITCH + STRIP) / 2, 41.0, 2, True, 24, True)
     a1, b1, a2, b2 = th1["a"], th1["b"], th2["a"], th2["b"]
     e1 = exit_strap(d, b1, "up", cb_tx[1] - 0.6, m3_end=cb_tx[1] + 0.3)
     d.stack("m2", "m4", a1[0], a2[3] - 0.1, a1[2], a1[1] + 0.1,
             cut_box=(a1[0], a2[3] + 0.2, a1[2], a1[1] - 0.2))
     e2 = exit_strap(d, b2, "down", 32.4, m4_end=top_byp_tx[3] - 0.3)
-    d.rect("m2", b2[0], 32.4, 40.55, 34.0)
+    d.rect("m2", b2[0], 32.4, 49.95, 34.0)
     d.pin("m3", "txi", b1[0] + 1, b1[3] + 3, b1[2] - 1, b1[3] + 4)
     d.pin("m3", "txm", a1[0] + 1, 45.5, a1[2] - 1, 46.5)
-    d.pin("m2", "txb", 20, 32.6, 30, 33.8)
+    d.pin("m2", "txb", 29.4, 32.6, 39.4, 33.8)
     path = Path("TX shunt, txi through M_TH1 and M_TH2 and the bypass to VSS", ohms)
     path.run(["m2", "m3", "m4"], cb_tx[1] - b1[3], b1[2] - b1[0])
     path.via("via2", e1["via2"] + th1["cuts"]["b"]["via2"])
-    path.device(20, b1[2] - b1[0], False)
-    path.device(20, a1[2] - a1[0], True)
+    path.device(th1, "b")
+    path.device(th1, "a")
     path.run(["m2", "m3", "m4"], a1[1] - a2[3], a2[2] - a2[0])
-    path.device(12, a2[2] - a2[0], True)
-    path.device(12, b2[2] - b2[0], False)
+    path.device(th2, "a")
+    path.device(th2, "b")
     path.run(["m2", "m3", "m4"], b2[1] - 32.4, b2[2] - b2[0])
     for via in ("via2", "via3"):
         path.via(via, e2[via] + th2["cuts"]["b"][via])
     path.run(["m4"], 32.4 - top_byp_tx[3], b2[2] - b2[0])
-    path.bypass(top_byp_tx, byp_tx, 50.0)
+    path.bypass(top_byp_tx, byp_tx, 60.0)
     paths.append(path)
 
     # txm out to the drain-source resistors
-    d.rect("m2", a1[2] - 0.1, 44.8, 15.45, 47.3)
-    d.rect("m1", 15.0, 44.8, 15.45, 47.3)
-    d.cuts("via1", 15.0, 44.8, 15.45, 47.3, inset=0.085)
+    d.rect("m2", a1[2] - 0.1, 44.8, 24.85, 47.3)
+    d.rect("m1", 24.4, 44.8, 24.85, 47.3)
+    d.cuts("via1", 24.4, 44.8, 24.85, 47.3, inset=0.085)
     bars = side_bars(d, {"rg2": (35.68, R_G), "rw2": (37.9, R_W), "rb2": (40.1, R_B),
                          "rf4": (42.75, R_FEED), "rds2": (44.95, R_DS), "rds1": (47.15, R_DS),
-                         "rb1": (52.0, R_B), "rw1": (54.2, R_W), "rg1": (56.42, R_G)}, 17.2)
+                         "rb1": (52.0, R_B), "rw1": (54.2, R_W), "rg1": (56.42, R_G)}, 26.6)
     for k, th in (("1", th1), ("2", th2)):
         for name in ("body", "well", "gate"):
             link(d, bars["r" + name[0] + k][0], th[name])
         d.pin("m1", "b_th" + k, *th["body"])
         d.pin("m1", "w_th" + k, *th["well"])
-    lanes = {"rf4": 23.9, "rg2": 28.9, "rg1": 28.9, "rb2": 29.9, "rb1": 29.9, "rw2": 38.95,
-             "rw1": 38.95, "rds2": 39.95, "rds1": 40.95}
+    lanes = {"rf4": 33.3, "rg2": 38.3, "rg1": 38.3, "rb2": 39.3, "rb1": 39.3, "rw2": 48.35,
+             "rw1": 48.35, "rds2": 49.35, "rds1": 50.35}
     for name, x in lanes.items():
         h = bars[name][1]
         y = (h[1] + h[3]) / 2
         wire(d, "m1", h[2] - 0.2, y, x, y)
         pad(d, x, y, "m1", "m2")
-    wire(d, "m2", 28.9, 35.68, 28.9, 56.42)
-    d.pin("m2", "G_TXH", 28.75, 45, 29.05, 47)
-    for x, y, net in ((23.9, 42.75, "VRF"), (29.9, 40.1, "VSS"), (38.95, 37.9, "VDNW")):
+    wire(d, "m2", 38.3, 35.68, 38.3, 56.42)
+    d.pin("m2", "G_TXH", 38.15, 45, 38.45, 47)
+    for x, y, net in ((33.3, 42.75, "VRF"), (39.3, 40.1, "VSS"), (48.35, 37.9, "VDNW")):
         wire(d, "m2", x, y, x, LANE_TOP)
         track_drop(d, x, LANE_TOP, net, True)
-    wire(d, "m2", 39.95, 44.95, 39.95, 33.2)
-    wire(d, "m2", 40.95, 47.15, 40.95, LANE_TOP)
-    pad(d, 40.95, LANE_TOP, "m1", "m2")
-    wire(d, "m1", 40.95, LANE_TOP, 40.95, 64.0)
-    d.stack("m1", "m3", 40.6, 63.55, 41.3, 64.45)
-    pad(d, 15.6, 42.75, "m1", "m2")
-    wire(d, "m2", 15.6, 42.75, 15.6, 33.2)
+    wire(d, "m2", 49.35, 44.95, 49.35, 33.2)
+    wire(d, "m2", 50.35, 47.15, 50.35, LANE_TOP)
+    pad(d, 50.35, LANE_TOP, "m1", "m2")
+    wire(d, "m1", 50.35, LANE_TOP, 50.35, ROW - 0.5)
+    d.stack("m1", "m3", 50.0, ROW - 0.95, 50.7, ROW - 0.05)
+    pad(d, 25.0, 42.75, "m1", "m2")
+    wire(d, "m2", 25.0, 42.75, 25.0, 33.2)
 
     # RX SHUNT: M_RH above the RX bypass
-    rh = placed(d, 222.0, 35.0, 0, True, 10, True)
+    rh = placed(d, 222.0, 35.0, 0, True, 20, True)
     a, b = rh["a"], rh["b"]
     e1 = exit_strap(d, b, "up", cb_rx[1] - 0.6, m3_end=cb_rx[1] + 0.3)
     e2 = exit_strap(d, a, "down", 32.4, m4_end=top_byp_rx[3] - 0.3)
-    d.rect("m2", 189.3, 32.4, a[2], 34.0)
-    d.pin("m2", "rxb", 195, 32.6, 205, 33.8)
+    d.rect("m2", 184.3, 32.4, a[2], 34.0)
+    d.pin("m2", "rxb", 190, 32.6, 200, 33.8)
     path = Path("RX shunt, rxi through M_RH and the bypass to VSS", ohms)
     path.run(["m2", "m3", "m4"], cb_rx[1] - b[3], b[2] - b[0])
     path.via("via2", e1["via2"] + rh["cuts"]["b"]["via2"])
-    path.device(10, b[2] - b[0], False)
-    path.device(10, a[2] - a[0], True)
+    path.device(rh, "b")
+    path.device(rh, "a")
     path.run(["m2", "m3", "m4"], a[1] - 32.4, a[2] - a[0])
     for via in ("via2", "via3"):
         path.via(via, e2[via] + rh["cuts"]["a"][via])
@@ -524,27 +557,27 @@ def draw(d):
     paths.append(path)
 
     bars = side_bars(d, {"rb": (35.9, R_B), "rw": (38.1, R_W), "rg": (40.32, R_G),
-                         "rds": (42.52, R_DS), "rf5": (44.72, R_FEED)}, 212.4, leftward=True)
+                         "rds": (42.52, R_DS), "rf5": (44.72, R_FEED)}, 207.4, leftward=True)
     for name in ("body", "well", "gate"):
         link(d, bars["r" + name[0]][1], rh[name])
     d.pin("m1", "b_rh", *rh["body"])
     d.pin("m1", "w_rh", *rh["well"])
     d.pin("m1", "G_RXH", *bars["rg"][0])
-    for name, right, x in (("rb", 0, 200.7), ("rw", 0, 190.65), ("rds", 0, 189.65),
-                           ("rds", 1, 214.2), ("rf5", 0, 205.7), ("rf5", 1, 214.9)):
+    for name, right, x in (("rb", 0, 195.7), ("rw", 0, 185.65), ("rds", 0, 184.65),
+                           ("rds", 1, 209.2), ("rf5", 0, 200.7), ("rf5", 1, 209.9)):
         h = bars[name][right]
         y = (h[1] + h[3]) / 2
         wire(d, "m1", h[2] - 0.2 if right else h[0] + 0.2, y, x, y)
         pad(d, x, y, "m1", "m2")
-    wire(d, "m2", 214.2, 42.52, a[0] + 0.3, 42.52)
-    wire(d, "m2", 189.65, 42.52, 189.65, 33.2)
-    wire(d, "m2", 205.7, 44.72, 205.7, 33.2)
-    for x, y, net in ((200.7, 35.9, "VSS"), (190.65, 38.1, "VDNW"), (214.9, 44.72, "VRF")):
+    wire(d, "m2", 209.2, 42.52, a[0] + 0.3, 42.52)
+    wire(d, "m2", 184.65, 42.52, 184.65, 33.2)
+    wire(d, "m2", 200.7, 44.72, 200.7, 33.2)
+    for x, y, net in ((195.7, 35.9, "VSS"), (185.65, 38.1, "VDNW"), (209.9, 44.72, "VRF")):
         wire(d, "m2", x, y, x, LANE_TOP)
         track_drop(d, x, LANE_TOP, net, True)
 
     # BYPASS GROUND: each bottom plate up to the VSS track, a substrate tap on the way
-    for plate, x in ((byp_tx, 50.0), (byp_rx, 175.0)):
+    for plate, x in ((byp_tx, 60.0), (byp_rx, 175.0)):
         d.rect("m3", x - 2, plate[3] - 0.3, x + 2, plate[3] + 1.0)
         d.stack("m2", "m3", x - 2, plate[3] + 0.1, x + 2, plate[3] + 1.0)
         d.pin("m3", "VSS", x - 1.5, plate[3] - 0.2, x + 1.5, plate[3] + 0.9)
@@ -580,6 +613,7 @@ def main():
     devices, paths = draw(d)
     write_gds(d, "sw_core")
     write_wells(devices, "sw_core")
+    write_strips(devices, "sw_core")
     print(f"sheet and via resistances: {TECH}, extract style ngspice, nominal")
     for path in paths:
         path.report()
@@ -603,6 +637,19 @@ def write_wells(devices, cell, halves=("",)):
     lines.append(f".ends {cell}_wells")
     with open(f"build/layout/{cell}_wells.spice", "w") as f:
         f.write("\n".join(lines) + "\n")
+
+
+def write_strips(devices, cell, halves=("",)):
+    """Each device's strip resistance by side, outer (nf/2 + 1 strips) and inner, and by part,
+    for layout/extract.py to add to the device."""
+    out = {}
+    for h in halves:
+        for k, dev in devices.items():
+            sides = {("outer" if (side == "a") == dev["a_even"] else "inner"): parts
+                     for side, parts in dev["strips"].items()}
+            out[k + h] = {"nf": dev["nf"], **sides}
+    with open(f"build/layout/{cell}_strips.json", "w") as f:
+        json.dump(out, f, indent=1)
 
 
 if __name__ == "__main__":

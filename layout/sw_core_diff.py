@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 import gdstk
 
-from sw_core import TRACK_ENDS, TRACKS, Drawing, draw, pad, snap, wire, write_gds, write_wells
+from sw_core import (TRACK_ENDS, TRACKS, Drawing, draw, pad, snap, wire, write_gds, write_strips,
+                     write_wells)
 
 # The N half is the P half's mirror image about x = AXIS, its RX side facing the P half's.
 # Deep n-wells of M_RH end at x 223.9: 7.2 um apart across the axis.
@@ -11,7 +12,7 @@ SHARED = ("G_TXS", "G_RXS", "G_TXH", "G_RXH", "VRF", "VDNW", "VSS")
 # Gate lines' heights in the band between the rows, below the DC tracks: G_TXS and G_RXS come down
 # on met1 and stop above the lines that run under them, G_RXH comes up on met2
 GATE_Y = {"G_RXH": 47.0, "G_TXH": 50.0, "G_TXS": 53.0, "G_RXS": 56.0}
-TURN = 216.3                        # DC tracks step down to met1 here, clear of M_RH's rxi strap
+TURN = 212.3                        # DC tracks step down to met1 here, clear of M_RH's rxi strap
 
 
 def half_label(text):
@@ -94,6 +95,7 @@ def main():
 
     write_gds(d, "sw_core_diff")
     write_wells(devices, "sw_core_diff", halves=("_p", "_n"))
+    write_strips(devices, "sw_core_diff", halves=("_p", "_n"))
     (x0, y0), (x1, y1) = d.cell.bounding_box()
     print(f"sw_core_diff: {x1 - x0:.2f} x {y1 - y0:.2f} um, area {(x1 - x0) * (y1 - y0):.0f} um^2, "
           f"axis at x = {AXIS} um")
