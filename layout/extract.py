@@ -21,6 +21,7 @@ MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
 # The device's own at ss_hot, from benches/device.sp (four fingers of 2.5 um): R_on*W (ohm*um)
 # and C_off (fF/um), signoff sim signoff/serwell.toml device --corner ss_hot
 RON_W, COFF = 1957.5, 0.16898
+BUDGET = 1.95               # drawn R_on*C_off over the device's own; as drawn 1.86 to 1.88
 
 
 def lines_of(path):
@@ -203,14 +204,19 @@ def main():
         print(f"removed {name}: {c * 1e15:.2f} fF")
     print("drawn R_on*C_off against the device's own at ss_hot, "
           "(R_on + strips)(C_off + wiring drain to source):")
+    over = []
     for name, key, w, wiring, ohm in budget:
         ron, coff = RON_W / w, COFF * w
+        ratio = (1 + ohm / ron) * (1 + wiring / coff)
         print(f"  M_{key.upper()}: W {w:g} um, wiring {wiring:.1f} fF against C_off {coff:.1f} fF, "
-              f"strips {ohm:.2f} ohm against R_on {ron:.2f} ohm, ratio "
-              f"{(1 + ohm / ron) * (1 + wiring / coff):.2f}")
+              f"strips {ohm:.2f} ohm against R_on {ron:.2f} ohm, ratio {ratio:.2f}")
+        if ratio > BUDGET:
+            over.append(f"M_{key.upper()} {ratio:.2f}")
     total = sum(float(t[3]) for t in caps)
     print(f"capacitance kept {sum(float(l.split()[3]) for l in kept) * 1e15:.1f} fF "
           f"of Magic's {total * 1e15:.1f} fF")
+    if over:
+        sys.exit(f"extract.py: drawn R_on*C_off over the budget of {BUDGET}: {', '.join(over)}")
 
 
 if __name__ == "__main__":

@@ -345,13 +345,17 @@ def track_drop(d, x, y, net, from_below):
 
 
 def to_plate(d, x, y, plate_x, w=0.9):
-    """Vias from met1 to met3 at (x, y), and met3 on to a MIM plate's edge; from below the top
-    row, met1 up to it first."""
-    if y < ROW + 0.5:
-        wire(d, "m1", x, y, x, ROW + 0.5)
-        y = ROW + 0.5
+    """Vias from met1 to met3 at (x, y), and met3 on to a MIM plate's edge."""
     d.stack("m1", "m3", x - 0.35, y - w / 2, x + 0.35, y + w / 2)
     d.rect("m3", min(x, plate_x), y - w / 2, max(x, plate_x), y + w / 2)
+
+
+def up_to_row(d, x, y):
+    """met1 from a resistor head below the top row up to its plates' lower edge; the height reached."""
+    if y >= ROW + 0.5:
+        return y
+    wire(d, "m1", x, y, x, ROW + 0.5)
+    return ROW + 0.5
 
 
 def hanging_bars(d, columns, top):
@@ -416,7 +420,7 @@ def draw(d):
         link(d, bars["r" + name[0]][1], ts[name])
     to_plate(d, ox - 1.3, bars["rf1"][1][3] - 0.45, cb_tx[2] - 0.3)
     to_plate(d, ox + 7.52, bars["rds"][1][3] - 0.45, cb_ant[0] + 0.3)
-    to_plate(d, ox + 7.52, bars["rds"][0][1] + 0.45, cb_tx[2] - 0.3)
+    to_plate(d, ox + 7.52, up_to_row(d, ox + 7.52, bars["rds"][0][1] + 0.45), cb_tx[2] - 0.3)
     d.pin("m1", "b_ts", *ts["body"])
     d.pin("m1", "w_ts", *ts["well"])
     d.pin("m1", "G_TXS", *bars["rg"][0])
@@ -466,8 +470,8 @@ def draw(d):
     d.cuts("via1", xm - 1.25, top + 1.1, xm + 1.25, top + 2.055, inset=0.085)
     to_plate(d, ox1 + 7.52, bars["rf2"][1][3] - 0.45, cb_ant[2] - 0.3)
     to_plate(d, ox2 - 7.52, bars["rf3"][1][3] - 0.45, cb_rx[0] + 0.3)
-    to_plate(d, xm - 1.1, bars["rds1"][0][1] + 0.45, cb_ant[2] - 0.3)
-    to_plate(d, xm + 1.1, bars["rds2"][0][1] + 0.45, cb_rx[0] + 0.3)
+    to_plate(d, xm - 1.1, up_to_row(d, xm - 1.1, bars["rds1"][0][1] + 0.45), cb_ant[2] - 0.3)
+    to_plate(d, xm + 1.1, up_to_row(d, xm + 1.1, bars["rds2"][0][1] + 0.45), cb_rx[0] + 0.3)
     yg = bars["rg1"][0][1] + 0.3
     pad(d, ox1 + 5.32, yg, "m1", "m2")
     pad(d, ox2 - 5.32, yg, "m1", "m2")
