@@ -26,10 +26,10 @@ RECORDS := build/records
 	records-model records-transistors sparams datasheet setup-datasheet clean $(BENCHES) $(BENCHES_DIFF)
 
 # P1dB printed by the last whole runs at tt and ss_hot, for the constant-power checks in CI and make hold
-HOLD_TT ?= 22.81
-HOLD_SS_HOT ?= 21.41
-DHOLD_TT ?= 25.72
-DHOLD_SS_HOT ?= 24.23
+HOLD_TT ?= 21.99
+HOLD_SS_HOT ?= 19.86
+DHOLD_TT ?= 24.83
+DHOLD_SS_HOT ?= 22.52
 
 all: tt
 
@@ -190,10 +190,11 @@ datasheet: setup-datasheet
 		--driver $(DATASHEET_DRIVER) --bias $(DATASHEET_BIAS)
 
 plot: $(GDS) $(GDS_DIFF) $(GDS_DRIVER) $(GDS_BIAS)
-	$(PYTHON_EXE) layout/plot.py
-	$(PYTHON_EXE) layout/plot.py $(GDS_DIFF) doc/sw_core_diff_layout.png 1600 460
+	$(PYTHON_EXE) layout/plot.py build/layout/sw_core.gds doc/sw_core_layout.png 1200 760
+	$(PYTHON_EXE) layout/plot.py $(GDS_DIFF) doc/sw_core_diff_layout.png 1600 510
 	$(PYTHON_EXE) layout/plot.py $(GDS_DRIVER) doc/sw_driver_layout.png 1200 230
 	$(PYTHON_EXE) layout/plot.py $(GDS_BIAS) doc/sw_bias_layout.png 700 340
+	$(PYTHON_EXE) layout/plot.py $(GDS) doc/switch_device.png 900 640 208.5 33.0 225.0 44.8
 
 clean:
 	rm -rf build

@@ -149,17 +149,18 @@ def switch_device(d, nf, a_even, ohms=None):
         strip[side] = {"licon": licon, "mcon": mcon}
     cuts = {name: d.stack("m1", "m4", 0, y0_, X, y1_) for name, (y0_, y1_) in (("a", ya), ("b", yb))}
 
-    # rings
-    d.tap_ring("psdm", -PTAP_GAP, ya[0] - PTAP_GAP, X + GATE_PAD, yb[1] + PTAP_GAP)
-    pw = (-NWELL_GAP, ya[0] - NWELL_GAP, X + GATE_PAD - PTAP_GAP + NWELL_GAP, yb[1] + NWELL_GAP)
+    # rings round the diffusion and the gate bar alone: the straps lie over them, outside the p-well
+    d.tap_ring("psdm", -PTAP_GAP, y0 - PTAP_GAP, X + GATE_PAD, g1 + PTAP_GAP)
+    pw = (-NWELL_GAP, y0 - NWELL_GAP, X + GATE_PAD - PTAP_GAP + NWELL_GAP, g1 + NWELL_GAP)
     dn = (pw[0] - 1.05, pw[1] - 1.05, pw[2] + 1.05, pw[3] + 1.05)
     d.ring("nwell", dn[0] - 0.42, dn[1] - 0.42, dn[2] + 0.42, dn[3] + 0.42, 1.47)
     d.rect("dnwell", *dn)
     d.tap_ring("nsdm", pw[0] - 0.59, pw[1] - 0.59, pw[2] + 0.59, pw[3] + 0.59)
 
-    # body and well exits
+    # body and well exits; the body steps down from the p-tap ring to its resistor's line
     yb_, yw = 0.9, 3.1
-    d.cuts("mcon", X + GATE_PAD, yb_ - 0.3, X + GATE_PAD + 0.29, yb_ + 0.3)
+    d.cuts("mcon", X + GATE_PAD, y0 - 0.3, X + GATE_PAD + 0.29, y0 + 0.3)
+    d.rect("m1", X + GATE_PAD, yb_ - 0.3, X + GATE_PAD + 0.29, y0 + 0.3)
     d.rect("m1", X + GATE_PAD, yb_ - 0.3, end, yb_ + 0.3)
     d.cuts("mcon", pw[2] + 0.59, yw - 0.3, pw[2] + 0.88, yw + 0.3)
     d.rect("m1", pw[2] + 0.59, yw - 0.3, end, yw + 0.3)
@@ -276,6 +277,16 @@ def exit_strap(d, strap, side, end, m3_end=None, m4_end=None):
     k = {"left": 2, "right": 0, "down": 3, "up": 1}[side]
     r[k] += 0.2 if k < 2 else -0.2
     return {v: d.cuts(v, *r, inset=0.1) for v in ("via2", "via3")}
+
+
+def riser(d, strap, x0, x1, end, m3_end):
+    """met3 and met4 only, from x0 to x1, up from a strap's upper edge to a MIM plate's lower edge:
+    met3 on into the plate, met4 stopping at end. Narrower than the strap and clear of met2, so
+    that the RF node carries less capacitance to the substrate; returns the via3 count."""
+    y = strap[3]
+    d.rect("m3", x0, strap[1], x1, m3_end)
+    d.rect("m4", x0, strap[1], x1, end)
+    return d.cuts("via3", x0, y + 0.2, x1, end, inset=0.1)
 
 
 # RESISTANCE OF THE RF PATHS
@@ -486,17 +497,19 @@ def draw(d):
     th1 = placed(d, 3.5, 51.1, 0, False, 40, True)
     th2 = placed(d, 3.5 + th1["X"] / 2 - (24 * PITCH + STRIP) / 2, 41.0, 2, True, 24, True)
     a1, b1, a2, b2 = th1["a"], th1["b"], th2["a"], th2["b"]
-    e1 = exit_strap(d, b1, "up", cb_tx[1] - 0.6, m3_end=cb_tx[1] + 0.3)
+    cx = (b1[0] + b1[2]) / 2
+    riser(d, b1, cx - 3, cx + 3, cb_tx[1] - 0.6, cb_tx[1] + 0.3)
     d.stack("m2", "m4", a1[0], a2[3] - 0.1, a1[2], a1[1] + 0.1,
             cut_box=(a1[0], a2[3] + 0.2, a1[2], a1[1] - 0.2))
     e2 = exit_strap(d, b2, "down", 32.4, m4_end=top_byp_tx[3] - 0.3)
     d.rect("m2", b2[0], 32.4, 49.95, 34.0)
-    d.pin("m3", "txi", b1[0] + 1, b1[3] + 3, b1[2] - 1, b1[3] + 4)
+    d.pin("m3", "txi", cx - 2, b1[3] + 3, cx + 2, b1[3] + 4)
     d.pin("m3", "txm", a1[0] + 1, 45.5, a1[2] - 1, 46.5)
     d.pin("m2", "txb", 29.4, 32.6, 39.4, 33.8)
     path = Path("TX shunt, txi through M_TH1 and M_TH2 and the bypass to VSS", ohms)
-    path.run(["m2", "m3", "m4"], cb_tx[1] - b1[3], b1[2] - b1[0])
-    path.via("via2", e1["via2"] + th1["cuts"]["b"]["via2"])
+    path.run(["m3", "m4"], cb_tx[1] - b1[3], 6.0)
+    path.run(["m1", "m2", "m3", "m4"], (b1[2] - b1[0]) / 2, STRAP, 1 / 3)
+    path.via("via2", th1["cuts"]["b"]["via2"])
     path.device(th1, "b")
     path.device(th1, "a")
     path.run(["m2", "m3", "m4"], a1[1] - a2[3], a2[2] - a2[0])
@@ -544,13 +557,14 @@ def draw(d):
     # RX SHUNT: M_RH above the RX bypass
     rh = placed(d, 222.0, 35.0, 0, True, 20, True)
     a, b = rh["a"], rh["b"]
-    e1 = exit_strap(d, b, "up", cb_rx[1] - 0.6, m3_end=cb_rx[1] + 0.3)
+    riser(d, b, b[0], b[0] + 4, cb_rx[1] - 0.6, cb_rx[1] + 0.3)
     e2 = exit_strap(d, a, "down", 32.4, m4_end=top_byp_rx[3] - 0.3)
     d.rect("m2", 184.3, 32.4, a[2], 34.0)
     d.pin("m2", "rxb", 190, 32.6, 200, 33.8)
     path = Path("RX shunt, rxi through M_RH and the bypass to VSS", ohms)
-    path.run(["m2", "m3", "m4"], cb_rx[1] - b[3], b[2] - b[0])
-    path.via("via2", e1["via2"] + rh["cuts"]["b"]["via2"])
+    path.run(["m3", "m4"], cb_rx[1] - b[3], 4.0)
+    path.run(["m1", "m2", "m3", "m4"], b[2] - b[0] - 4, STRAP, 1 / 3)
+    path.via("via2", rh["cuts"]["b"]["via2"])
     path.device(rh, "b")
     path.device(rh, "a")
     path.run(["m2", "m3", "m4"], a[1] - 32.4, a[2] - a[0])
@@ -574,6 +588,7 @@ def draw(d):
         wire(d, "m1", h[2] - 0.2 if right else h[0] + 0.2, y, x, y)
         pad(d, x, y, "m1", "m2")
     wire(d, "m2", 209.2, 42.52, a[0] + 0.3, 42.52)
+    pad(d, a[0] + 0.3, 42.52, "m2", "m3")
     wire(d, "m2", 184.65, 42.52, 184.65, 33.2)
     wire(d, "m2", 200.7, 44.72, 200.7, 33.2)
     for x, y, net in ((195.7, 35.9, "VSS"), (185.65, 38.1, "VDNW"), (209.9, 44.72, "VRF")):
