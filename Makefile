@@ -26,10 +26,10 @@ RECORDS := build/records
 	records-model records-transistors sparams datasheet setup-datasheet clean $(BENCHES) $(BENCHES_DIFF)
 
 # P1dB printed by the last whole runs at tt and ss_hot, for the constant-power checks in CI and make hold
-HOLD_TT ?= 21.99
-HOLD_SS_HOT ?= 19.86
-DHOLD_TT ?= 24.83
-DHOLD_SS_HOT ?= 22.52
+HOLD_TT ?= 22.39
+HOLD_SS_HOT ?= 20.24
+DHOLD_TT ?= 25.18
+DHOLD_SS_HOT ?= 22.94
 
 all: tt
 

@@ -71,6 +71,27 @@ serwell_diff.spice stay schematic wiring between the drawn leaves.
 
 ![sw_core](doc/sw_core_layout.png)
 
+Each switch device is a row of 2.5 um fingers. Every drain and source strip carries li along its
+length and met1 only over the half next to its own strap, and the two straps, met1 to met4, lie
+beyond the diffusion at its two ends, over the p-tap and n-well rings, so that no strap lies over
+the other net's strips and no met1 strips of opposite nets face each other. M_RH:
+
+![one switch device](doc/switch_device.png)
+
+layout/sw_core.py counts each device's strips (li, licon, mcon, met1 and the strap's via1) from the
+drawing, and layout/extract.py adds them to the device's nrd and nrs, reads each device's wiring
+between drain and source back from Magic's netlist, and prints the drawn (R_on + strips)·(C_off +
+wiring) against the device's own at ss_hot, stopping over 1.95 (make layout in the whole run of
+16a74f3; be504ee is the drawing before, with 5 um fingers and met1 along every strip):
+
+| device, wiring (fF), strips (ohm), drawn R_on·C_off over the device's own at ss_hot | M_TS | M_RS1 | M_RS2 | M_TH1 | M_TH2 | M_RH |
+|---|---|---|---|---|---|---|
+| be504ee | 40.5, 1.62, 2.57 | 62.7, 1.05, 2.57 | 49.3, 1.33, 2.57 | 22.5, 2.88, 2.57 | 13.8, 4.72, 2.59 | 11.4, 5.62, 2.58 |
+| 16a74f3 | 17.1, 2.07, 1.86 | 26.6, 1.34, 1.86 | 20.9, 1.70, 1.86 | 9.5, 3.71, 1.86 | 5.9, 6.13, 1.88 | 4.8, 7.33, 1.85 |
+
+The budget of 1.5 times the device's own is not met: the li of neighbouring strips alone gives
+about 0.37 of the device's C_off, and the licons 0.14 of its R_on (doc/layout.md, doc/records.md).
+
 The driver (108 x 19 um) and the ladder (63 x 31 um):
 
 ![sw_driver](doc/sw_driver_layout.png)
@@ -113,59 +134,60 @@ mismatch. layout/sw_core_diff.py draws sw_core and its mirror image as one flat 
 
 ## Results
 
-The whole sign-off, `.ci/run` on a clean clone of commit a22232b with an empty HOME, ran on
-2026-12-25 and took 29 min 37 s and 179 CPU-minutes (user time) on 8 cores, with serwell and
+The whole sign-off, `.ci/run` on a clean clone of commit 16a74f3 with an empty HOME, ran on
+2026-12-25 and took 26 min 10 s and 159 CPU-minutes (user time) on 8 cores, with serwell and
 serwell_diff side by side at four cores each and no run sharing a core. All six configurations
-ended SIGNOFF PASS, and all seven faults were caught. The figures below are from that run (its
-folders, build/runs/*_a22232b, are not committed). Every figure rests on drawn leaves: the core or
+ended SIGNOFF PASS, and all eight faults were caught. The figures below are from that run (its
+folders, build/runs/*_16a74f3, are not committed). Every figure rests on drawn leaves: the core or
 the pair from the project's own extraction, the driver and the ladder from Magic's. Band figures
 are the worst point of 3.1 to 4.8 GHz.
 
-The driver's output inverters went from 2 over 1 um to 4 over 2 um, since each output now drives
-the arms of both halves in the pair (doc/failures/08_driver_two_arms.md). The single-ended switch
-shares it. Against the run of b460225 that moved the switching time at ss_cold from 19.9 to 13.4 ns,
-the RX loss at tt from 1.58 to 1.59 dB, and P1dB at ss_hot from 20.96 to 21.41 dBm. The compression
-sweeps of 6d9708c hold their steps from a preset bias on a coarser staircase, which moved every
-P1dB and gain_db by 0.041 dB or less against the run of 2682a5e (doc/records.md, "The sign-off's
-cost"). Drawing the driver and the ladder, the EN pull-down and the new decode moved the figures of
-the run of 6d9708c as doc/records.md ("Every block drawn") shows: the switching time at ss_cold by
-0.63 ns (switch) and 0.50 ns (pair), the supply row by the pull-down's 1.4 uA, the pair's balance
-over its samples (below), and every other row by 0.06 dB or less.
+That run signs off the redrawn switch device (doc/layout.md): fingers of 2.5 um, met1 on half of
+each strip, the straps beyond the diffusion and over the rings, and each device's strips (li, licon,
+mcon, met1, via1) counted into its nrd and nrs. Each device's wiring across drain and source fell to
+0.56 of its own C_off, from 1.2 to 1.4, and its drawn R_on·C_off to 1.85 to 1.88 times the device's
+own at ss_hot, from 2.57 with the old drawing's strips counted; the budget of 1.5 was not reached in
+four drawings (doc/records.md, "The drawn switch device's R_on·C_off"). Against the run of a22232b,
+at ss_hot: both isolations rose by about 2 to 2.5 dB (TX mode 30.3 to 32.8 dB, RX mode 25.1 to
+26.9 dB), both losses rose (TX 1.44 to 1.67 dB, RX 1.99 to 2.32 dB), about half of it the strips now
+counted and half the shorter finger's higher R_on·W, the ANT reflection in RX mode went from -9.9 to
+-9.6 dB, and P1dB fell by 0.4 dB at tt and 1.2 dB at ss_hot, as the stacks' off-state share moved
+onto their outer devices (0.51 to 0.57). Every row of the specification is still met.
 
 | row (limit) | switch, tt | switch, worst | pair, tt | pair, worst |
 |---|---|---|---|---|
-| TX-to-ANT insertion loss (<= 2.0 dB) | 1.17 dB | 1.44 dB, ss_hot | 1.18 dB | 1.44 dB, ss_hot |
-| ANT-to-RX insertion loss (<= 2.5 dB) | 1.59 dB | 1.99 dB, ss_hot | 1.62 dB | 2.02 dB, ss_hot |
-| TX-to-RX isolation, TX mode (>= 25 dB) | 32.3 dB | 30.3 dB, ss_hot | 32.3 dB | 30.3 dB, ss_hot |
-| ANT reflection, TX mode (<= -9 dB) | -11.1 dB | -11.0 dB, ss_hot | -11.1 dB | -11.0 dB, ss_hot |
-| TX-mode input P1dB at 4 GHz (>= 14 dBm; pair: total of two antiphase sources) | 22.81 dBm, 22.80 to 22.84 in 30 samples | 21.42 dBm, ss_hot | 25.72 dBm | 24.25 dBm, ss_hot |
-| P1dB over the shorted netlist (>= 3 dB) | 8.65 dB | 8.65 dB, tt | 8.64 dB | 8.64 dB, tt |
+| TX-to-ANT insertion loss (<= 2.0 dB) | 1.37 dB | 1.67 dB, ss_hot | 1.38 dB | 1.68 dB, ss_hot |
+| ANT-to-RX insertion loss (<= 2.5 dB) | 1.88 dB | 2.32 dB, ss_hot | 1.90 dB | 2.34 dB, ss_hot |
+| TX-to-RX isolation, TX mode (>= 25 dB) | 34.3 dB | 32.8 dB, ss_hot | 34.4 dB | 32.8 dB, ss_hot |
+| ANT reflection, TX mode (<= -9 dB) | -11.0 dB | -10.8 dB, ss_hot | -11.0 dB | -10.8 dB, ss_hot |
+| TX-mode input P1dB at 4 GHz (>= 14 dBm; pair: total of two antiphase sources) | 22.39 dBm, 22.36 to 22.41 in 30 samples | 20.24 dBm, ss_hot | 25.18 dBm | 22.94 dBm, ss_hot |
+| P1dB over the shorted netlist (>= 3 dB) | 8.57 dB | 8.01 dB, ss_cold | 8.46 dB | 8.08 dB, ss_cold |
 | supply current of VDD, EN and MODE, tt at 1.62/1.98 V and -40/85 C (<= 40 uA) | 18.1 to 24.1 uA | 24.1 uA, 1.98 V, -40 C | 18.1 to 24.1 uA | 24.1 uA, 1.98 V, -40 C |
-| route TX, level at ANT after a MODE edge (>= -2.0 dB) | -1.13 dB | -1.37 dB, ss_hot | -1.13 dB | -1.38 dB, ff_hot |
-| route RX, level at RX after a MODE edge (>= -2.5 dB) | -1.54 dB | -1.92 dB, ss_hot | -1.56 dB | -1.95 dB, ss_hot |
-| drawn core or pair alone, TX loss (<= 2.0 dB) | 1.16 dB | 1.43 dB, ss_hot | 1.18 dB | 1.44 dB, ss_hot |
-| model against transistors, 4 GHz (<= 0.3 dB) | 0.0024 dB | 0.0037 dB, ff_hot | 0.014 dB | 0.017 dB, ff_hot |
-| stretch: P1dB (>= 16 dBm) | 22.81 dBm | 21.42 dBm, ss_hot | 25.72 dBm | 24.25 dBm, ss_hot |
-| stretch: switching time to 90 % (<= 20 ns) | 8.9 ns | 14.1 ns, ss_cold | 10.4 ns | 16.6 ns, ss_cold |
-| project: TX-to-RX isolation, RX mode (>= 25 dB) | 26.9 dB | 25.1 dB, ss_hot | 26.9 dB | 25.1 dB, ss_hot |
-| project: ANT reflection, RX mode (<= -9 dB) | -10.2 dB | -9.9 dB, ss_hot | -10.1 dB | -9.9 dB, ss_hot |
+| route TX, level at ANT after a MODE edge (>= -2.0 dB) | -1.33 dB | -1.60 dB, ss_hot | -1.33 dB | -1.60 dB, ss_hot |
+| route RX, level at RX after a MODE edge (>= -2.5 dB) | -1.82 dB | -2.25 dB, ss_hot | -1.84 dB | -2.26 dB, ss_hot |
+| drawn core or pair alone, TX loss (<= 2.0 dB) | 1.36 dB | 1.66 dB, ss_hot | 1.38 dB | 1.68 dB, ss_hot |
+| model against transistors, 4 GHz (<= 0.3 dB) | 0.0029 dB | 0.0040 dB, ff_hot | 0.015 dB | 0.017 dB, ff_hot |
+| stretch: P1dB (>= 16 dBm) | 22.39 dBm | 20.24 dBm, ss_hot | 25.18 dBm | 22.94 dBm, ss_hot |
+| stretch: switching time to 90 % (<= 20 ns) | 9.1 ns | 14.4 ns, ss_cold | 10.7 ns | 17.0 ns, ss_cold |
+| project: TX-to-RX isolation, RX mode (>= 25 dB) | 28.3 dB | 26.9 dB, ss_hot | 28.3 dB | 26.9 dB, ss_hot |
+| project: ANT reflection, RX mode (<= -9 dB) | -10.1 dB | -9.6 dB, ss_hot | -10.1 dB | -9.7 dB, ss_hot |
 | project: EN open, decode outputs off the isolate state (0 of 12) | 0 | 0, every corner | 0 | 0, every corner |
 | project: EN pull-down's current with EN high, tt (<= 2 uA) | 0.54 to 1.48 uA | 1.48 uA, 1.98 V, -40 C | 0.54 to 1.48 uA | 1.48 uA, 1.98 V, -40 C |
-| project: isolate mode, TX-to-ANT isolation (>= 15 dB) | 20.5 dB | 18.3 dB, ss_hot | 20.5 dB | 18.3 dB, ss_hot |
-| project: isolate mode, ANT-to-RX isolation (>= 20 dB) | 26.3 dB | 24.1 dB, ss_hot | 26.3 dB | 24.1 dB, ss_hot |
-| project: isolate mode, TX-to-RX isolation (>= 40 dB) | 51.7 dB | 47.2 dB, ss_hot | 51.6 dB | 47.2 dB, ss_hot |
-| project: isolate mode, TX and RX reflection (<= -6 and -5 dB) | -9.4 and -7.3 dB | the same, tt | -9.4 and -7.3 dB | the same, tt |
-| project: isolate mode, ANT reflection (>= -1 dB) | -0.54 dB | -0.58 dB, ff_hot | -0.55 dB | -0.59 dB, ff_hot |
+| project: isolate mode, TX-to-ANT isolation (>= 15 dB) | 21.4 dB | 19.6 dB, ss_hot | 21.4 dB | 19.6 dB, ss_hot |
+| project: isolate mode, ANT-to-RX isolation (>= 20 dB) | 28.0 dB | 26.2 dB, ss_hot | 28.0 dB | 26.2 dB, ss_hot |
+| project: isolate mode, TX-to-RX isolation (>= 40 dB) | 54.5 dB | 50.8 dB, ss_hot | 54.4 dB | 50.8 dB, ss_hot |
+| project: isolate mode, TX and RX reflection (<= -6 and -5 dB) | -11.7 and -9.7 dB | -10.8 and -8.8 dB, ff_hot_hv | -11.7 and -9.7 dB | -10.8 and -8.7 dB, ff_hot_hv |
+| project: isolate mode, ANT reflection (>= -1 dB) | -0.50 dB | -0.52 dB, ff_hot | -0.51 dB | -0.53 dB, ff_hot |
 
 The pair's balance, over 30 mismatch samples at tt (project rows, targets 0.2 dB, 2 degrees and
--30 dB): amplitude difference of the halves at most 0.0045 dB (TX path) and 0.0060 dB (RX path),
-phase at most 0.059 and 0.054 degrees, and mode conversion Sdc21 and Scd21 at most -66.9 and
--68.1 dB. In the run of 6d9708c, with the driver and the ladder as schematics, phase read at most
-0.008 and 0.010 degrees and mode conversion -72.7 and -70.6 dB; we have not traced which of the
+-30 dB): amplitude difference of the halves at most 0.0050 dB (TX path) and 0.0046 dB (RX path),
+phase at most 0.082 and 0.075 degrees, and mode conversion Sdc21 and Scd21 at most -64.3 and
+-65.7 dB. The run of a22232b read at most 0.059 and 0.054 degrees and -66.9 and -68.1 dB, and the
+run of 6d9708c 0.008 and 0.010 degrees and -72.7 and -70.6 dB. We have not traced which of the
 samples' draws moved them. The pair's loss reads 0.01 to 0.04 dB above a half's: in differential mode VRF and VDNW
 are virtual grounds, so each half's feeds stand straight across its nodes (doc/layout_diff.md). Its
-P1dB at ss_hot is 2.8 dB above a half's, 0.2 dB short of the ideal 3 dB, as the two halves'
-rectified currents add on the shared VRF. The pair's drawn area is 56,745 um² against the project's
+P1dB at ss_hot is 2.7 dB above a half's, 0.3 dB short of the ideal 3 dB, as the two halves'
+rectified currents add on the shared VRF. The pair's drawn area is 63,776 um² against the project's
 goal of 65,000 um².
 
 P1dB is printed only from a settled pair of 0.25 dB steps that straddle the 1 dB fall. The staircase
@@ -177,25 +199,33 @@ whose twelve DC blocks charge from one ladder). The staircase climbs in steps of
 under it for a half and 0.6 dB for the pair. Each held step starts from a preset bias: VRF is held
 where the slope of its holding current puts its settled value, then let go, and the step is judged
 settled as before (doc/records.md, "The sign-off's cost"). In make test a constant-power run at the
-printed P1dB at tt drops 1.012 dB from small signal for a half (5 us) and 0.996 dB for the pair
-(8 us). At ngspice's tighter reltol of 1e-4 the same holds drop 1.03 to 1.08 dB at every corner, and
-sweeps at 1e-4 read P1dB 0.06 to 0.24 dB lower at tt and ss_hot; doc/p1db_hold.md holds those runs and the datasheet quotes the sweeps at
-1e-4 beside the sign-off's. At 14 dBm the outer off devices' body shares are 0.85 to 0.90 and their
-stack splits 0.50 to 0.52, in a half and in the pair.
+printed P1dB at tt drops 0.991 dB from small signal for a half (5 us) and 0.981 dB for the pair
+(8 us), run at 22.39 and 25.18 dBm with signoff sim on the drawing of 16a74f3. At ngspice's tighter reltol of 1e-4 the same holds dropped 1.03 to 1.08 dB at every corner
+on the drawing of 6d9708c (doc/p1db_hold.md; not rerun on this drawing), and sweeps at 1e-4 on this
+drawing (make p1db-converged) read P1dB 0.15 to 0.21 dB lower at tt and ss_hot; the datasheet quotes
+them beside the sign-off's. At 14 dBm on the drawing of 6d9708c the outer off devices' body shares
+were 0.85 to 0.90 and their stack splits 0.50 to 0.52, in a half and in the pair; on this drawing
+the small-signal splits are 0.57 (M_TH1) and 0.57 (M_RS1) at ss_hot (doc/records.md).
 
-The compression curves (doc/records.md) show where the kit's models stop being valid. Their range for
-nfet_01v8 is 1.95 V across any two terminals and 0.3 V of forward body bias. The outer TX shunt
-device's drain-source peak passes 1.95 V at 20.4 dBm at tt and 19.8 dBm at ss_hot, and the bodies pass
-0.3 V of forward bias from 16 and 15 dBm. The P1dB figures above therefore lie outside that range,
-while at the specification's 14 dBm every device stays inside it (0.81 to 0.85 V across the outer
-shunt device, 0.17 to 0.24 V of forward bias).
+The compression curves (doc/records.md, make records-transistors on the drawing of 16a74f3) show
+where the kit's models stop being valid. Their range for nfet_01v8 is 1.95 V across any two
+terminals and 0.3 V of forward body bias. The outer TX shunt device's drain-source peak passes
+1.95 V at 19.0 dBm at tt and 18.4 dBm at ss_hot, and its body passes 0.3 V of forward bias from
+15 dBm at tt and at 14 dBm at ss_hot (0.32 V). The P1dB figures above therefore lie outside that
+range. At the specification's 14 dBm every device's voltages stay inside it (0.93 to 0.98 V across
+the outer shunt device), but at ss_hot the outer shunt body's forward bias is 0.02 V past the
+model's 0.3 V (0.25 V at tt; 0.24 V at ss_hot on the drawing before this one): the stacks' share
+moved onto their outer devices with the redrawn device, and regrading them is left to a later issue.
 
-Each RF node carries 100 to 136 fF to ground on the extracted core (c_txi_ff, c_anti_ff, c_rxi_ff),
-under the 150 fF budget. The capacitance-only extraction leaves out the RF paths' wiring resistance.
-From the drawn squares (doc/layout.md), metal and vias add 0.19 ohm from txi to anti and 0.28 ohm
-from anti to rxi, worth about 0.02 dB on each loss row. The diffusion contacts, at the tech file's
-185 ohm a licon, add 1.4 and 2.1 ohm that the device model does not carry either. That is about 0.12
-and 0.17 dB, which still leaves both loss rows met.
+Each RF node carries 115 to 148 fF to ground on the extracted core (c_txi_ff, c_anti_ff, c_rxi_ff),
+under the 150 fF budget; rxi is the nearest, at ss_hot in RX mode. The extraction is capacitance
+only, and each switch device's strips are added to it: 2.07 ohm across M_TS and 3.03 ohm across the
+RX stack, of which the licons, at the tech file's 185 ohm a cut, are 1.46 and 2.13 ohm. The kit's
+own rsh·nrd already gives each side of a device about 130 ohm·um through the diffusion the cells
+count, so part of the licons may be counted twice and the loss rows may err high, by up to about
+0.12 dB (TX) and 0.17 dB (RX): the licons' share of what counting the strips added to the old
+drawing (doc/records.md). The rest of each series path, wide stacked metal, adds 0.015 and 0.018 ohm, which
+the netlist leaves out.
 
 Most of the run's CPU time goes to compression: in the run of 6d9708c the 35 p1db sweeps and five
 body_float runs of the switch and the five dp1db sweeps and five dbody_float runs of the pair took
@@ -226,10 +256,12 @@ is the project's and not in the lock.
 The extraction signed off is the project's own. layout/extract.py takes Magic's netlist of the GDS,
 merges each device's fingers into one nf instance and removes the well capacitors, since every deck
 places the kit's well diodes at the drawn wells (benches/wells.inc and the include that the layout
-script writes). Extraction is capacitance only. The RF paths are wide stacked metal, and the layout
-script prints their resistance from the drawn squares (see Results).
+script writes). Extraction is capacitance only. Each switch device's drain and source strips (li,
+licon, mcon, met1 and the strap's via1) are counted from the drawing and added to that device's nrd
+and nrs, over the kit's sheet resistance for them; the rest of each RF path is wide stacked metal,
+whose resistance the layout script prints from the drawn squares (doc/layout.md).
 
-Seven planted faults, each a patch that signoff applies to a copy, show that the checks catch a
+Eight planted faults, each a patch that signoff applies to a copy, show that the checks catch a
 designer's slip:
 
 | fault | slip | caught by |
@@ -238,6 +270,7 @@ designer's slip:
 | tests/faults/ladder_ends_drawn_swapped.patch | the ladder's VDD and VSS ends swapped in the drawing, which puts VRF at 7/9 of the supply | TX loss (il_tx, serwell.toml) and LVS (sw_bias.toml) |
 | tests/faults/replica_mims_swapped.patch | the driver's two replica MIMs drawn at each other's size | LVS (sw_driver.toml) |
 | tests/faults/layout_slip.patch | the resistors' rpm implant left out | LVS (sw_core.toml), while both DRC decks pass |
+| tests/faults/strips_full_met1.patch | M_RS1's anti-side strips keep their met1 along the whole finger, which LVS and DRC pass | layout/extract.py's budget on each device's drawn R_on·C_off, 2.17 against 1.95 (a command of sw_core.toml's faults) |
 | tests/faults/pair_pins_crossed.patch | the pair wired into serwell_diff with the N half's TX and RX pins swapped, which no layout check sees | differential TX loss (il_tx, serwell_diff.toml) |
 | tests/faults/pair_pins_swapped.patch | the mirror copy drawn with its TXN and RXN labels swapped | LVS (sw_core_diff.toml) |
 
@@ -269,15 +302,16 @@ test-model` runs its tests on the cases in tests/cases/.
 | `make sparams` | Touchstone files of the TX, RX and isolate modes at every corner, switch (.s3p) and pair (.s6p), build/sparams/ |
 | `make records` | the model's sweeps (records/model_sweep.csv) and the transistors' compression curves at tt and ss_hot (records/compression_*.csv), outside CI (doc/records.md) |
 | `make datasheet` | doc/datasheet.md and its curves, from the last whole run and the records |
-| `make plot` | doc/sw_core_layout.png, doc/sw_core_diff_layout.png, doc/sw_driver_layout.png and doc/sw_bias_layout.png, with KLayout's Python module ($PYTHON_EXE) |
+| `make plot` | doc/sw_core_layout.png, doc/sw_core_diff_layout.png, doc/sw_driver_layout.png, doc/sw_bias_layout.png and doc/switch_device.png (one switch device close up), with KLayout's Python module ($PYTHON_EXE) |
 
 ## Repository
 
 - `cells/` holds one block a file in hand-written SPICE: the arms sw_tx_series, sw_rx_series,
   sw_tx_shunt, sw_rx_shunt, their parent sw_core, the pair sw_core_diff, sw_driver (with
   sw_driver.v), sw_bias and the top levels serwell and serwell_diff.
-- `layout/` holds sw_core.py and sw_core_diff.py (gdstk), extract.py (the extraction signed off, of
-  either) and plot.py.
+- `layout/` holds sw_core.py (the core and its switch device) and sw_core_diff.py (gdstk),
+  extract.py (the extraction signed off, of either, with each device's strips and drawn R_on·C_off)
+  and plot.py.
 - `model/` holds serwell_model.py, the switch model.
 - `benches/` holds plain ngspice decks: sparam_tx, sparam_rx, core (with sparam.py), p1db and
   body_float (compress_net.inc, compress_sweep.inc), p1db_hold (compress_hold.inc), idd

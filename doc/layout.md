@@ -1,7 +1,8 @@
 # The drawn switch core
 
-sw_core is drawn as one flat cell of 224.10 x 125.10 um, 28,035 um² against the project goal of
-60,000 um². Every figure in this note comes from the runs listed at the end, on 2026-12-24.
+sw_core is drawn as one flat cell of 224.10 x 140.60 um, 31,508 um² against the project goal of
+60,000 um². Every figure in this note comes from the runs listed at the end, on 2026-12-25, of the
+drawing of commit 16a74f3.
 
 ![sw_core](sw_core_layout.png)
 
@@ -14,10 +15,20 @@ the TX and ANT blocks, and the RX stack between the ANT and RX blocks. The two b
 each, bottom plate on VSS) sit at the bottom corners, with the TX shunt stack above the left one and
 M_RH above the right one. The DC nets VRF, VDNW and VSS run as three met2 tracks between the rows.
 
-Each device is a row of 5 um fingers with 0.29 um drain and source strips, li and met1 on every
-strip, and two straps of met2, met3 and met4 over the two halves of the fingers, one for each
-side. The straps leave the device along their whole length, so the RF current crosses the short
-side of the metal. Every device has its own deep n-well, with a p-tap ring on its body net and an
+Each device is a row of 2.5 um fingers with 0.29 um drain and source strips. Every strip carries
+licons and li along its whole length, and met1 with its mcons along the half next to its own strap
+only, so that no two strips of opposite nets face each other in met1. The two straps, met1 to met4
+stacked 0.8 um wide, lie beyond the diffusion at its two ends, 0.4 um from it: strap a below the
+fingers and strap b above the gate bar, which is li over the poly bar and leaves through one mcon
+past the last strip. Neither strap lies over the other net's strips. The p-tap ring and the n-well
+ring enclose the diffusion and the gate bar alone, and the straps lie over the rings, so the p-well
+holds no strap. The straps leave the device
+along their whole length, so the RF current crosses the short side of the metal.
+
+![one switch device, M_RH](switch_device.png)
+
+M_RH (20 fingers) above, with strap a at the bottom, the gate bar and strap b at the top, the met1
+halves alternating along the strips, and its gate, body and well leaving to the left. Every device has its own deep n-well, with a p-tap ring on its body net and an
 n-well ring with an n-tap on its deep n-well net. The ring lies 1.05 um inside the deep n-well
 edge and 0.42 um outside. Each device's gate, body and well leave on met1 to its own gate, body
 and well resistors, drawn right beside it so that those high-impedance nets stay short.
@@ -29,33 +40,80 @@ M_RS2 and M_TH2 on their drains, so the cells give those two devices ad and pd o
 
 | device | fingers | net of the outer strips | p-well area, perimeter (um², um) | deep n-well area, perimeter (um², um) |
 |---|---|---|---|---|
-| M_TS | 36 | anti (source) | 126.77, 49.88 | 183.56, 58.28 |
-| M_RS1 | 56 | rxm (source) | 189.34, 67.48 | 264.60, 75.88 |
-| M_RS2 | 44 | rxm (drain) | 151.80, 56.92 | 215.97, 65.32 |
-| M_TH1 | 20 | txm (source) | 76.72, 35.80 | 118.72, 44.20 |
-| M_TH2 | 12 | txm (drain) | 51.69, 28.76 | 86.30, 37.16 |
-| M_RH | 10 | rxb (source) | 45.43, 27.00 | 78.19, 35.40 |
+| M_TS | 72 | anti (source) | 168.95, 78.40 | 255.68, 86.80 |
+| M_RS1 | 112 | rxm (source) | 255.72, 113.60 | 379.41, 122.00 |
+| M_RS2 | 88 | rxm (drain) | 203.66, 92.48 | 305.17, 100.88 |
+| M_TH1 | 40 | txm (source) | 99.54, 50.24 | 156.70, 58.64 |
+| M_TH2 | 24 | txm (drain) | 64.83, 36.16 | 107.21, 44.56 |
+| M_RH | 20 | rxb (source) | 56.15, 32.64 | 94.83, 41.04 |
+
+The fingers are half as long as before, so each device is about twice as long; with the straps over
+the rings its p-well is 1.3 times the area of the drawing of be504ee (twice, in the first drawing of
+this finger, cf3b878, whose rings enclosed the straps). The top row was raised by 15.5 um for the RX
+stack's column; the series devices' resistor bars hang below them, and the drain-source bars of
+M_TS and of the RX stack climb on met1 from their lower heads to the plates' edge. The two shunt
+arms reach their DC blocks' plates through risers of met3 and met4 alone, 6 um wide for M_TH1 and
+4 um for M_RH, which keep txi and rxi under 150 fF to ground at every corner (126.7 and 148.3 fF at
+most, from 134.5 and 157.7 fF with full-width met2 to met4 risers in cf3b878).
 
 The 29 res_high_po bars are straight, 0.35 um wide, drawn as the kit's own cell draws them (poly,
 poly.res over the body, rpm, psdm, npc, a 2 um licon slot, li, mcon and met1 at each head).
 
-## Resistance of the RF paths
+## Resistance of the RF paths and of the strips
 
 Extraction is capacitance only, so `layout/sw_core.py` adds up the metal and vias of each RF path
 from its drawn squares and cut counts, with the nominal sheet and cut resistances of Magic's tech
-file (`sky130A/libs.tech/magic/sky130A.tech`, extract style ngspice). Where a strap or a strip
-gathers current along its length it counts a third of its squares (a twenty-fourth for a strip
-collected over half its length). The diffusion contacts are listed apart, at the tech file's
-185 ohm a licon, since the simulations carry the diffusion as the model's own rsh·nrd.
+file (`sky130A/libs.tech/magic/sky130A.tech`, extract style ngspice). Where a strap gathers current
+along its length it counts a third of its squares. Each device's strips count as drawn: the
+channel feeds each strip evenly along its length, two fingers' worth inside and one at an edge; the
+li beyond the met1 carries what the strip gathers there (r·l³/3L² for l of li on a finger of L), the
+met1 what it has gathered up to each point, and the licons (185 ohm each, 7 a strip), mcons (3 a
+strip) and via1 of the strap share the whole current. The strips of one side are in parallel with
+their currents fixed, so they count Σi²/(Σi)² of one strip.
 
-| path | metal (ohm) | vias (ohm) | of which mcon, via1, via2, via3 | licon, apart (ohm) |
+| path | strips (ohm) | of which licon, li, mcon, met1, via1 | metal (ohm) | vias (ohm) |
 |---|---|---|---|---|
-| txi to anti through M_TS | 0.022 | 0.172 | 0.077, 0.081, 0.013, none | 1.43 |
-| anti to rxi through M_RS1 and M_RS2 | 0.035 | 0.245 | 0.114, 0.119, 0.011, none | 2.10 |
-| txi through the TX shunt stack and bypass to VSS | 0.214 | 0.780 | 0.358, 0.375, 0.026, 0.020 | 6.61 |
-| rxi through M_RH and its bypass to VSS | 0.247 | 0.599 | 0.262, 0.275, 0.033, 0.028 | 4.85 |
+| txi to anti through M_TS | 2.073 | 1.458, 0.369, 0.171, 0.030, 0.045 | 0.005 | 0.010 |
+| anti to rxi through M_RS1 and M_RS2 | 3.034 | 2.134, 0.540, 0.250, 0.044, 0.066 | 0.009 | 0.009 |
+| txi through the TX shunt stack and bypass to VSS | 9.846 | 6.923, 1.750, 0.812, 0.142, 0.218 | 0.265 | 0.089 |
+| rxi through M_RH and its bypass to VSS | 7.328 | 5.154, 1.303, 0.605, 0.106, 0.161 | 0.352 | 0.108 |
 
-Against M_TS's 10 ohm of on-resistance at ss_hot, the 0.19 ohm of its path is about 2 %.
+layout/extract.py adds each device's strips to that device in the netlist signed off (see below),
+so every loss, isolation and reflection row sees them. The wiring outside the devices, under
+0.5 ohm on each path, is left out of the netlist; against M_TS's 10.9 ohm of on-resistance at
+ss_hot its 0.015 ohm is 0.1 %.
+
+## The drawn R_on·C_off
+
+For each switch device, layout/extract.py reads the wiring capacitance between its drain and source
+nets back from Magic's netlist and prints (R_on + strips)·(C_off + wiring) against the device's own
+R_on·C_off at ss_hot (1957.5 ohm·um and 0.1690 fF/um, benches/device.sp with four fingers of
+2.5 um). It stops if any device is over 1.95; the planted fault below is caught that way.
+
+| device | W (um) | wiring (fF) | C_off (fF) | strips (ohm) | R_on (ohm) | ratio |
+|---|---|---|---|---|---|---|
+| M_TS | 180 | 17.1 | 30.4 | 2.07 | 10.88 | 1.86 |
+| M_RS1 | 280 | 26.6 | 47.3 | 1.34 | 6.99 | 1.86 |
+| M_RS2 | 220 | 20.9 | 37.2 | 1.70 | 8.90 | 1.86 |
+| M_TH1 | 100 | 9.5 | 16.9 | 3.71 | 19.57 | 1.86 |
+| M_TH2 | 60 | 5.9 | 10.1 | 6.13 | 32.62 | 1.88 |
+| M_RH | 50 | 4.8 | 8.4 | 7.33 | 39.15 | 1.85 |
+
+The drawing before this one (commit be504ee: 5 um fingers, met1 along every strip, straps over the
+fingers) read, against its own device at 5 um fingers:
+
+| device | wiring (fF) | strips (ohm) | ratio |
+|---|---|---|---|
+| M_TS | 40.5 | 1.62 | 2.57 |
+| M_RS1 | 62.7 | 1.05 | 2.57 |
+| M_RS2 | 49.3 | 1.33 | 2.57 |
+| M_TH1 | 22.5 | 2.88 | 2.57 |
+| M_TH2 | 13.8 | 4.72 | 2.59 |
+| M_RH | 11.4 | 5.62 | 2.58 |
+
+The budget of 1.5 is not met. Of what remains, the li of neighbouring strips gives 0.062 fF per um
+of each finger, about 0.37 of C_off, and the licons 0.14 of R_on; three more drawings, recorded in
+doc/records.md ("The drawn switch device's R_on·C_off"), came no lower than 1.84.
 
 ## Wells
 
@@ -73,12 +131,12 @@ removed, so they also hold the little metal of each deep n-well's wire to its re
 
 | device | p-well, Magic (fF) | p-well, kit at 1.8 V (fF) | deep n-well, Magic (fF) | deep n-well, kit at 1.8 V (fF) |
 |---|---|---|---|---|
-| M_TS | 17.45 | 43.34 | 27.09 | 42.33 |
-| M_RS1 | 25.65 | 62.86 | 38.10 | 56.08 |
-| M_RS2 | 20.77 | 51.15 | 31.58 | 47.83 |
-| M_TH1 | 10.89 | 27.72 | 18.13 | 31.34 |
-| M_TH2 | 7.64 | 19.90 | 13.88 | 25.84 |
-| M_RH | 6.79 | 17.95 | 12.72 | 24.46 |
+| M_TS | 23.70 | 60.92 | 38.03 | 62.39 |
+| M_RS1 | 35.50 | 90.86 | 55.71 | 88.44 |
+| M_RS2 | 28.52 | 72.90 | 45.40 | 72.81 |
+| M_TH1 | 14.27 | 36.97 | 23.89 | 41.54 |
+| M_TH2 | 9.61 | 24.99 | 17.15 | 31.12 |
+| M_RH | 8.37 | 21.99 | 15.13 | 28.52 |
 
 The kit's values come from an ngspice AC run at 1 MHz of the generated include at tt, each deep
 n-well driven at 1.8 V with an AC source and each body held at 0 V.
@@ -113,14 +171,16 @@ summed over the fingers' drains and sources, and it stops if a device's fingers 
 schematic's nf. Magic's perimeters take in the gate edge, as the kit's nfet_01v8 (permod = 1) takes
 them, and as the cells now give them (see doc/failures/06_gate_edge_perimeter.md). The nrd and nrs
 follow the cells' rule, the strip length over the whole width, with the strip length read back from
-the merged area and perimeter. It then removes the twelve well capacitors and keeps every other one,
-2075.3 fF of Magic's 2306.0 fF (make layout in the CI run of commit b460225). The file's first
-line names the GDS it came from, with that file's checksum.
+the merged area and perimeter, and each adds its side's strips: their ohms over the kit's sheet
+resistance for nfet_01v8, which the continuous models set to swx_nrds = 89.1·nf/w + 443.5 ohm/sq
+(479 ohm/sq at 2.5 um fingers) and which extract.py reads from
+`combined/continuous/models_fet.spice`. The side with more strip area is the outer set. It then
+removes the twelve well capacitors and keeps every other one, 2052.4 fF of Magic's 2367.7 fF (make
+layout in the CI run of commit 16a74f3). The file's first line names the GDS it came from, with
+that file's checksum.
 
-Magic's netlist also shows the wiring across each device. There are 40.5 fF across M_TS, 62.7 and
-49.3 fF across M_RS1 and M_RS2, 22.5 and 13.8 fF across M_TH1 and M_TH2, and 11.4 fF across M_RH,
-most of it between the strips themselves (a trial with the straps 1.3 um apart instead of 0.3 um
-took off only 8 %). Each DC block's bottom plate adds 62 to 68 fF from its RF node to VSS.
+The wiring across each device is in the table above. Each RF node has 64 to 72 fF to VSS, most of
+it its DC block's bottom plate.
 
 ## Sign-off
 
@@ -128,38 +188,46 @@ took off only 8 %). Each DC block's bottom plate adds 62 to 68 fF from its RF no
 
 - DRC is clean in the kit's KLayout deck and in Magic's full rules.
 - LVS matched 40 devices and 10 ports (parallel MIM units merged).
-- pex ran on the project's extraction with 2075 fF of wiring.
+- pex ran on the project's extraction with 2052 fF of wiring.
 - The core row is met at all five corners, and the area goal is met.
 
-On the schematic the same bench reads 0.25 to 0.30 dB less. The extracted column is the
-whole sign-off on a clean clone of commit b460225; the schematic column is `signoff sim
-signoff/sw_core.toml core --schematic` on the same circuit, both on 2026-12-24.
+On the schematic the same bench reads 0.41 to 0.45 dB less; the strips, which the schematic does
+not carry, are most of the difference. The extracted column is the whole sign-off on a clean clone
+of commit 16a74f3; the schematic column is `signoff sim signoff/sw_core.toml core --schematic` on
+the same circuit, both on 2026-12-25. The extracted column of be504ee, before the strips were
+counted, read 1.157 to 1.427 dB.
 
 | corner | core.il_tx_db, extracted (dB) | the schematic (dB) |
 |---|---|---|
-| tt | 1.157 | 0.887 |
-| ss_cold | 1.236 | 0.949 |
-| ss_hot | 1.427 | 1.129 |
-| ff_hot | 1.401 | 1.139 |
-| ff_hot_hv | 1.213 | 0.961 |
+| tt | 1.358 | 0.923 |
+| ss_cold | 1.435 | 0.990 |
+| ss_hot | 1.660 | 1.214 |
+| ff_hot | 1.481 | 1.062 |
+| ff_hot_hv | 1.313 | 0.899 |
 
 The planted fault `tests/faults/layout_slip.patch` leaves the rpm implant out of every resistor.
 Applied to a copy, with the GDS rebuilt, both DRC decks still passed and LVS failed with
 29 res_generic_po in the layout against 29 res_high_po in the schematic. The clean copy passed.
+
+The planted fault `tests/faults/strips_full_met1.patch` leaves the met1 of M_RS1's anti-side strips
+along the whole finger. LVS and DRC pass; the wiring across M_RS1 reads 39.0 fF instead of 26.6 and
+its drawn ratio 2.17, and layout/extract.py stops over its budget of 1.95, which the faults check
+(a command run in the copy) reads as the catch.
 
 ## Scripts and runs
 
 `layout/sw_core.py` draws the core with gdstk and writes `build/layout/sw_core.gds` and the wells
 include. `layout/extract.py` turns Magic's netlist of that GDS into the netlist that signoff
 simulates, `build/layout/sw_core_extracted.spice`. `layout/plot.py` makes the picture above. These
-runs, on 2026-12-24, gave the figures in this note.
+runs, on 2026-12-25, gave the figures in this note.
 
 | command | gives |
 |---|---|
-| `python3 layout/sw_core.py` | the GDS, the wells include, the path resistances and the area |
-| `python3 layout/extract.py` | the signed-off netlist and the removed well capacitors |
+| `python3 layout/sw_core.py` | the GDS, the wells include, the strips file, the path and strip resistances and the area |
+| `python3 layout/extract.py` | the signed-off netlist, the removed well capacitors and each device's drawn R_on·C_off |
+| `signoff sim signoff/serwell.toml device --corner ss_hot --samples 0` | the device's own R_on·W and C_off |
 | `signoff run signoff/sw_core.toml` | SIGNOFF PASS and the extracted core row |
 | `signoff sim signoff/sw_core.toml core --corner C --schematic`, each corner | the schematic column |
 | `ngspice -b` on the deck above | the kit's well capacitances |
 | `patch -p1 < tests/faults/layout_slip.patch`, `python3 layout/sw_core.py`, `signoff run signoff/sw_core.toml --only drc,lvs`, in a copy | the fault's DRC pass and LVS failure |
-| `$PYTHON_EXE layout/plot.py` | doc/sw_core_layout.png |
+| `make plot` | doc/sw_core_layout.png and doc/switch_device.png |

@@ -183,3 +183,11 @@ added, by hand outside the sign-off on the deck that signoff had written, was st
 attempt on the timestep failure; it had gone past 36 minutes of CPU without finishing when the
 machine it ran on was shut down, and it has not been run again, since the operating point, not the
 integrator, was the cause.
+
+## On the redrawn switch device
+
+`make p1db-converged` ran again on the drawing of commit 16a74f3 (2.5 um fingers, strips counted;
+2026-12-25). Its sweeps at reltol 1e-4 read 22.22 and 20.03 dBm for a half at tt and ss_hot, and
+25.03 and 22.78 dBm for the pair: 0.15 to 0.21 dB under the figures of the whole run of 16a74f3. The
+holds at reltol 1e-4 (make hold-converged) were not rerun on this drawing; make test's hold at tt
+runs at each configuration's new P1dB (HOLD_TT and DHOLD_TT in the Makefile).

@@ -87,53 +87,44 @@ can read up to 1.2 % low on a 4 GHz sine, so the rating power may be up to about
 
 ### Runs
 
-Both curves were made on 2026-12-24 with
-`signoff sim signoff/serwell.toml compress_curve --corner tt,ss_hot --samples 0 -j 2`, first on the
-circuit of commit b460225 and again (make records-transistors) on that of commit 1d3daca, whose
-driver has output inverters twice as wide. The committed records are the second run's. The table of
-simulated and CPU time is the first run's.
+Both curves were made on 2026-12-25 with `make records-transistors` (`signoff sim
+signoff/serwell.toml compress_curve --corner tt,ss_hot --samples 0 -j 2`) on the drawing of commit
+16a74f3, with the redrawn switch device and its strips counted. The curves of the drawing before it
+(commit 1d3daca, 2026-12-24) are quoted where they differ.
 
-| corner | simulated | ngspice CPU time | held steps settled | most extensions |
-|---|---|---|---|---|
-| tt | 42.77 us | 1378 s | 20 of 20 | 6, at 19 dBm |
-| ss_hot | 40.27 us | 1300 s | 20 of 20 | 4, at 17 and 19.5 dBm |
+| corner | simulated | ngspice CPU time | held steps settled |
+|---|---|---|---|
+| tt | 44.27 us | 1358 s | all |
+| ss_hot | 40.77 us | 1230 s | all |
 
 ### Results
 
-| corner | P1dB from the curve | p1db.p1db_dbm of the sign-off run | rating power | set by | last step within the rating |
+| corner | P1dB from the curve | p1db_stretch of the sign-off run | rating power | set by | last step within the rating |
 |---|---|---|---|---|---|
-| tt | 22.85 dBm | 22.839 dBm | 20.45 dBm | \|Vds\| of th1 | 20.0 dBm, 1.80 V |
-| ss_hot | 21.41 dBm | 21.407 dBm | 19.85 dBm | \|Vds\| of th1 | 19.5 dBm, 1.84 V |
+| tt | 22.38 dBm | 22.386 dBm | 19.01 dBm | \|Vds\| of th1 | 19.0 dBm, 1.95 V |
+| ss_hot | 20.23 dBm | 20.237 dBm | 18.36 dBm | \|Vds\| of th1 | 18.0 dBm, 1.82 V |
 
-The sign-off figures are those of the whole sign-off on the work tree of commit 1d3daca reported in
-the README. The curve's P1dB agrees with them within 0.01 dB, although the curve climbs in 0.5 dB
-steps and the sign-off sweep in held 0.25 dB steps near the fall. The first run's curves gave 22.49
-and 20.95 dBm, and ratings of 20.42 and 19.76 dBm.
+The sign-off figures are those of the whole run of 16a74f3 reported in the README. The curve's P1dB
+agrees with them within 0.01 dB. On the drawing of 1d3daca the curves gave 22.85 and 21.41 dBm and
+ratings of 20.45 and 19.85 dBm.
 
-The rating is reached 2.4 dB (tt) and 1.6 dB (ss_hot) below P1dB, by the outer TX shunt device th1.
-At P1dB its |Vds| peaks at about 3.0 V at tt and 2.5 V at ss_hot. In the first run's curves further
-devices passed 1.95 V as the power rose:
+The rating is reached 3.4 dB (tt) and 1.9 dB (ss_hot) below P1dB, by the outer TX shunt device th1,
+1.4 and 1.5 dB lower than on the old drawing: th1 now carries 0.57 of txi's swing, against 0.51
+(doc/records.md, "The drawn switch device's R_on·C_off"). At P1dB its |Vds| peaks at about 3.2 V at
+tt and 2.6 V at ss_hot, and its |Vgd| passes 1.95 V from 21 dBm (tt) and 20 dBm (ss_hot). The on TX
+series device ts sets |Vgs|, at 1.5 to 1.7 V, because its gate sits at the supply.
 
-| corner | \|Vds\| of th1 | \|Vgd\| of th1 | \|Vds\| of th2 | \|Vds\| of ts |
-|---|---|---|---|---|
-| tt | 20.5 dBm | 21.5 dBm | 21.5 dBm | 23 dBm |
-| ss_hot | 20 dBm | 21 dBm | 21 dBm | 21.5 dBm |
+At the specification's 14 dBm th1 peaks at 0.93 V (tt) and 0.98 V (ss_hot), within the rating. Its
+body, b_th1, rises above its drain or source by 0.25 V at tt and by 0.32 V at ss_hot: at ss_hot the
+body is 0.02 V past the model's 0.3 V at 14 dBm itself, where the old drawing had 0.24 V; at tt it
+passes 0.3 V from 15 dBm. So at ss_hot the 14 dBm operating point lies just outside the range where
+the kit's models are valid for the body junction, which no row judges; regrading the TX shunt stack
+(left to a later issue) is what brings it back. At 24 dBm the largest forward bias is 0.83 V (tt,
+th1) and 0.92 V (ss_hot, ts).
 
-So the switch keeps its gain, as the P1dB row requires, well above the power at which its devices
-leave the range where the kit's models are valid. At the specification's 14 dBm th1 peaks at 0.81 V
-(tt) and 0.85 V (ss_hot). The on TX series device ts sets |Vgs| up to 22.5 dBm, at 1.3 to 1.65 V,
-because its gate sits at the supply.
-
-The bodies do forward-bias. The outer shunt body b_th1 rises above its drain or source by 0.17 V
-(tt) and 0.24 V (ss_hot) at 14 dBm, and by more than the model's 0.3 V from 16 dBm (tt) and 15 dBm
-(ss_hot). At 24 dBm the largest forward bias is 0.83 V (tt, th1) and 0.87 V (ss_hot, ts).
-
-In the first run's curve at tt the gain rose by about 0.04 dB at 18.5 dBm before it fell, on a
-settled step. It was not looked into further.
-
-signoff voided the first run of the deck. The deck passed sample indices through strings, which keep
-six digits, and past about a million samples the rounded index overran the vector. The deck now keeps
-them as vectors, and a case of 1.29 million samples runs with no warning.
+signoff voided the first run of the deck, on 2026-12-24. The deck passed sample indices through
+strings, which keep six digits, and past about a million samples the rounded index overran the
+vector. The deck now keeps them as vectors, and a case of 1.29 million samples runs with no warning.
 
 ## Model records
 
@@ -375,3 +366,180 @@ worst values moved more than their tt figures would suggest (phase 0.008 to 0.05
 conversion -72.7 to -66.9 dB, against targets of 2 degrees and -30 dB); we have not traced which
 samples' draws moved them. The CPU time rose from 148.5 to 179.2 minutes against the run of 2375bee; we have not
 broken the rise down by bench.
+
+## The drawn switch device's R_on·C_off
+
+Two whole runs sign off the redrawn switch device: fingers of 2.5 um, li along each strip, met1 over
+the half of each strip next to its own strap, and the two straps stacked met1 to met4 beyond the
+diffusion at opposite ends (the gate bar between the diffusion and strap b). The run of cf3b878
+(`.ci/run` on a clean clone, empty HOME, 2026-12-25 07:50, 25 min 51 s and 163.2 CPU-minutes on
+8 cores) has the device's rings round the straps too; the run of 16a74f3 (08:37, 26 min 10 s and
+159.2 CPU-minutes) has them round the diffusion and the gate bar alone, the straps over them, and
+the shunt arms' risers to their DC blocks in met3 and met4 only, 6 and 4 um wide. In both all six
+configurations ended SIGNOFF PASS and all eight faults were caught. layout/extract.py now adds each device's strips (li,
+licon, mcon, met1 and via1, from the drawn lengths and cut counts) to its nrd and nrs, over the
+kit's sheet resistance for them (swx_nrds = 89.1·nf/w + 443.5 ohm/sq in the continuous models), and
+prints each device's drawn R_on·C_off against its own.
+
+### The strips counted on the old drawing
+
+First, the drawing of be504ee (5 um fingers, full-length met1) with its strips counted: 14 licons,
+13 mcons and 6 via1 a strip, 14.8 ohm a strip, 1.6 ohm across M_TS and 1.05 and 1.33 ohm across
+M_RS1 and M_RS2. `signoff sim` of the core and of the whole switch's S-parameter benches at ss_hot,
+in a worktree of be504ee, on its extracted netlist and on a copy with those ohms added to nrd and
+nrs (over 461.32 ohm/sq at 5 um fingers):
+
+| row (ss_hot) | be504ee | be504ee, strips counted | cf3b878 | 16a74f3 |
+|---|---|---|---|---|
+| core.il_tx_db | 1.427 | 1.559 | 1.679 | 1.660 |
+| il_tx | 1.438 | 1.571 | 1.690 | 1.671 |
+| iso_tx | 30.30 | 29.77 | 33.05 | 32.76 |
+| rl_ant | -11.01 | -10.97 | -10.64 | -10.78 |
+| il_rx | 1.994 | 2.183 | 2.350 | 2.321 |
+| iso_rx | 25.10 | 24.71 | 27.06 | 26.88 |
+| rl_ant_rx | -9.926 | -9.854 | -9.511 | -9.644 |
+| isolate_tx_ant | 18.32 | 17.74 | 19.79 | 19.63 |
+| isolate_ant_rx | 24.07 | 23.41 | 26.43 | 26.15 |
+| isolate_tx_rx | 47.22 | 45.98 | 51.24 | 50.78 |
+
+With its strips counted the old drawing missed the RX-mode isolation row (24.71 dB against 25).
+Most of what the strips add is the licons, at the tech file's 185 ohm a cut: 1.46 of M_TS's 2.07 ohm
+in the new drawing. The kit's own rsh·nrd already gives each side of a device about 130 ohm·um
+through the 0.29 um of diffusion the cells count, so part of the licons' share may be counted twice,
+and the loss rows may err on the high side by up to that part: about 0.12 dB on TX loss and 0.17 dB
+on RX loss, the licons' share of what the strips added here.
+
+### The device's own figures against its finger
+
+`benches/device.sp` now draws four fingers of 2.5 um. Run at the sign-off's ss_hot (its run.sp,
+with ngspice in the hsa mode that the sign-off uses), with wd = 10 um and the finger set by nf:
+
+| finger (um) | nf | R_on·W (ohm·um) | C_off (fF/um) | product (ohm·fF) |
+|---|---|---|---|---|
+| 5.0 | 2 | 1830.5 | 0.1848 | 338.3 |
+| 3.33 | 3 | 1903.0 | 0.1743 | 331.7 |
+| 2.5 | 4 | 1957.5 | 0.1690 | 330.8 |
+| 2.0 | 5 | 1992.1 | 0.1659 | 330.5 |
+| 1.67 | 6 | 2027.9 | 0.1639 | 332.4 |
+
+The device's own figure of merit hardly moves with the finger, but at the same width its R_on rises
+by 6.9 % from 5 to 2.5 um. That, with the strips now counted, is why both losses rose.
+
+### Attempts at the budget of 1.5
+
+Each attempt is one device drawn alone by switch_device() (W 100 um, with the rings of cf3b878),
+extracted by Magic as the core is, its strips from the same rule, against the device's own at
+2.5 um fingers:
+
+| attempt | wiring (fF, of C_off) | strips (of R_on) | ratio |
+|---|---|---|---|
+| 1, as built: 2.5 um, met1 on half, straps 0.4 um beyond | 9.50 (0.56) | 3.71 ohm (0.19) | 1.86 |
+| 2, straps 0.8 um beyond the diffusion and the gate bar | 9.19 (0.54) | 3.73 ohm (0.19) | 1.84 |
+| 3a, fingers of 2.0 um | 9.99 (0.59) | 3.81 ohm (0.19) | 1.90 |
+| 3b, fingers of 3.125 um | 9.13 (0.54) | 4.37 ohm (0.22) | 1.89 |
+| 3c, met1 on 0.4 of each strip | 9.22 (0.55) | 4.37 ohm (0.22) | 1.89 |
+
+Without the licons the same five read 1.63 to 1.69. The budget of 1.5 is out of reach with this
+kit's contacts: the li of two strips of opposite nets, 0.27 um apart along every finger, gives
+0.062 fF/um of each finger by Magic's sidewall rule (25.5 aF/um over the gap plus 0.14 um), about
+0.37 of the device's own C_off before any met1 or strap, and the licons alone add 0.14 of R_on. The
+best attempt, 2, gains 0.02 for 0.8 um more height on each device, which the RX stack's column has no
+room for; the core keeps attempt 1. Moving the rings inside the straps (16a74f3) changed the
+wiring by 0.1 fF at most. In the core as drawn (layout/extract.py in make layout):
+
+| device | wiring, be504ee (fF) | strips, be504ee (ohm) | ratio, be504ee | wiring, 16a74f3 (fF) | strips, 16a74f3 (ohm) | ratio, 16a74f3 |
+|---|---|---|---|---|---|---|
+| M_TS | 40.5 | 1.62 | 2.57 | 17.1 | 2.07 | 1.86 |
+| M_RS1 | 62.7 | 1.05 | 2.57 | 26.6 | 1.34 | 1.86 |
+| M_RS2 | 49.3 | 1.33 | 2.57 | 20.9 | 1.70 | 1.86 |
+| M_TH1 | 22.5 | 2.88 | 2.57 | 9.5 | 3.71 | 1.86 |
+| M_TH2 | 13.8 | 4.72 | 2.59 | 5.9 | 6.13 | 1.88 |
+| M_RH | 11.4 | 5.62 | 2.58 | 4.8 | 7.33 | 1.85 |
+
+The be504ee ratios are against that drawing's own device at 5 um fingers (1830.5 ohm·um,
+0.1848 fF/um). In absolute terms M_TS's drawn figure of merit went from 870 to 616 ohm·fF.
+
+### The rows, and what the redraw cost
+
+Each row's worst value in the whole runs of a22232b, cf3b878 and 16a74f3 (the rows that did not move
+are left out: idd, en_pull_down, decode, pins_open, their counts, and the tt copies of the route
+rows):
+
+| row, switch | a22232b | cf3b878 | 16a74f3 |
+|---|---|---|---|
+| il_tx | 1.438 (ss_hot) | 1.69 (ss_hot) | 1.671 (ss_hot) |
+| il_rx | 1.994 (ss_hot) | 2.35 (ss_hot) | 2.321 (ss_hot) |
+| iso_tx | 30.3 (ss_hot) | 33.05 (ss_hot) | 32.76 (ss_hot) |
+| rl_ant | -11.01 (ss_hot) | -10.64 (ss_hot) | -10.78 (ss_hot) |
+| p1db | 22.8 (tt sample 30) | 21.98 (tt sample 4) | 22.36 (tt sample 23) |
+| p1db_body_float | 8.653 (tt) | 7.647 (ss_cold) | 8.013 (ss_cold) |
+| route_tx | -1.374 (ss_hot) | -1.613 (ss_hot) | -1.599 (ss_hot) |
+| route_rx | -1.923 (ss_hot) | -2.267 (ss_hot) | -2.245 (ss_hot) |
+| model_il | 0.0037 (ff_hot) | 0.004 (ff_hot) | 0.004 (ff_hot) |
+| p1db_stretch | 21.42 (ss_hot) | 19.86 (ss_hot) | 20.24 (ss_hot) |
+| t_switch | 14.07 (ss_cold) | 14.43 (ss_cold) | 14.44 (ss_cold) |
+| iso_rx | 25.1 (ss_hot) | 27.06 (ss_hot) | 26.88 (ss_hot) |
+| rl_ant_rx | -9.926 (ss_hot) | -9.511 (ss_hot) | -9.644 (ss_hot) |
+| isolate_tx_ant | 18.32 (ss_hot) | 19.79 (ss_hot) | 19.63 (ss_hot) |
+| isolate_ant_rx | 24.07 (ss_hot) | 26.43 (ss_hot) | 26.15 (ss_hot) |
+| isolate_tx_rx | 47.22 (ss_hot) | 51.24 (ss_hot) | 50.78 (ss_hot) |
+| isolate_s_tx | -9.355 (tt) | -10.77 (ff_hot_hv) | -10.82 (ff_hot_hv) |
+| isolate_s_ant | -0.5784 (ff_hot) | -0.5158 (ff_hot) | -0.5198 (ff_hot) |
+| isolate_s_rx | -7.294 (tt) | -8.715 (ff_hot_hv) | -8.754 (ff_hot_hv) |
+
+| row, pair | a22232b | cf3b878 | 16a74f3 |
+|---|---|---|---|
+| il_tx | 1.443 (ss_hot) | 1.695 (ss_hot) | 1.676 (ss_hot) |
+| il_rx | 2.018 (ss_hot) | 2.385 (ss_hot) | 2.343 (ss_hot) |
+| iso_tx | 30.31 (ss_hot) | 33.13 (ss_hot) | 32.82 (ss_hot) |
+| rl_ant | -11.02 (ss_hot) | -10.65 (ss_hot) | -10.78 (ss_hot) |
+| p1db | 24.25 (ss_hot) | 22.52 (ss_hot) | 22.94 (ss_hot) |
+| p1db_body_float | 8.641 (tt) | 7.599 (ss_cold) | 8.085 (ss_cold) |
+| route_tx | -1.38 (ff_hot) | -1.614 (ss_hot) | -1.601 (ss_hot) |
+| route_rx | -1.947 (ss_hot) | -2.293 (ss_hot) | -2.261 (ss_hot) |
+| model_il | 0.0165 (ff_hot) | 0.0185 (ff_hot) | 0.0165 (ff_hot) |
+| t_switch | 16.58 (ss_cold) | 17.05 (ss_cold) | 17.04 (ss_cold) |
+| iso_rx | 25.13 (ss_hot) | 27.09 (ss_hot) | 26.9 (ss_hot) |
+| rl_ant_rx | -9.899 (ss_hot) | -9.458 (ss_hot) | -9.656 (ss_hot) |
+| isolate_tx_ant | 18.32 (ss_hot) | 19.79 (ss_hot) | 19.63 (ss_hot) |
+| isolate_ant_rx | 24.08 (ss_hot) | 26.51 (ss_hot) | 26.22 (ss_hot) |
+| isolate_tx_rx | 47.19 (ss_hot) | 51.22 (ss_hot) | 50.78 (ss_hot) |
+| isolate_s_tx | -9.355 (tt) | -10.77 (ff_hot_hv) | -10.83 (ff_hot_hv) |
+| isolate_s_ant | -0.5893 (ff_hot) | -0.5249 (ff_hot) | -0.5291 (ff_hot) |
+| isolate_s_rx | -7.269 (tt) | -8.652 (ff_hot_hv) | -8.736 (ff_hot_hv) |
+| balance_amp_tx | 0.0045 (tt sample 8) | 0.005 (tt sample 14) | 0.005 (tt sample 14) |
+| balance_phase_tx | 0.0586 (tt sample 15) | 0.098 (tt sample 17) | 0.0818 (tt sample 12) |
+| balance_sdc_tx | -66.95 (tt sample 15) | -62.6 (tt sample 17) | -64.31 (tt sample 12) |
+| balance_scd_tx | -66.92 (tt sample 15) | -62.58 (tt sample 17) | -64.29 (tt sample 12) |
+| balance_amp_rx | 0.006 (tt sample 8) | 0.0046 (tt sample 29) | 0.0046 (tt sample 29) |
+| balance_phase_rx | 0.0535 (tt sample 29) | 0.0091 (tt sample 3) | 0.0747 (tt sample 1) |
+| balance_sdc_rx | -68.23 (tt sample 29) | -73.3 (tt sample 29) | -65.65 (tt sample 1) |
+| balance_scd_rx | -68.12 (tt sample 29) | -73.26 (tt sample 29) | -65.56 (tt sample 1) |
+
+Every row of the specification is still met. Against the expectations set for the redraw, on the
+extracted core and pair at the worst corner, in the run of 16a74f3: TX-mode isolation 32.76 and 32.82 dB (expected
+at least 34), RX-mode isolation 26.88 and 26.90 dB (28), ANT reflection -10.78 dB in TX mode (met, at
+most -10.5) and -9.64 and -9.66 dB in RX mode (not met), and both losses worse than at 2682a5e, by
+0.23 dB (TX) and 0.33 dB (RX) at ss_hot. Of the loss, about half is the strips now counted and half
+the 2.5 um finger's higher R_on·W. The RX-mode ANT reflection follows the RX path's resistance.
+
+In cf3b878 P1dB fell by 0.8 dB at tt and 1.6 dB at ss_hot (switch), and the margin over the shorted
+netlist by 1.0 dB. The stacks' off-state share had moved onto the outer devices: from the core
+bench's AC run at ss_hot (4 GHz, TX mode), M_TH1 carried 0.582 of txi's swing and M_RS1 0.573 of
+anti's, against 0.509 and 0.512 on the drawing of be504ee (the grading was set for 0.51 to 0.54). The
+wiring across each device, which scaled with its width and so kept the grading, is now less than
+half of it, while each p-well had doubled in area with the device's length (M_TS 126.8 to 251.2 um²,
+the kit's p-well capacitance 43 to 82 fF). Two trials followed:
+- M_RS1 and M_RS2 turned so that their gate bars face anti and rxi instead of rxm: the gates'
+  coupling to rxm fell from 21.7 to 12.1 fF and M_RS1's share moved only from 0.573 to 0.572. Not
+  kept.
+- The rings drawn round the diffusion and the gate bar alone, the straps over them (16a74f3): M_TS's
+  p-well 168.9 um² (61 fF in the kit's model), M_TH1's share 0.573 and M_RS1's 0.566 at ss_hot, P1dB
+  back up by 0.4 dB at tt and ss_hot, the losses down by 0.02 to 0.03 dB and the RX-mode reflection
+  by 0.13 dB, and the isolations down by 0.2 to 0.3 dB, since the straps now couple to the body
+  rings. Kept.
+In the same commit the shunt arms' risers, met2 to met4 over the whole device before, became met3 and
+met4 only, 6 um wide (M_TH1) and 4 um (M_RH): rxi's capacitance to ground at ss_hot in RX mode went
+from 157.7 to 148.3 fF, back under the 150 fF budget, and txi's from 134.5 to 126.7 fF. Regrading
+the stacks for the new device is left to a later issue; the RX stack's column is bounded by the
+pair's area goal (63,776 of 65,000 um²).
