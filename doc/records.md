@@ -118,9 +118,9 @@ At the specification's 14 dBm th1 peaks at 0.93 V (tt) and 0.98 V (ss_hot), with
 body, b_th1, rises above its drain or source by 0.25 V at tt and by 0.32 V at ss_hot: at ss_hot the
 body is 0.02 V past the model's 0.3 V at 14 dBm itself, where the old drawing had 0.24 V; at tt it
 passes 0.3 V from 15 dBm. So at ss_hot the 14 dBm operating point lies just outside the range where
-the kit's models are valid for the body junction, which no row judges; regrading the TX shunt stack
-(left to a later issue) is what brings it back. At 24 dBm the largest forward bias is 0.83 V (tt,
-th1) and 0.92 V (ss_hot, ts).
+the kit's models are valid for the body junction, which no row judges. Regrading the TX shunt stack,
+left to a later issue and not tried here, is the remedy expected. At 24 dBm the largest forward
+bias is 0.83 V (tt, th1) and 0.92 V (ss_hot, ts).
 
 signoff voided the first run of the deck, on 2026-12-24. The deck passed sample indices through
 strings, which keep six digits, and past about a million samples the rounded index overran the
