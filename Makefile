@@ -190,7 +190,7 @@ datasheet: setup-datasheet
 		--driver $(DATASHEET_DRIVER) --bias $(DATASHEET_BIAS)
 
 plot: $(GDS) $(GDS_DIFF) $(GDS_DRIVER) $(GDS_BIAS)
-	$(PYTHON_EXE) layout/plot.py build/layout/sw_core.gds doc/sw_core_layout.png 1200 760
+	$(PYTHON_EXE) layout/plot.py $(GDS) doc/sw_core_layout.png 1200 760
 	$(PYTHON_EXE) layout/plot.py $(GDS_DIFF) doc/sw_core_diff_layout.png 1600 510
 	$(PYTHON_EXE) layout/plot.py $(GDS_DRIVER) doc/sw_driver_layout.png 1200 230
 	$(PYTHON_EXE) layout/plot.py $(GDS_BIAS) doc/sw_bias_layout.png 700 340

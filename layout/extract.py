@@ -164,10 +164,10 @@ def main():
             sys.exit(f"extract.py: {name} has {nf} fingers, {STRIPS} {drawn['nf']}")
         outer = d if area[d] > area[s] else s
         ohm = {n: sum(drawn["outer" if n == outer else "inner"].values()) for n in (d, s)}
+        sq = rsh(nf, w)
         merged.append(f"X{name} {d} {g} {s} {b} {NFET} w={w:g} l={lg:g} nf={nf} "
                       f"ad={area[d]:.6g} as={area[s]:.6g} pd={perim[d]:.6g} ps={perim[s]:.6g} "
-                      f"nrd={(strip[d] / w + ohm[d] / rsh(nf, w)):.4g} "
-                      f"nrs={(strip[s] / w + ohm[s] / rsh(nf, w)):.4g}")
+                      f"nrd={(strip[d] / w + ohm[d] / sq):.4g} nrs={(strip[s] / w + ohm[s] / sq):.4g}")
         wiring = sum(float(t[3]) for t in caps if {t[1], t[2]} == {d, s}) * 1e15
         budget.append((name, b[2:], w, wiring, ohm[d] + ohm[s]))
     if fingers:

@@ -282,11 +282,10 @@ def exit_strap(d, strap, side, end, m3_end=None, m4_end=None):
 def riser(d, strap, x0, x1, end, m3_end):
     """met3 and met4 only, from x0 to x1, up from a strap's upper edge to a MIM plate's lower edge:
     met3 on into the plate, met4 stopping at end. Narrower than the strap and clear of met2, so
-    that the RF node carries less capacitance to the substrate; returns the via3 count."""
-    y = strap[3]
+    that the RF node carries less capacitance to the substrate."""
     d.rect("m3", x0, strap[1], x1, m3_end)
     d.rect("m4", x0, strap[1], x1, end)
-    return d.cuts("via3", x0, y + 0.2, x1, end, inset=0.1)
+    d.cuts("via3", x0, strap[3] + 0.2, x1, end, inset=0.1)
 
 
 # RESISTANCE OF THE RF PATHS
@@ -385,9 +384,9 @@ def side_bars(d, rows, x_body, leftward=False):
     return heads
 
 
-def placed(d, x, y, turns, mirror, nf, a_even):
+def placed(d, x, y, turns, mirror, nf, a_even, ohms):
     d.place = (x, y, turns, mirror)
-    device = switch_device(d, nf, a_even, tech_resistance())
+    device = switch_device(d, nf, a_even, ohms)
     d.place = (0.0, 0.0, 0, False)
     return device
 
@@ -409,7 +408,7 @@ def draw(d):
 
     # TX SERIES: M_TS between the TX and ANT blocks, txi on the left, anti on the right
     ox, oy = 65.12, 137.5
-    ts = placed(d, ox, oy, 3, False, 72, False)
+    ts = placed(d, ox, oy, 3, False, 72, False, ohms)
     a, b = ts["a"], ts["b"]
     ea = exit_strap(d, a, "left", cb_tx[2] + 0.3, m3_end=cb_tx[2] - 0.3)
     eb = exit_strap(d, b, "right", cb_ant[0] - 0.3, m3_end=cb_ant[0] + 0.3)
@@ -443,8 +442,8 @@ def draw(d):
     ox1, oy1 = 137.71, 138.5
     xm = ox1 + 11.87
     ox2 = 2 * xm - ox1
-    rs1 = placed(d, ox1, oy1, 3, False, 112, False)
-    rs2 = placed(d, ox2, oy1 - rs1["X"] / 2 + (88 * PITCH + STRIP) / 2, 1, True, 88, False)
+    rs1 = placed(d, ox1, oy1, 3, False, 112, False, ohms)
+    rs2 = placed(d, ox2, oy1 - rs1["X"] / 2 + (88 * PITCH + STRIP) / 2, 1, True, 88, False, ohms)
     a1, b1, a2, b2 = rs1["a"], rs1["b"], rs2["a"], rs2["b"]
     e1 = exit_strap(d, a1, "left", cb_ant[2] + 0.3, m3_end=cb_ant[2] - 0.3)
     e2 = exit_strap(d, a2, "right", cb_rx[0] - 0.3, m3_end=cb_rx[0] + 0.3)
@@ -494,8 +493,8 @@ def draw(d):
         track_drop(d, (h[0] + h[2]) / 2, h[1] + 0.1, net, False)
 
     # TX SHUNT: M_TH1 over M_TH2, mirror images about txm, above the TX bypass
-    th1 = placed(d, 3.5, 51.1, 0, False, 40, True)
-    th2 = placed(d, 3.5 + th1["X"] / 2 - (24 * PITCH + STRIP) / 2, 41.0, 2, True, 24, True)
+    th1 = placed(d, 3.5, 51.1, 0, False, 40, True, ohms)
+    th2 = placed(d, 3.5 + th1["X"] / 2 - (24 * PITCH + STRIP) / 2, 41.0, 2, True, 24, True, ohms)
     a1, b1, a2, b2 = th1["a"], th1["b"], th2["a"], th2["b"]
     cx = (b1[0] + b1[2]) / 2
     riser(d, b1, cx - 3, cx + 3, cb_tx[1] - 0.6, cb_tx[1] + 0.3)
@@ -555,7 +554,7 @@ def draw(d):
     wire(d, "m2", 25.0, 42.75, 25.0, 33.2)
 
     # RX SHUNT: M_RH above the RX bypass
-    rh = placed(d, 222.0, 35.0, 0, True, 20, True)
+    rh = placed(d, 222.0, 35.0, 0, True, 20, True, ohms)
     a, b = rh["a"], rh["b"]
     riser(d, b, b[0], b[0] + 4, cb_rx[1] - 0.6, cb_rx[1] + 0.3)
     e2 = exit_strap(d, a, "down", 32.4, m4_end=top_byp_rx[3] - 0.3)
