@@ -215,7 +215,7 @@ terminals and 0.3 V of forward body bias. The outer TX shunt device's drain-sour
 range. At the specification's 14 dBm every device's voltages stay inside it (0.93 to 0.98 V across
 the outer shunt device), but at ss_hot the outer shunt body's forward bias is 0.02 V past the
 model's 0.3 V (0.25 V at tt; 0.24 V at ss_hot on the drawing before this one): the stacks' share
-moved onto their outer devices with the redrawn device, and regrading them is left to a later issue.
+moved onto their outer devices with the redrawn device, and regrading them is left open.
 
 Each RF node carries 115 to 148 fF to ground on the extracted core (c_txi_ff, c_anti_ff, c_rxi_ff),
 under the 150 fF budget; rxi is the nearest, at ss_hot in RX mode. The extraction is capacitance

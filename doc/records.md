@@ -119,7 +119,7 @@ body, b_th1, rises above its drain or source by 0.25 V at tt and by 0.32 V at ss
 body is 0.02 V past the model's 0.3 V at 14 dBm itself, where the old drawing had 0.24 V; at tt it
 passes 0.3 V from 15 dBm. So at ss_hot the 14 dBm operating point lies just outside the range where
 the kit's models are valid for the body junction, which no row judges. Regrading the TX shunt stack,
-left to a later issue and not tried here, is the remedy expected. At 24 dBm the largest forward
+left open and not tried here, is the remedy expected. At 24 dBm the largest forward
 bias is 0.83 V (tt, th1) and 0.92 V (ss_hot, ts).
 
 signoff voided the first run of the deck, on 2026-12-24. The deck passed sample indices through
@@ -541,5 +541,5 @@ the kit's p-well capacitance 43 to 82 fF). Two trials followed:
 In the same commit the shunt arms' risers, met2 to met4 over the whole device before, became met3 and
 met4 only, 6 um wide (M_TH1) and 4 um (M_RH): rxi's capacitance to ground at ss_hot in RX mode went
 from 157.7 to 148.3 fF, back under the 150 fF budget, and txi's from 134.5 to 126.7 fF. Regrading
-the stacks for the new device is left to a later issue; the RX stack's column is bounded by the
+the stacks for the new device is left open; the RX stack's column is bounded by the
 pair's area goal (63,776 of 65,000 um²).

@@ -13,6 +13,6 @@ sign-off also uses and which moves the device's R_on·W by 5 % at ss_hot.
 
 **Fix.** layout/extract.py reads swx_nrds from the continuous models and adds each side's strip
 ohms over that sheet (nrd = 0.29/w + R_strips/rsh), and it stops if the expression is not found.
-The helper's comparison on the old drawing found the same mistake in its brief, and ran both.
+The comparison runs on the old drawing were briefed with the same mistake; they were made both ways.
 Device figures are now read from the sign-off's own deck (`signoff sim ... device`) or, for a
 sweep, from a copy of its run.sp with `set ngbehavior=hsa`.
