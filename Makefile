@@ -22,8 +22,8 @@ space := $(subst ,, )
 CORNER_LIST := $(subst $(space),$(comma),$(CORNERS))
 RECORDS := build/records
 
-.PHONY: all tt test test-model test-scripts setup layout core core_diff driver bias plot hold hold-converged p1db-converged records \
-	records-model records-transistors sparams datasheet setup-datasheet clean $(BENCHES) $(BENCHES_DIFF)
+.PHONY: all tt tt-runs test test-model test-scripts setup layout core core_diff driver bias plot hold hold-converged p1db-converged records \
+	records-model records-transistors sparams loss-budget datasheet setup-datasheet clean $(BENCHES) $(BENCHES_DIFF)
 
 # P1dB printed by the last whole runs at tt and ss_hot, for the constant-power checks in CI and make hold
 HOLD_TT ?= 22.39
@@ -33,13 +33,20 @@ DHOLD_SS_HOT ?= 22.94
 
 all: tt
 
-tt: $(BENCHES) core $(BENCHES_DIFF) core_diff driver bias
+# Every bench at tt side by side, as many at once as the machine has cores, the longest first; the
+# tables are printed afterwards in the usual order.
+LONGEST := dbody_float dp1db body_float p1db p1db_hold switching dswitching
+
+tt:
+	@$(MAKE) --no-print-directory -j $(CORES) --output-sync=target tt-runs
 	@for b in $(BENCHES); do echo "== $$b (tt)"; cat build/signoff/serwell.sim.$$b/spec/table.md 2>/dev/null || echo "no table"; done
 	@echo "== core (tt)"; cat build/signoff/sw_core.sim.core/spec/table.md 2>/dev/null || echo "no table"
 	@for b in $(BENCHES_DIFF); do echo "== $$b (tt)"; cat build/signoff/serwell_diff.sim.$$b/spec/table.md 2>/dev/null || echo "no table"; done
 	@echo "== core_diff (tt)"; cat build/signoff/sw_core_diff.sim.core_diff/spec/table.md 2>/dev/null || echo "no table"
 	@echo "== driver_edge (tt)"; cat build/signoff/sw_driver.sim.driver_edge/spec/table.md 2>/dev/null || echo "no table"
 	@echo "== ladder (tt)"; cat build/signoff/sw_bias.sim.ladder/spec/table.md 2>/dev/null || echo "no table"
+
+tt-runs: $(LONGEST) $(filter-out $(LONGEST),$(BENCHES) $(BENCHES_DIFF)) core core_diff driver bias
 
 # PREREQUISITES
 setup:
@@ -126,7 +133,7 @@ test-model: setup
 	python3 -m unittest tests.test_model
 
 test-scripts: setup-datasheet
-	python3 -m unittest tests.test_records tests.test_datasheet tests.test_dsparam
+	python3 -m unittest tests.test_records tests.test_datasheet tests.test_dsparam tests.test_loss_budget
 
 # RECORDS OUTSIDE CI
 records: records-model records-transistors
@@ -143,6 +150,21 @@ records-model: layout
 	signoff sim $(SERWELL) model --corner $(CORNER_LIST) -j 3 --out $(RECORDS)/model
 	python3 model/serwell_model.py sweep records/model_sweep.csv \
 		$(foreach c,$(CORNERS),$(RECORDS)/model/spec/model/$(c)/model_params.json)
+
+# Each path's loss at ss_hot term by term, from the model bench's network, checked against the
+# transistors and, with one element made ideal, against the core bench; about 90 s
+LOSS := build/loss-budget
+loss-budget: layout
+	signoff sim $(SERWELL) model --corner ss_hot --out $(LOSS)/model
+	signoff sim $(CORE) core --corner ss_hot --out $(LOSS)/core
+	python3 scripts/loss_budget.py variants $(EXTRACTED) $(LOSS)/variants
+	for v in ts_no_strips dc_short; do \
+	  signoff sim $(CORE) core --corner ss_hot -D extracted=$(LOSS)/variants/$$v.spice --out $(LOSS)/core_$$v || exit 1; \
+	done
+	python3 scripts/loss_budget.py table --model $(LOSS)/model/spec/model/ss_hot \
+		--strips $(LAYOUT)/sw_core_strips.json --extracted $(EXTRACTED) --work $(LOSS)/feed \
+		--core $(LOSS)/core/spec/core/ss_hot --ts-no-strips $(LOSS)/core_ts_no_strips/spec/core/ss_hot \
+		--dc-short $(LOSS)/core_dc_short/spec/core/ss_hot --out doc/loss_budget.md
 
 hold: layout
 	signoff sim $(SERWELL) p1db_hold --corner tt --samples 0 --at pin=$(HOLD_TT)

@@ -214,6 +214,141 @@ along the whole finger. LVS and DRC pass; the wiring across M_RS1 reads 39.0 fF 
 its drawn ratio 2.17, and layout/extract.py stops over its budget of 1.95, which the faults check
 (a command run in the copy) reads as the catch.
 
+## Loss budget at ss_hot
+
+Each path's loss at ss_hot, split term by term on the extracted core, at the two band edges. The
+budget takes the model bench's network (every device, DC block and node load as a resistor in
+parallel with a capacitor, fitted to the extracted switch's admittances at 4 GHz) and splits the
+loss into two parts that add up exactly. The mismatch loss, −10·log(1 − |S11|²) at the driven port,
+is shared among the rows by the part of S11 that each row removes when made ideal, projected on S11
+and scaled to the whole (the rows' own reflections gather 0.83 to 0.84 of it before scaling). The
+rest, the power entering over the power delivered, is shared by the power that each row's elements
+dissipate, from the node voltages with 50 ohm at every port. "Made ideal alone" is the loss that
+making that row ideal and nothing else takes away: an on device or its strips to 0 ohm, an off
+device or a node's load open, a DC block or a bypass shorted, a feed removed. Those do not add up,
+since the rows interact through the reflection: the DC blocks' series reactance and the nodes'
+capacitance reflect in phase.
+
+The strips are split from their device by their drawn ohms (the table under 'Resistance of the RF
+paths and of the strips') over the model's R_on, and each feed from its node by the kit's
+resistance at ss_hot, 5.66 kohm, over the node's fitted resistance. What is left of a node's conductance is the gate, body and well paths of
+its devices, and its capacitance is its DC block's bottom plate, the wells and the wiring. An on
+shunt device's row holds its strips. The terms sum to the model's own loss. Against the
+transistors' S-parameters of the same netlist (the model bench's reference, whose worst points in
+the band, 1.671 and 2.321 dB at 4.8 GHz, are the sparam_tx.il_db and sparam_rx.il_db rows at
+ss_hot) the sums are within 0.011 dB; against the core bench's TX-mode loss of the core alone,
+within 0.021 dB. The script fails when either is over 0.05 dB, or when a check below differs from
+the model by over 0.02 dB.
+
+**TX path, TX to ANT in TX mode, ss_hot** (dB)
+
+| term | 3.1 GHz: dB | of it reflected | made ideal alone | 4.8 GHz: dB | of it reflected | made ideal alone |
+|---|---|---|---|---|---|---|
+| M_TS on, channel | 0.920 | 0.015 | 0.887 | 0.943 | 0.006 | 0.899 |
+| M_TS on, strips | 0.177 | 0.003 | 0.164 | 0.181 | 0.002 | 0.166 |
+| TX shunt stack off (M_TH1, M_TH2, txm, bypass), at txi | 0.025 | 0.014 | 0.032 | 0.035 | 0.024 | 0.049 |
+| RX series stack off (M_RS1, M_RS2, rxm), at anti | 0.039 | 0.022 | 0.090 | 0.055 | 0.039 | 0.141 |
+| M_RH on, carrying the RX stack's current | 0.001 | 0.000 | 0.003 | 0.002 | -0.001 | 0.007 |
+| RX bypass (rxb) | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| txi: feed resistor | 0.050 | -0.004 | 0.040 | 0.049 | -0.004 | 0.039 |
+| txi: gate, body and well paths; bottom plate, routing | 0.108 | 0.064 | 0.132 | 0.158 | 0.114 | 0.196 |
+| anti: feed resistor | 0.031 | -0.003 | 0.040 | 0.030 | -0.003 | 0.039 |
+| anti: gate, body and well paths; bottom plate, routing | 0.074 | 0.039 | 0.151 | 0.104 | 0.069 | 0.224 |
+| rxi: feed resistor | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| rxi: gate, body and well paths; bottom plate, routing | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| pads and top plates at TX, ANT, RX | 0.006 | 0.006 | 0.012 | 0.011 | 0.011 | 0.022 |
+| DC block TX | 0.072 | 0.072 | 0.110 | 0.054 | 0.054 | 0.086 |
+| DC block ANT | 0.050 | 0.050 | 0.115 | 0.034 | 0.034 | 0.091 |
+| DC block RX | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| out of the isolated port (RX) | 0.001 | 0.000 |  | 0.003 | 0.000 |  |
+| **sum of the terms** | 1.553 | |  | 1.661 | | |
+| of which the reflection at the input (mismatch loss) | 0.278 | |  | 0.346 | | |
+| the model's own loss | 1.553 | |  | 1.661 | | |
+| transistors' S-parameters, the same netlist (model bench) | 1.549 | |  | 1.671 | | |
+| difference, sum less transistors | 0.004 | |  | -0.011 | | |
+| core bench, the core alone | 1.532 | |  | 1.660 | | |
+| difference, sum less core bench | 0.021 | |  | 0.001 | | |
+
+Reflection at the input -12.1 dB, -11.2 dB and at the output -11.8 dB, -10.7 dB (3.1 and 4.8 GHz); the rows' own reflections, projected on the whole, gather 0.84, 0.83 of it before they are scaled to it.
+
+Worst point of the transistors' loss in 3.1 to 4.8 GHz: 1.671 dB; the core bench's il_tx_db 1.660 dB.
+
+**RX path, ANT to RX in RX mode, ss_hot** (dB)
+
+| term | 3.1 GHz: dB | of it reflected | made ideal alone | 4.8 GHz: dB | of it reflected | made ideal alone |
+|---|---|---|---|---|---|---|
+| M_RS1 on, channel | 0.579 | 0.018 | 0.536 | 0.592 | 0.011 | 0.544 |
+| M_RS1 on, strips | 0.111 | 0.004 | 0.101 | 0.114 | 0.003 | 0.102 |
+| M_RS2 on, channel | 0.709 | 0.034 | 0.690 | 0.718 | 0.034 | 0.702 |
+| M_RS2 on, strips | 0.136 | 0.007 | 0.129 | 0.138 | 0.007 | 0.131 |
+| rxm, the RX stack's mid node: gate, body and well paths, wiring | 0.083 | 0.027 | 0.121 | 0.107 | 0.052 | 0.173 |
+| M_TS off, at anti | 0.069 | 0.050 | 0.110 | 0.108 | 0.089 | 0.187 |
+| TX shunt stack on (M_TH1, M_TH2, txm), carrying M_TS's current | 0.007 | -0.002 | 0.012 | 0.015 | -0.005 | 0.027 |
+| TX bypass (txb) | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | -0.001 |
+| M_RH off (and its bypass), at rxi | 0.009 | 0.006 | 0.026 | 0.014 | 0.011 | 0.043 |
+| txi: feed resistor | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| txi: gate, body and well paths; bottom plate, routing | 0.000 | 0.000 | -0.001 | 0.000 | 0.000 | -0.002 |
+| anti: feed resistor | 0.055 | -0.005 | 0.041 | 0.054 | -0.006 | 0.039 |
+| anti: gate, body and well paths; bottom plate, routing | 0.140 | 0.077 | 0.166 | 0.206 | 0.144 | 0.254 |
+| rxi: feed resistor | 0.028 | -0.003 | 0.041 | 0.028 | -0.004 | 0.040 |
+| rxi: gate, body and well paths; bottom plate, routing | 0.061 | 0.032 | 0.145 | 0.088 | 0.059 | 0.217 |
+| pads and top plates at TX, ANT, RX | 0.006 | 0.006 | 0.013 | 0.011 | 0.011 | 0.024 |
+| DC block TX | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | -0.001 |
+| DC block ANT | 0.081 | 0.081 | 0.128 | 0.064 | 0.064 | 0.104 |
+| DC block RX | 0.047 | 0.047 | 0.118 | 0.033 | 0.033 | 0.095 |
+| out of the isolated port (TX) | 0.010 | 0.000 |  | 0.024 | 0.000 |  |
+| **sum of the terms** | 2.134 | |  | 2.313 | | |
+| of which the reflection at the input (mismatch loss) | 0.379 | |  | 0.501 | | |
+| the model's own loss | 2.134 | |  | 2.313 | | |
+| transistors' S-parameters, the same netlist (model bench) | 2.125 | |  | 2.321 | | |
+| difference, sum less transistors | 0.008 | |  | -0.008 | | |
+
+Reflection at the input -10.8 dB, -9.6 dB and at the output -11.3 dB, -10.3 dB (3.1 and 4.8 GHz); the rows' own reflections, projected on the whole, gather 0.84, 0.84 of it before they are scaled to it.
+
+Worst point of the transistors' loss in 3.1 to 4.8 GHz: 2.321 dB.
+
+**One element made ideal on the core bench (TX mode, ss_hot)**: the loss it takes away (dB)
+
+| made ideal | 3.1 GHz: model | core bench | 4.8 GHz: model | core bench |
+|---|---|---|---|---|
+| M_TS's strips | 0.164 | 0.162 | 0.166 | 0.165 |
+| the three DC blocks | 0.202 | 0.204 | 0.169 | 0.170 |
+
+**Each device 10 % wider, its R_on and C_off alone scaled**: change of each path's loss (dB)
+
+| wider | TX path 3.1 GHz | RX path 3.1 GHz | TX path 4.8 GHz | RX path 4.8 GHz |
+|---|---|---|---|---|
+| M_TS | -0.092 | +0.013 | -0.093 | +0.022 |
+| M_RS1 | +0.006 | -0.057 | +0.009 | -0.057 |
+| M_RS2 | +0.002 | -0.072 | +0.004 | -0.074 |
+| M_RS1 and M_RS2 | +0.008 | -0.129 | +0.013 | -0.131 |
+| M_TH1 and M_TH2 | +0.002 | +0.000 | +0.004 | -0.001 |
+| M_RH | +0.000 | +0.003 | +0.000 | +0.004 |
+
+In both paths the on series devices carry two thirds of the loss: at 4.8 GHz M_TS takes 1.12 of
+1.66 dB (0.18 dB of it in its strips), and M_RS1 and M_RS2 take 1.56 of 2.31 dB (0.25 dB in
+strips). Most of the rest is loading on the through nodes: their gate, body and well paths, bottom
+plates and wiring (0.26 dB in TX mode; 0.40 dB in RX mode, rxm included), the feeds (0.08 dB a
+path), the DC blocks (0.09 to 0.10 dB) and the off arms (0.09 dB in TX mode, 0.12 dB in RX
+mode). Widening M_RS1 and M_RS2 by 10 % takes 0.13 dB off the RX path, about the 0.12 dB between
+2.321 and 2.2 dB, and adds 0.013 dB to the TX path, more than the 9 mdB between 1.671 and
+1.68 dB. Per dB of RX loss, M_RS2 costs a third of M_RS1's TX loss (+0.004 against −0.074 dB,
+and +0.009 against −0.057 dB), though a change of the stack's grading moves the share of the
+antenna swing that M_RS1 holds. M_TS 10 % wider gives back 0.093 dB of TX loss for 0.022 dB of
+RX loss. The shunt devices move either path by 0.004 dB or less for 10 % of their width. These
+trials scale only each device's R_on and C_off in the model, not its wells and wiring to ground,
+so they understate what the other path pays.
+
+Made by `make loss-budget` on 2026-12-25, in the work tree of commit 9163c3f plus
+scripts/loss_budget.py; the drawing is that of 16a74f3. The target runs `signoff sim
+signoff/serwell.toml model --corner ss_hot`, `signoff sim signoff/sw_core.toml core --corner
+ss_hot` on the extracted core and on two copies of it with one element made ideal (M_TS's nrd and
+nrs back to its diffusion's own squares; 1 uF across each DC block, which leaves the netlist as
+drawn for LVS), one ngspice operating point of a feed resistor at ss_hot, and
+`python3 scripts/loss_budget.py table`. The two rows were read with `signoff sim
+signoff/serwell.toml sparam_tx --corner ss_hot --samples 0` and the same for sparam_rx, the same
+day: 1.6715 and 2.3209 dB.
+
 ## Scripts and runs
 
 `layout/sw_core.py` draws the core with gdstk and writes `build/layout/sw_core.gds` and the wells
@@ -231,3 +366,5 @@ runs, on 2026-12-25, gave the figures in this note.
 | `ngspice -b` on the deck above | the kit's well capacitances |
 | `patch -p1 < tests/faults/layout_slip.patch`, `python3 layout/sw_core.py`, `signoff run signoff/sw_core.toml --only drc,lvs`, in a copy | the fault's DRC pass and LVS failure |
 | `make plot` | doc/sw_core_layout.png and doc/switch_device.png |
+| `make loss-budget` | the loss budget, its checks on the core bench and the widening trials |
+| `signoff sim signoff/serwell.toml sparam_tx --corner ss_hot --samples 0`, and sparam_rx | the two rows the budget is held against |
