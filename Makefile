@@ -30,6 +30,8 @@ HOLD_TT ?= 22.39
 HOLD_SS_HOT ?= 20.24
 DHOLD_TT ?= 25.18
 DHOLD_SS_HOT ?= 22.94
+# make test runs the holds for 1 us, to keep their decks working; make hold runs them settled
+HOLD_SMOKE_US ?= 1
 
 all: tt
 
@@ -112,10 +114,10 @@ test: layout
 	signoff run $(DRIVER) -j $(CORES) || status=1; \
 	signoff run $(BIAS) -j $(CORES) || status=1; \
 	one() { s=0; signoff run $(SERWELL) -j $(HALF) > build/serwell.log 2>&1 || s=1; \
-	  signoff sim $(SERWELL) p1db_hold --corner tt --samples 0 --at pin=$(HOLD_TT) > build/p1db_hold.log 2>&1 || s=1; \
+	  signoff sim $(SERWELL) p1db_hold --corner tt --samples 0 --at pin=$(HOLD_TT) --at hold_us=$(HOLD_SMOKE_US) > build/p1db_hold.log 2>&1 || s=1; \
 	  return $$s; }; \
 	two() { s=0; signoff run $(SERWELL_DIFF) -j $(HALF) > build/serwell_diff.log 2>&1 || s=1; \
-	  signoff sim $(SERWELL_DIFF) dp1db_hold --corner tt --samples 0 --at pin=$(DHOLD_TT) > build/dp1db_hold.log 2>&1 || s=1; \
+	  signoff sim $(SERWELL_DIFF) dp1db_hold --corner tt --samples 0 --at pin=$(DHOLD_TT) --at hold_us=$(HOLD_SMOKE_US) > build/dp1db_hold.log 2>&1 || s=1; \
 	  return $$s; }; \
 	if [ $(CORES) -gt 1 ]; then \
 	  one & first=$$!; two & second=$$!; \
@@ -133,7 +135,7 @@ test-model: setup
 	python3 -m unittest tests.test_model
 
 test-scripts: setup-datasheet
-	python3 -m unittest tests.test_records tests.test_datasheet tests.test_dsparam tests.test_loss_budget
+	python3 -m unittest tests.test_records tests.test_datasheet tests.test_dsparam tests.test_loss_budget tests.test_stress
 
 # RECORDS OUTSIDE CI
 records: records-model records-transistors

@@ -41,13 +41,6 @@ Itau 0 xdut.xcore.txi dc 0 ac 1
 Bant_c ant_c 0 V = qc(v(ant))
 Bant_s ant_s 0 V = qs(v(ant))
 
-* drain, mid node, end and body of the outer TX shunt and RX series devices
-.include benches/phasors.inc
-Xph1 xdut.xcore.txi xdut.xcore.txm xdut.xcore.txb xdut.xcore.b_th1
-+ d1_c d1_s m1_c m1_s e1_c e1_s b1_c b1_s phasors
-Xph2 xdut.xcore.anti xdut.xcore.rxm xdut.xcore.rxi xdut.xcore.b_rs1
-+ d2_c d2_s m2_c m2_s e2_c e2_s b2_c b2_s phasors
-
 * BIAS PRESET
 * held through vgpre siemens towards vvpre before each held step, zero outside
 Vgpre vgpre 0 dc 0

@@ -43,13 +43,6 @@ Itau_n 0 xdut.xcore.txi_n dc 0 ac 1
 Bant_c ant_c 0 V = qc((v(antp) - v(antn)) / sqrt(2))
 Bant_s ant_s 0 V = qs((v(antp) - v(antn)) / sqrt(2))
 
-* drain, mid node, end and body of the outer TX shunt and RX series devices, P half
-.include benches/phasors.inc
-Xph1 xdut.xcore.txi_p xdut.xcore.txm_p xdut.xcore.txb_p xdut.xcore.b_th1_p
-+ d1_c d1_s m1_c m1_s e1_c e1_s b1_c b1_s phasors
-Xph2 xdut.xcore.anti_p xdut.xcore.rxm_p xdut.xcore.rxi_p xdut.xcore.b_rs1_p
-+ d2_c d2_s m2_c m2_s e2_c e2_s b2_c b2_s phasors
-
 * BIAS PRESET
 * held through vgpre siemens towards vvpre before each held step, zero outside
 Vgpre vgpre 0 dc 0

@@ -8,14 +8,16 @@ set p_cap = 27
 set stair_cap = 30
 set hold_step = 0.25
 set drift_limit = 2
-set extension_cap = 12
+set extension_cap = 6
 set held_cap = 10
 
-* preset: forced points of 100 ns, each read over 10 ns, then 60 ns at the solved bias
+* preset: forced points of 100 ns, each read over 10 ns, then 150 ns held hard at the solved bias
 set preset_len = 100n
-set preset_set = 60n
+set preset_set = 150n
 set preset_read = 10n
 set preset_g = 2e-3
+set preset_g_set = 0.1
+set preset_moves = 3
 
 * STATE
 set phase = 0
@@ -72,53 +74,12 @@ else
   set phase = 2
 end
 
-* STACK SPLIT AT 14 dBm
-* body share a = |body| / |(drain + source) / 2|, split s = |drain - mid| / |drain - end|
-if ($stack_split eq 1) and ($phase eq 0)
-  delete all
-  save v(d1_c) v(d1_s) v(m1_c) v(m1_s) v(e1_c) v(e1_s) v(b1_c) v(b1_s)
-  save v(d2_c) v(d2_s) v(m2_c) v(m2_s) v(e2_c) v(e2_s) v(b2_c) v(b2_s)
-  let vampv = sqrt(8 * 50 * 1e-3 * 10^(14 / 10))
-  alter vamp dc = $&vampv
-  tran 12.5p 110n 0 12.5p
-  let tnow = time[length(time) - 1]
-  if tnow ge 110n
-    meas tran d1c INTEG v(d1_c) from=105n to=110n
-    meas tran d1s INTEG v(d1_s) from=105n to=110n
-    meas tran m1c INTEG v(m1_c) from=105n to=110n
-    meas tran m1s INTEG v(m1_s) from=105n to=110n
-    meas tran e1c INTEG v(e1_c) from=105n to=110n
-    meas tran e1s INTEG v(e1_s) from=105n to=110n
-    meas tran b1c INTEG v(b1_c) from=105n to=110n
-    meas tran b1s INTEG v(b1_s) from=105n to=110n
-    meas tran d2c INTEG v(d2_c) from=105n to=110n
-    meas tran d2s INTEG v(d2_s) from=105n to=110n
-    meas tran m2c INTEG v(m2_c) from=105n to=110n
-    meas tran m2s INTEG v(m2_s) from=105n to=110n
-    meas tran e2c INTEG v(e2_c) from=105n to=110n
-    meas tran e2s INTEG v(e2_s) from=105n to=110n
-    meas tran b2c INTEG v(b2_c) from=105n to=110n
-    meas tran b2s INTEG v(b2_s) from=105n to=110n
-    let a_th1 = sqrt(b1c^2 + b1s^2) / (0.5 * sqrt((d1c + m1c)^2 + (d1s + m1s)^2))
-    let s_th1 = sqrt((d1c - m1c)^2 + (d1s - m1s)^2) / sqrt((d1c - e1c)^2 + (d1s - e1s)^2)
-    let a_rs1 = sqrt(b2c^2 + b2s^2) / (0.5 * sqrt((d2c + m2c)^2 + (d2s + m2s)^2))
-    let s_rs1 = sqrt((d2c - m2c)^2 + (d2s - m2s)^2) / sqrt((d2c - e2c)^2 + (d2s - e2s)^2)
-    echo "a_th1 = $&a_th1"
-    echo "s_th1 = $&s_th1"
-    echo "a_rs1 = $&a_rs1"
-    echo "s_rs1 = $&s_rs1"
-  else
-    echo "stack split run stopped at $&tnow s"
-  end
-  destroy all
-end
-
 * SWEEP
 * A staircase runs up to the first 1 dB fall, then held steps walk toward it until a settled pair
 * straddles it. One transient, stopped at the end of each step or window, carries the whole sweep,
 * and its length only bounds the counts.
 if $phase eq 0
-  let tmax = $stair_cap * $step_len + $held_cap * ((2 + $extension_cap) * $halfw + 2 * $preset_len + $preset_set)
+  let tmax = $stair_cap * $step_len + $held_cap * ((2 + 2 * $extension_cap) * $halfw + $preset_moves * $preset_len + $preset_set)
   set tmax = "$&tmax"
   delete all
   save v(ant_c) v(ant_s) v(lp_txi) v(lp_txb) v(lp_bth1) v(lp_brs1) v(lp_vrf)
@@ -176,9 +137,9 @@ while $phase lt 2
     let drop = $gss - g
     echo "staircase step $nsteps: $pin dBm, gain $&g dB, drop $&drop dB"
 
-* the first 1 dB fall: a held step hold_below dB under the crossing. The crossing reads 0.2 to 0.6 dB
-* high for a half and 0.3 to 0.7 dB for the pair, its steps being short beside the bias time
-* constant; from there most sweeps straddle in two held steps.
+* the first 1 dB fall: a held step hold_below dB under the crossing. The crossing reads 0.25 to 0.7
+* dB high for a half, whose last step may be 2 dB long, and 0.3 to 0.7 dB for the pair, its steps
+* being short beside the bias time constant; from there most sweeps straddle in two held steps.
     if drop ge 1
       let pst = $plo + (1 - $dlo) * ($pin - $plo) / (drop - $dlo)
       set p1_staircase = "$&pst"
@@ -204,11 +165,14 @@ while $phase lt 2
         echo "no 1 dB fall up to $pin dBm in $nsteps steps: P1dB not printed"
         set phase = 2
       else
+        set pbefore = $plo
+        set dbefore = $dlo
         set plo = $pin
         set dlo = "$&drop"
         set tstart = $te
 
-* finer steps as the gain falls
+* finer steps as the gain falls; where the deck gives stair_max, once two steps have fallen, the
+* next aims stair_over past where the line through them reaches 1 dB, within 0.5 dB and stair_max
         if $pin lt 0
           set pin = $stair_first
         else
@@ -219,6 +183,10 @@ while $phase lt 2
               let pn = $pin + 1
             else
               let pn = $pin + 0.5
+            end
+            if ($stair_max gt 0) and ($dbefore ge 0.1) and (drop gt $dbefore)
+              let pn = $pin + (1 - drop) * ($pin - $pbefore) / (drop - $dbefore) + $stair_over
+              let pn = min(max(pn, $pin + 0.5), $pin + $stair_max)
             end
           end
           if pn gt $p_cap
@@ -259,18 +227,21 @@ while $phase lt 2
         set phase = 2
       end
     end
-    if ($phase eq 1) and ($preset gt 0) and ($preset lt 3)
+    if ($phase eq 1) and ($preset gt 0) and ($preset le $preset_moves)
 
 * Aitken's extrapolation where the three reads fall geometrically, else the last read
       let xp = x3
       let d1 = x2 - x1
       let d2 = x3 - x2
-      if (abs(d1) gt 1u) and (d2 / d1 gt 0) and (d2 / d1 lt 0.8)
-        let xp = x3 - d2 * d2 / (d2 - d1)
+* nested, since ngspice evaluates every term and a zero d1 would void the run
+      if abs(d1) gt 1u
+        if (d2 / d1 gt 0) and (d2 / d1 lt 0.8)
+          let xp = x3 - d2 * d2 / (d2 - d1)
+        end
       end
       let fp = $preset_g * (xp - $vpre)
       let vn = xp - fp / $slope
-      if $preset eq 2
+      if $preset ge 2
         let dx = xp - $xa
         if abs(dx) gt 2m
           let sn = (fp - $fa) / dx
@@ -279,7 +250,7 @@ while $phase lt 2
           end
         end
 
-* the second move no longer than the first, as the secant of two close reads can run wide
+* each move no longer than the one before, as the secant of two close reads can run wide
         let vn = xp - fp / $slope
         let limit = abs(dx)
         if vn gt xp + limit
@@ -295,16 +266,21 @@ while $phase lt 2
       set fa = "$&fp"
       set vpre = "$&vn"
       alter vvpre dc = $vpre
-      if (abs(fp) lt 1m * abs($slope)) or ($preset eq 2)
+* The solved bias is held through 10 ohm for four time constants of the DC blocks' feeds: held
+* through 500 ohm, the blocks were still 10 to 30 mV short of it when it was let go.
+      if (abs(fp) lt 1m * abs($slope)) or ($preset eq $preset_moves)
         let te = $te + $preset_set
-        set preset = 3
+        let pn = $preset_moves + 1
+        set preset = "$&pn"
+        alter vgpre dc = $preset_g_set
       else
         let te = $te + $preset_len
-        set preset = 2
+        let pn = $preset + 1
+        set preset = "$&pn"
       end
       set te = "$&te"
     else
-      if ($phase eq 1) and ($preset eq 3)
+      if ($phase eq 1) and ($preset gt $preset_moves)
         alter vgpre dc = 0
         let te = $te + 2 * $halfw
         set te = "$&te"
@@ -315,7 +291,9 @@ while $phase lt 2
 * HELD STEP
 * Two adjacent windows of half the time constant each; the means of txi, txb and the outer bodies
 * must agree within drift_limit. Long windows average out the sampling noise of the floating
-* bodies at 12.5 ps steps.
+* bodies at 12.5 ps steps. Both windows lie between two stops of the transient, so an extension
+* adds two: a stop and resume shifts the steps against the carrier, and in the pair b_th1's mean
+* then differed by about 2.6 mV between the windows either side of it, every time.
     if ($phase eq 1) and ($presetting eq 0)
       let ta = $te - 2 * $halfw
       let tb = $te - $halfw
@@ -372,9 +350,10 @@ while $phase lt 2
           echo "P1dB not printed"
           set phase = 2
         else
+          echo "held step at $pin dBm extended: drift $drifts"
           let ext = $extensions + 1
           set extensions = "$&ext"
-          let te = $te + $halfw
+          let te = $te + 2 * $halfw
           set te = "$&te"
         end
       end

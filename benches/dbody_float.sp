@@ -40,8 +40,9 @@ set fig = p1db_float_dbm
 set fig_staircase = p1db_float_staircase_dbm
 set fig_gss = gain_ss_float_db
 set fig_tau = tau_bias_float_us
-set stack_split = 0
 set stair_first = 22
+set stair_max = 0
+set stair_over = 0
 set hold_below = 0.6
 .endc
 .include benches/compress_sweep.inc
@@ -82,6 +83,8 @@ set fig_staircase = p1db_shorted_staircase_dbm
 set fig_gss = gain_ss_shorted_db
 set fig_tau = tau_bias_shorted_us
 set stair_first = 12
+set stair_max = 0
+set stair_over = 0
 set hold_below = 0.2
 .endc
 .include benches/compress_sweep.inc

@@ -7,14 +7,15 @@
 .param tol=1e-3
 .option reltol={tol}
 
-* body share and stack split of the P half's outer off devices at 14 dBm of total input
+* STAIRCASE AND HELD STEPS
 .control
 set fig = p1db_dbm
 set fig_staircase = p1db_staircase_dbm
 set fig_gss = gain_ss_db
 set fig_tau = tau_bias_us
-set stack_split = 1
 set stair_first = 22
+set stair_max = 0
+set stair_over = 0
 set hold_below = 0.6
 .endc
 .include benches/compress_sweep.inc

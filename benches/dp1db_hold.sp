@@ -12,8 +12,9 @@
 
 * the pair's bias time constant is about twice a half's, 1.2 to 1.5 us: 8 us, read over the last
 * 1.5 us and the 1.5 before
-.csparam hold_len=8u
-.csparam hold_win=1.5u
+.param hold_us=8
+.csparam hold_len={hold_us * 1e-6}
+.csparam hold_win={hold_us * 0.1875 * 1e-6}
 
 .include benches/compress_hold.inc
 .end

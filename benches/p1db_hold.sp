@@ -11,8 +11,9 @@
 .option reltol={tol}
 
 * five bias time constants and more, read over the last microsecond and the one before
-.csparam hold_len=5u
-.csparam hold_win=1u
+.param hold_us=5
+.csparam hold_len={hold_us * 1e-6}
+.csparam hold_win={hold_us * 0.2 * 1e-6}
 
 .include benches/compress_hold.inc
 .end

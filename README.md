@@ -17,17 +17,19 @@ and one bias ladder. Each RF pin is 50 ohm to VSS, so each pair is 100 ohm diffe
 On a fresh machine with the SKY130 kit, ngspice, Magic, netgen, KLayout and the `signoff` command,
 these commands do all the set-up and the work:
 
-    make               # every bench at the typical corner (installs scikit-rf and gdstk if missing)
+    make               # every bench at the typical corner, side by side (installs scikit-rf and gdstk if missing)
     make test-model    # the model's own tests
     make test-scripts  # the record scripts', the mixed-mode post script's and the datasheet generator's tests
     make test          # the pending list, then the whole sign-off of all six configurations
 
 `make` draws the core, the pair, the driver and the ladder, extracts the core and the pair, and runs
-each bench once at tt. `make test` runs the benches that no row reads, prints signoff/pending, and
+each bench once at tt, as many at once as the machine has cores and the longest first, then prints
+every bench's table in a fixed order. `make test` runs the benches that no row reads, prints signoff/pending, and
 then runs `signoff run` on signoff/sw_core.toml, signoff/sw_core_diff.toml, signoff/sw_driver.toml and
 signoff/sw_bias.toml on all the machine's cores, then on
 signoff/serwell.toml and signoff/serwell_diff.toml side by side on half the cores each, each followed
-on its half by its constant-power hold at tt. No more ngspice runs at once than the machine has
+on its half by a 1 us run of its constant-power hold at tt, which keeps the hold decks working
+(`make hold` runs them settled). No more ngspice runs at once than the machine has
 cores (`make test CORES=N` sets the count; on one core every step runs alone).
 
 ## Block diagram
