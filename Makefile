@@ -135,7 +135,8 @@ test-model: setup
 	python3 -m unittest tests.test_model
 
 test-scripts: setup-datasheet
-	python3 -m unittest tests.test_records tests.test_datasheet tests.test_dsparam tests.test_loss_budget tests.test_stress
+	python3 -m unittest tests.test_records tests.test_datasheet tests.test_dsparam tests.test_loss_budget tests.test_stress \
+		tests.test_shares
 
 # RECORDS OUTSIDE CI
 records: records-model records-transistors

@@ -28,18 +28,12 @@ sp lin 18 3.1e9 4.8e9
 wrdata sparam_core.dat S_1_1 S_1_2 S_1_3 S_2_1 S_2_2 S_2_3 S_3_1 S_3_2 S_3_3
 
 * SHARES
-* TX driven alone at 4 GHz: each outer off device's share s of its stack's swing, and its body's
-* share a of the mean of its drain and source
+* TX driven alone at 4 GHz, for each outer off device's share of its stack's swing and its body's
+* share of its drain and source (benches/shares.py)
 alter @v2[acmag] = 0
 alter @v3[acmag] = 0
 ac lin 1 4e9 4e9
-let s_th1 = mag(v(xdut.txi) - v(xdut.txm)) / mag(v(xdut.txi) - v(xdut.txb))
-let s_rs1 = mag(v(xdut.anti) - v(xdut.rxm)) / mag(v(xdut.anti) - v(xdut.rxi))
-let a_th1 = mag(v(xdut.b_th1)) / mag((v(xdut.txi) + v(xdut.txm)) / 2)
-let a_rs1 = mag(v(xdut.b_rs1)) / mag((v(xdut.anti) + v(xdut.rxm)) / 2)
-echo "s_th1 = $&s_th1"
-echo "s_rs1 = $&s_rs1"
-echo "a_th1 = $&a_th1"
-echo "a_rs1 = $&a_rs1"
+wrdata shares.dat v(xdut.txi) v(xdut.txm) v(xdut.txb) v(xdut.b_th1)
++ v(xdut.anti) v(xdut.rxm) v(xdut.rxi) v(xdut.b_rs1)
 .endc
 .end

@@ -19,36 +19,36 @@ Vrf vrf 0 {0.4*vdd/1.8}
 
 * G_TXS: TX series
 XRTS1 g_txs gts1 0 sky130_fd_pr__res_high_po w=0.35 l=9.06
-XMTS1 vrf gts1 vrf 0 sky130_fd_pr__nfet_01v8 w=180 l=0.15 nf=72 ad=26.1 as=26.825 pd=200.88 ps=206.46
-+ nrd=0.00161 nrs=0.00161
+XMTS1 vrf gts1 vrf 0 sky130_fd_pr__nfet_01v8 w=185 l=0.15 nf=74 ad=26.825 as=27.55 pd=206.46 ps=212.04
++ nrd=0.00157 nrs=0.00157
 XRTS2 g_txs gts2 0 sky130_fd_pr__res_high_po w=0.35 l=9.06
-XMTS2 vrf gts2 vrf 0 sky130_fd_pr__nfet_01v8 w=180 l=0.15 nf=72 ad=26.1 as=26.825 pd=200.88 ps=206.46
-+ nrd=0.00161 nrs=0.00161
+XMTS2 vrf gts2 vrf 0 sky130_fd_pr__nfet_01v8 w=185 l=0.15 nf=74 ad=26.825 as=27.55 pd=206.46 ps=212.04
++ nrd=0.00157 nrs=0.00157
 
 * G_RXS: RX series, two stacked devices an arm
 XRRS1 g_rxs grs1 0 sky130_fd_pr__res_high_po w=0.35 l=4.65
-XMRS1 vrf grs1 vrf 0 sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=112 ad=40.6 as=41.325 pd=312.48 ps=318.06
+XMRS1 vrf grs1 vrf 0 sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=70 ad=40.6 as=41.76 pd=300.3 ps=308.88
 + nrd=0.00104 nrs=0.00104
 XRRS2 g_rxs grs2 0 sky130_fd_pr__res_high_po w=0.35 l=4.65
-XMRS2 vrf grs2 vrf 0 sky130_fd_pr__nfet_01v8 w=220 l=0.15 nf=88 ad=32.625 as=31.9 pd=251.1 ps=245.52
-+ nrd=0.00132 nrs=0.00132
+XMRS2 vrf grs2 vrf 0 sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=70 ad=41.76 as=40.6 pd=308.88 ps=300.3
++ nrd=0.00104 nrs=0.00104
 XRRS3 g_rxs grs3 0 sky130_fd_pr__res_high_po w=0.35 l=4.65
-XMRS3 vrf grs3 vrf 0 sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=112 ad=40.6 as=41.325 pd=312.48 ps=318.06
+XMRS3 vrf grs3 vrf 0 sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=70 ad=40.6 as=41.76 pd=300.3 ps=308.88
 + nrd=0.00104 nrs=0.00104
 XRRS4 g_rxs grs4 0 sky130_fd_pr__res_high_po w=0.35 l=4.65
-XMRS4 vrf grs4 vrf 0 sky130_fd_pr__nfet_01v8 w=220 l=0.15 nf=88 ad=32.625 as=31.9 pd=251.1 ps=245.52
-+ nrd=0.00132 nrs=0.00132
+XMRS4 vrf grs4 vrf 0 sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=70 ad=41.76 as=40.6 pd=308.88 ps=300.3
++ nrd=0.00104 nrs=0.00104
 
 * G_TXH: TX shunt, two stacked devices an arm
 XRTH1 g_txh gth1 0 sky130_fd_pr__res_high_po w=0.35 l=9.06
-XMTH1 vrf gth1 vrf 0 sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=40 ad=14.5 as=15.225 pd=111.6 ps=117.18
-+ nrd=0.0029 nrs=0.0029
+XMTH1 vrf gth1 vrf 0 sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=28 ad=20.3 as=21.75 pd=148.12 ps=158.7
++ nrd=0.00207 nrs=0.00207
 XRTH2 g_txh gth2 0 sky130_fd_pr__res_high_po w=0.35 l=9.06
 XMTH2 vrf gth2 vrf 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=24 ad=9.425 as=8.7 pd=72.54 ps=66.96
 + nrd=0.00483 nrs=0.00483
 XRTH3 g_txh gth3 0 sky130_fd_pr__res_high_po w=0.35 l=9.06
-XMTH3 vrf gth3 vrf 0 sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=40 ad=14.5 as=15.225 pd=111.6 ps=117.18
-+ nrd=0.0029 nrs=0.0029
+XMTH3 vrf gth3 vrf 0 sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=28 ad=20.3 as=21.75 pd=148.12 ps=158.7
++ nrd=0.00207 nrs=0.00207
 XRTH4 g_txh gth4 0 sky130_fd_pr__res_high_po w=0.35 l=9.06
 XMTH4 vrf gth4 vrf 0 sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=24 ad=9.425 as=8.7 pd=72.54 ps=66.96
 + nrd=0.00483 nrs=0.00483

@@ -23,7 +23,7 @@ BODY_PORTS = sm.PORTS + ("txi", "txm", "b_th1", "anti", "rxm", "b_rs1")
 # Turn-on and threshold currents
 I_ON = 1e-6  # forward, 10 mV across a 10 kohm body resistor
 I_VT_SQUARE = 1e-7  # constant current, 100 nA a square
-SQUARES = {"th1": 100 / 0.15, "rs1": 280 / 0.15}
+SQUARES = {"th1": 140 / 0.15, "rs1": 280 / 0.15}
 
 
 class Circuit:

@@ -1,7 +1,7 @@
 * Outer off devices alone, sized as M_TH1 and M_RS1
-XMTH d1 g1 s1 0 sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=40 ad=14.5 as=15.225 pd=111.6 ps=117.18
-+ nrd=0.0029 nrs=0.0029
-XMRS d2 g2 s2 0 sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=112 ad=40.6 as=41.325 pd=312.48 ps=318.06
+XMTH d1 g1 s1 0 sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=28 ad=20.3 as=21.75 pd=148.12 ps=158.7
++ nrd=0.00207 nrs=0.00207
+XMRS d2 g2 s2 0 sky130_fd_pr__nfet_01v8 w=280 l=0.15 nf=70 ad=40.6 as=41.76 pd=300.3 ps=308.88
 + nrd=0.00104 nrs=0.00104
 Vd1 d1 0 {vrf + 0.05}
 Vg1 g1 0 0

@@ -30,7 +30,7 @@ XMUN tb b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 
 XRRX G_RXS rrx VSS sky130_fd_pr__res_high_po w=0.35 l=4.65
 XCRX rrx VSS sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5     $ 0.61 pF, 1.6 times M_RS1's gate at ff with cap low
 XRTX G_TXS rtx VSS sky130_fd_pr__res_high_po w=0.35 l=9.06
-XCTX rtx VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14         $ 0.40 pF, 1.6 times M_TS's gate at ff with cap low
+XCTX rtx VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14         $ 0.40 pF, 1.5 times M_TS's gate at ff with cap low
 * Sense inverters trip near 0.8 V, below VRF + V_t (1.13 V at ff_hot_hv). A trip point of 0.65 V
 * cost 20.6 ns of switching time at ss_cold.
 XMSRP rxlo rrx VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nrd=0.35 nrs=0.35

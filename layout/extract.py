@@ -18,9 +18,9 @@ STRIPS = f"build/layout/{CELL}_strips.json"
 NFET = "sky130_fd_pr__nfet_01v8"
 MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                       "sky130A/libs.tech/combined/continuous/models_fet.spice")
-# The device's own at ss_hot, from benches/device.sp (four fingers of 2.5 um): R_on*W (ohm*um)
+# The device's own at ss_hot by finger (um), from benches/device.sp (four fingers): R_on*W (ohm*um)
 # and C_off (fF/um), signoff sim signoff/serwell.toml device --corner ss_hot
-RON_W, COFF = 1957.5, 0.16898
+OWN = {2.5: (1957.5, 0.16898), 4.0: (1857.8, 0.20232), 5.0: (1828.3, 0.21497)}
 BUDGET = 1.95               # drawn R_on*C_off over the device's own; as drawn 1.86 to 1.88
 
 
@@ -169,7 +169,7 @@ def main():
                       f"ad={area[d]:.6g} as={area[s]:.6g} pd={perim[d]:.6g} ps={perim[s]:.6g} "
                       f"nrd={(strip[d] / w + ohm[d] / sq):.4g} nrs={(strip[s] / w + ohm[s] / sq):.4g}")
         wiring = sum(float(t[3]) for t in caps if {t[1], t[2]} == {d, s}) * 1e15
-        budget.append((name, b[2:], w, wiring, ohm[d] + ohm[s]))
+        budget.append((name, b[2:], w, nf, wiring, ohm[d] + ohm[s]))
     if fingers:
         sys.exit(f"extract.py: fingers of no schematic device: {sorted(fingers)}")
 
@@ -205,11 +205,16 @@ def main():
     print("drawn R_on*C_off against the device's own at ss_hot, "
           "(R_on + strips)(C_off + wiring drain to source):")
     over = []
-    for name, key, w, wiring, ohm in budget:
-        ron, coff = RON_W / w, COFF * w
+    for name, key, w, nf, wiring, ohm in budget:
+        finger = round(w / nf, 3)
+        if finger not in OWN:
+            sys.exit(f"extract.py: M_{key.upper()} has {finger} um fingers; the device's own "
+                     f"figures are for {sorted(OWN)} only")
+        ron, coff = OWN[finger][0] / w, OWN[finger][1] * w
         ratio = (1 + ohm / ron) * (1 + wiring / coff)
-        print(f"  M_{key.upper()}: W {w:g} um, wiring {wiring:.1f} fF against C_off {coff:.1f} fF, "
-              f"strips {ohm:.2f} ohm against R_on {ron:.2f} ohm, ratio {ratio:.2f}")
+        print(f"  M_{key.upper()}: W {w:g} um in {finger:g} um fingers, wiring {wiring:.1f} fF "
+              f"against C_off {coff:.1f} fF, strips {ohm:.2f} ohm against R_on {ron:.2f} ohm, "
+              f"ratio {ratio:.2f}")
         if ratio > BUDGET:
             over.append(f"M_{key.upper()} {ratio:.2f}")
     total = sum(float(t[3]) for t in caps)

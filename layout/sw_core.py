@@ -99,7 +99,7 @@ class Drawing:
 
 
 # SWITCH DEVICE
-FINGER, GATE, STRIP = 2.5, 0.15, 0.29
+FINGER, GATE, STRIP = 2.5, 0.15, 0.29      # the finger unless a device gives its own
 PITCH = GATE + STRIP
 REACH = 0.5                             # of each strip under met1, from its own strap's end
 STRAP, STRAP_GAP = 0.8, 0.4             # straps beyond the diffusion, this far from it
@@ -107,15 +107,16 @@ GATE_BAR = 0.6                          # li over the poly bar; 21 ohm/um along 
 PTAP_GAP, NWELL_GAP = 0.3, 0.85         # rings' inner edges from the device
 GATE_PAD = 0.9                          # p-tap ring's gap on the gate's side, for the bar's mcon
 EXIT = 2.6                              # gate, body and well leave here, past the n-well ring
-Y0 = 5.32 - (FINGER + 0.13 + GATE_BAR / 2)  # diffusion's edge: exits at 0.9, 3.1 and 5.32
+TOP = 5.32 - 0.13 - GATE_BAR / 2        # diffusion's upper edge: exits at 0.9, 3.1 and 5.32
 
 
-def switch_device(d, nf, a_even, ohms=None):
+def switch_device(d, nf, a_even, ohms=None, finger=FINGER):
     """One nfet_01v8 of nf fingers in its p-tap ring, deep n-well and n-well ring. Local frame:
     fingers along y, strap a below the diffusion (strips 0, 2, .., nf when a_even), b above the
-    gate bar; gate, body and well leave on met1 to the right."""
-    X, L = nf * PITCH + STRIP, FINGER
-    y0, y1 = Y0, Y0 + L
+    gate bar; gate, body and well leave on met1 to the right. A longer finger grows the device
+    downwards, with its exits where they were."""
+    X, L = nf * PITCH + STRIP, finger
+    y0, y1 = TOP - L, TOP
     g0, g1 = y1 + 0.13, y1 + 0.13 + GATE_BAR
     d.rect("diff", 0, y0, X, y1)
     d.rect("nsdm", -0.125, y0 - 0.125, X + 0.125, y1 + 0.125)
@@ -160,7 +161,7 @@ def switch_device(d, nf, a_even, ohms=None):
     # body and well exits; the body steps down from the p-tap ring to its resistor's line
     yb_, yw = 0.9, 3.1
     d.cuts("mcon", X + GATE_PAD, y0 - 0.3, X + GATE_PAD + 0.29, y0 + 0.3)
-    d.rect("m1", X + GATE_PAD, yb_ - 0.3, X + GATE_PAD + 0.29, y0 + 0.3)
+    d.rect("m1", X + GATE_PAD, min(yb_, y0) - 0.3, X + GATE_PAD + 0.29, max(yb_, y0) + 0.3)
     d.rect("m1", X + GATE_PAD, yb_ - 0.3, end, yb_ + 0.3)
     d.cuts("mcon", pw[2] + 0.59, yw - 0.3, pw[2] + 0.88, yw + 0.3)
     d.rect("m1", pw[2] + 0.59, yw - 0.3, end, yw + 0.3)
@@ -175,16 +176,15 @@ def switch_device(d, nf, a_even, ohms=None):
               "pw_area": pw_w * pw_h, "pw_perim": 2 * (pw_w + pw_h),
               "dn_area": dn_w * dn_h, "dn_perim": 2 * (dn_w + dn_h)}
     if ohms:
-        device["strips"] = {k: strip_resistance(ohms, nf, (k == "a") == a_even, cuts[k]["via1"], **v)
-                            for k, v in strip.items()}
+        device["strips"] = {k: strip_resistance(ohms, nf, L, (k == "a") == a_even, cuts[k]["via1"],
+                                                **v) for k, v in strip.items()}
     return device
 
 
-def strip_resistance(ohms, nf, outer, via1, licon, mcon):
+def strip_resistance(ohms, nf, L, outer, via1, licon, mcon):
     """One side's strips in parallel, by part (ohm). The channel sets each strip's current, two
     fingers' worth inside and one at an edge, fed evenly along it: the li beyond the met1 carries
     what the strip gathers there, the met1 what it has gathered up to each point."""
-    L = FINGER
     beyond = (L - 0.065) - REACH * L                  # li alone, to the far end of the strip
     r_li, r_m1 = ohms["li"] / 0.17, ohms["m1"] / 0.26
     one = {"licon": ohms["licon"] / licon,
@@ -338,10 +338,20 @@ class Path:
               f"metal {self.metal:.3f} ohm, vias {sum(vias.values()):.3f} ohm ({each})")
 
 
-# PLACEMENT (um): DC blocks on the top row, bypasses at the bottom, DC tracks between
+# SWITCH DEVICES: fingers, finger length (um). The stacks' longer fingers draw less p-well for each
+# um of width, so that an off body follows its drain and source more closely and the wells load
+# the RF nodes less; the cells give each size's reason.
+DEVICES = {"ts": (74, FINGER), "rs1": (70, 4.0), "rs2": (70, 4.0), "th1": (28, 5.0),
+           "th2": (24, FINGER), "rh": (20, FINGER)}
+
+# PLACEMENT (um): DC blocks on the top row, bypasses at the bottom, DC tracks between. The RX
+# stack's longer fingers widen its column, and everything from the RX block on moves right.
 ROW = 80.0
+RS_GROW = DEVICES["rs1"][1] - FINGER
+RX_SHIFT = 2 * RS_GROW
 TRACKS = {"VRF": 59.6, "VDNW": 60.8, "VSS": 62.0}
-TRACK_ENDS = {"VRF": (33.3, 209.9), "VDNW": (48.35, 185.65), "VSS": (39.3, 195.7)}
+TRACK_ENDS = {"VRF": (33.3, 209.9 + RX_SHIFT), "VDNW": (48.35, 185.65 + RX_SHIFT),
+              "VSS": (39.3, 195.7 + RX_SHIFT)}
 LANE_TOP = 58.8                     # lanes from below leave met2 here for their track
 R_G, R_G_RS, R_B, R_W, R_DS, R_FEED = 9.06, 4.65, 9.06, 19.1, 19.1, 4.05
 
@@ -384,9 +394,10 @@ def side_bars(d, rows, x_body, leftward=False):
     return heads
 
 
-def placed(d, x, y, turns, mirror, nf, a_even, ohms):
+def placed(d, x, y, turns, mirror, key, a_even, ohms):
+    nf, finger = DEVICES[key]
     d.place = (x, y, turns, mirror)
-    device = switch_device(d, nf, a_even, ohms)
+    device = switch_device(d, nf, a_even, ohms, finger)
     d.place = (0.0, 0.0, 0, False)
     return device
 
@@ -398,17 +409,17 @@ def draw(d):
 
     # MIM BLOCKS
     byp_tx, top_byp_tx = mim_block(d, 1, 1, 3, 1)
-    byp_rx, top_byp_rx = mim_block(d, 132.5, 1, 3, 1)
+    byp_rx, top_byp_rx = mim_block(d, 132.5 + RX_SHIFT, 1, 3, 1)
     cb_tx, top_tx = mim_block(d, 1, ROW, 2, 2)
     cb_ant, top_ant = mim_block(d, 75, ROW, 2, 2)
-    cb_rx, top_rx = mim_block(d, 163.16, ROW, 2, 2)
+    cb_rx, top_rx = mim_block(d, 163.16 + RX_SHIFT, ROW, 2, 2)
     d.pin("m4", "TX", top_tx[0] + 1, top_tx[1] + 20, top_tx[0] + 3, top_tx[1] + 22)
     d.pin("m4", "ANT", top_ant[0] + 29, top_ant[3] - 3, top_ant[0] + 31, top_ant[3] - 1)
     d.pin("m4", "RX", top_rx[2] - 3, top_rx[1] + 20, top_rx[2] - 1, top_rx[1] + 22)
 
     # TX SERIES: M_TS between the TX and ANT blocks, txi on the left, anti on the right
     ox, oy = 65.12, 137.5
-    ts = placed(d, ox, oy, 3, False, 72, False, ohms)
+    ts = placed(d, ox, oy, 3, False, "ts", False, ohms)
     a, b = ts["a"], ts["b"]
     ea = exit_strap(d, a, "left", cb_tx[2] + 0.3, m3_end=cb_tx[2] - 0.3)
     eb = exit_strap(d, b, "right", cb_ant[0] - 0.3, m3_end=cb_ant[0] + 0.3)
@@ -439,11 +450,12 @@ def draw(d):
         track_drop(d, (h[0] + h[2]) / 2, h[1] + 0.1, net, False)
 
     # RX SERIES: M_RS1 and M_RS2 mirror images about rxm, between the ANT and RX blocks
-    ox1, oy1 = 137.71, 138.5
+    ox1, oy1 = 137.71 + RS_GROW, 138.5
     xm = ox1 + 11.87
     ox2 = 2 * xm - ox1
-    rs1 = placed(d, ox1, oy1, 3, False, 112, False, ohms)
-    rs2 = placed(d, ox2, oy1 - rs1["X"] / 2 + (88 * PITCH + STRIP) / 2, 1, True, 88, False, ohms)
+    rs1 = placed(d, ox1, oy1, 3, False, "rs1", False, ohms)
+    y2 = oy1 - rs1["X"] / 2 + (DEVICES["rs2"][0] * PITCH + STRIP) / 2
+    rs2 = placed(d, ox2, y2, 1, True, "rs2", False, ohms)
     a1, b1, a2, b2 = rs1["a"], rs1["b"], rs2["a"], rs2["b"]
     e1 = exit_strap(d, a1, "left", cb_ant[2] + 0.3, m3_end=cb_ant[2] - 0.3)
     e2 = exit_strap(d, a2, "right", cb_rx[0] - 0.3, m3_end=cb_rx[0] + 0.3)
@@ -493,8 +505,9 @@ def draw(d):
         track_drop(d, (h[0] + h[2]) / 2, h[1] + 0.1, net, False)
 
     # TX SHUNT: M_TH1 over M_TH2, mirror images about txm, above the TX bypass
-    th1 = placed(d, 3.5, 51.1, 0, False, 40, True, ohms)
-    th2 = placed(d, 3.5 + th1["X"] / 2 - (24 * PITCH + STRIP) / 2, 41.0, 2, True, 24, True, ohms)
+    th1 = placed(d, 3.5, 51.1, 0, False, "th1", True, ohms)
+    x2 = 3.5 + th1["X"] / 2 - (DEVICES["th2"][0] * PITCH + STRIP) / 2
+    th2 = placed(d, x2, 41.0, 2, True, "th2", True, ohms)
     a1, b1, a2, b2 = th1["a"], th1["b"], th2["a"], th2["b"]
     cx = (b1[0] + b1[2]) / 2
     riser(d, b1, cx - 3, cx + 3, cb_tx[1] - 0.6, cb_tx[1] + 0.3)
@@ -554,12 +567,13 @@ def draw(d):
     wire(d, "m2", 25.0, 42.75, 25.0, 33.2)
 
     # RX SHUNT: M_RH above the RX bypass
-    rh = placed(d, 222.0, 35.0, 0, True, 20, True, ohms)
+    x = RX_SHIFT
+    rh = placed(d, 222.0 + x, 35.0, 0, True, "rh", True, ohms)
     a, b = rh["a"], rh["b"]
     riser(d, b, b[0], b[0] + 4, cb_rx[1] - 0.6, cb_rx[1] + 0.3)
     e2 = exit_strap(d, a, "down", 32.4, m4_end=top_byp_rx[3] - 0.3)
-    d.rect("m2", 184.3, 32.4, a[2], 34.0)
-    d.pin("m2", "rxb", 190, 32.6, 200, 33.8)
+    d.rect("m2", 184.3 + x, 32.4, a[2], 34.0)
+    d.pin("m2", "rxb", 190 + x, 32.6, 200 + x, 33.8)
     path = Path("RX shunt, rxi through M_RH and the bypass to VSS", ohms)
     path.run(["m3", "m4"], cb_rx[1] - b[3], 4.0)
     path.run(["m1", "m2", "m3", "m4"], b[2] - b[0] - 4, STRAP, 1 / 3)
@@ -570,32 +584,32 @@ def draw(d):
     for via in ("via2", "via3"):
         path.via(via, e2[via] + rh["cuts"]["a"][via])
     path.run(["m4"], 32.4 - top_byp_rx[3], a[2] - a[0])
-    path.bypass(top_byp_rx, byp_rx, 175.0)
+    path.bypass(top_byp_rx, byp_rx, 175.0 + x)
     paths.append(path)
 
     bars = side_bars(d, {"rb": (35.9, R_B), "rw": (38.1, R_W), "rg": (40.32, R_G),
-                         "rds": (42.52, R_DS), "rf5": (44.72, R_FEED)}, 207.4, leftward=True)
+                         "rds": (42.52, R_DS), "rf5": (44.72, R_FEED)}, 207.4 + x, leftward=True)
     for name in ("body", "well", "gate"):
         link(d, bars["r" + name[0]][1], rh[name])
     d.pin("m1", "b_rh", *rh["body"])
     d.pin("m1", "w_rh", *rh["well"])
     d.pin("m1", "G_RXH", *bars["rg"][0])
-    for name, right, x in (("rb", 0, 195.7), ("rw", 0, 185.65), ("rds", 0, 184.65),
-                           ("rds", 1, 209.2), ("rf5", 0, 200.7), ("rf5", 1, 209.9)):
+    for name, right, lane in (("rb", 0, 195.7), ("rw", 0, 185.65), ("rds", 0, 184.65),
+                              ("rds", 1, 209.2), ("rf5", 0, 200.7), ("rf5", 1, 209.9)):
         h = bars[name][right]
         y = (h[1] + h[3]) / 2
-        wire(d, "m1", h[2] - 0.2 if right else h[0] + 0.2, y, x, y)
-        pad(d, x, y, "m1", "m2")
-    wire(d, "m2", 209.2, 42.52, a[0] + 0.3, 42.52)
+        wire(d, "m1", h[2] - 0.2 if right else h[0] + 0.2, y, lane + x, y)
+        pad(d, lane + x, y, "m1", "m2")
+    wire(d, "m2", 209.2 + x, 42.52, a[0] + 0.3, 42.52)
     pad(d, a[0] + 0.3, 42.52, "m2", "m3")
-    wire(d, "m2", 184.65, 42.52, 184.65, 33.2)
-    wire(d, "m2", 200.7, 44.72, 200.7, 33.2)
-    for x, y, net in ((195.7, 35.9, "VSS"), (185.65, 38.1, "VDNW"), (209.9, 44.72, "VRF")):
-        wire(d, "m2", x, y, x, LANE_TOP)
-        track_drop(d, x, LANE_TOP, net, True)
+    wire(d, "m2", 184.65 + x, 42.52, 184.65 + x, 33.2)
+    wire(d, "m2", 200.7 + x, 44.72, 200.7 + x, 33.2)
+    for lane, y, net in ((195.7, 35.9, "VSS"), (185.65, 38.1, "VDNW"), (209.9, 44.72, "VRF")):
+        wire(d, "m2", lane + x, y, lane + x, LANE_TOP)
+        track_drop(d, lane + x, LANE_TOP, net, True)
 
     # BYPASS GROUND: each bottom plate up to the VSS track, a substrate tap on the way
-    for plate, x in ((byp_tx, 60.0), (byp_rx, 175.0)):
+    for plate, x in ((byp_tx, 60.0), (byp_rx, 175.0 + RX_SHIFT)):
         d.rect("m3", x - 2, plate[3] - 0.3, x + 2, plate[3] + 1.0)
         d.stack("m2", "m3", x - 2, plate[3] + 0.1, x + 2, plate[3] + 1.0)
         d.pin("m3", "VSS", x - 1.5, plate[3] - 0.2, x + 1.5, plate[3] + 0.9)

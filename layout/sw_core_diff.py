@@ -1,18 +1,18 @@
 #!/usr/bin/env python3
 import gdstk
 
-from sw_core import (TRACK_ENDS, TRACKS, Drawing, draw, pad, snap, wire, write_gds, write_strips,
-                     write_wells)
+from sw_core import (RX_SHIFT, TRACK_ENDS, TRACKS, Drawing, draw, pad, snap, wire, write_gds,
+                     write_strips, write_wells)
 
 # The N half is the P half's mirror image about x = AXIS, its RX side facing the P half's.
-# Deep n-wells of M_RH end at x 223.9: 7.2 um apart across the axis.
-AXIS = 227.5
+# Deep n-wells of M_RH end 3.6 um short of the axis: 7.2 um apart across it.
+AXIS = 227.5 + RX_SHIFT
 PORTS = {"TX": "TXP", "ANT": "ANTP", "RX": "RXP"}
 SHARED = ("G_TXS", "G_RXS", "G_TXH", "G_RXH", "VRF", "VDNW", "VSS")
 # Gate lines' heights in the band between the rows, below the DC tracks: G_TXS and G_RXS come down
 # on met1 and stop above the lines that run under them, G_RXH comes up on met2
 GATE_Y = {"G_RXH": 47.0, "G_TXH": 50.0, "G_TXS": 53.0, "G_RXS": 56.0}
-TURN = 212.3                        # DC tracks step down to met1 here, clear of M_RH's rxi strap
+TURN = 212.3 + RX_SHIFT             # DC tracks step down to met1 here, clear of M_RH's rxi strap
 
 
 def half_label(text):
