@@ -51,6 +51,19 @@ COMPRESSION_COLUMNS = ["pin_dbm", "pout_dbm", "gain_db", "drop_db", "settled", "
                        "within_rating"]
 COMPRESSION_TEXT = ("settled", "vds_device", "vgs_device", "vgd_device", "vjf_device")
 STRESS = {"vds": "drain-source", "vgs": "gate-source", "vgd": "gate-drain"}
+# the kit's ranges in which its models of nfet_01v8 are valid: forward body bias, and |Vds|, |Vgs| and |Vgd|
+KIT_FORWARD_V = 0.3
+KIT_RATING_V = 1.95
+JUNCTIONS = {"body-drain": "body-to-drain", "body-source": "body-to-source", "body-well": "body-to-deep-n-well",
+             "vss-well": "substrate-to-deep-n-well"}
+DEVICE = r"(ts|rs1|rs2|th1|th2|rh)(?:_([pn]))?"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+# the stress bench's lines that name what sets its figures
+FWD_LINE = rf"largest forward bias at ({NUMBER}) dBm: {DEVICE} ({'|'.join(JUNCTIONS)})"
+FWD_STEP_LINE = rf"largest forward bias at ({NUMBER}) dBm: ({NUMBER}) V, {DEVICE} ({'|'.join(JUNCTIONS)})"
+RATED_LINE = rf"rated power set by ({'|'.join(STRESS)}) of {DEVICE}"
+# the core bench's AC run: each off stack's outer device, its share of the stack's swing and its body's
+SHARES = (("TX shunt", "M_TH1", "th1"), ("RX series", "M_RS1", "rs1"))
 MODEL_SWEEP_COLUMNS = ["corner", "freq_ghz", "il_tx_db", "il_rx_db", "iso_tx_db", "iso_rx_db", "rl_ant_tx_db",
                        "rl_ant_rx_db", "p1db_est_dbm"]
 VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
@@ -178,17 +191,28 @@ class Run:
             files = [path for path in files if path.is_file()]
             if not files:
                 fail(folder, "holds no run.log, post.log or command.log")
-            figures = {}
+            figures, lines = {}, []
             for path in files:
                 for line_number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+                    lines.append(line.strip())
                     match = self.NAME_VALUE.match(line)
                     if match:
                         figures.setdefault(match[1], []).append((path, line_number, match[2]))
-            self.logs[key] = (folder, figures)
+            self.logs[key] = (folder, figures, lines)
         return self.logs[key]
 
+    def said(self, bench, where, pattern, what):
+        """The one line of a bench's logs that matches pattern, as its match; what names it in a failure."""
+        folder, _, lines = self.log(bench, where)
+        found = {line: match for line in lines if (match := re.fullmatch(pattern, line))}
+        if not found:
+            fail(folder, f"no line '{what}' in its logs")
+        if len(found) > 1:
+            fail(folder, f"{len(found)} different lines '{what}' in its logs")
+        return found.popitem()[1]
+
     def printed(self, bench, where, name):
-        folder, figures = self.log(bench, where)
+        folder, figures, _ = self.log(bench, where)
         if name not in figures:
             fail(folder, f"no '{name} = number' line in its logs")
         return {number(raw, path, f"line {line_number}") for path, line_number, raw in figures[name]}
@@ -205,6 +229,18 @@ class Run:
     def wheres(self, row, corners):
         listed = [entry["where"] for entry in self.values if entry["row"] == row]
         return [self.folder_of(where) for where in listed] or list(corners)
+
+    def judged(self, row, corners):
+        """A row that the run must hold at every corner: each of its folders with its corner."""
+        path = self.folder / "spec" / "values.csv"
+        found = {self.folder_of(entry["where"]): entry["where"].split()[0]
+                 for entry in self.values if entry["row"] == row}
+        if not found:
+            fail(path, f"has no {row} row")
+        lacking = [corner for corner in corners if corner not in found.values()]
+        if lacking:
+            fail(path, f"has no {row} at {', '.join(lacking)}")
+        return found
 
     def open_items(self):
         items = []
@@ -377,6 +413,116 @@ def rated_input(table, path):
         fail(path, "no device is within its rating even at the first power")
     over = table[len(rated)] if len(rated) < len(table) else None
     return rated[-1]["pin_dbm"], over
+
+
+# LOSS BUDGET
+LOSS_RUN = r"Made by `make loss-budget` on (\d{4}-\d{2}-\d{2}), ([^:]+): .*"
+LOSS_PATH = r"\*\*((TX|RX) path, [^*]+)\*\* \(dB\)"
+LOSS_GHZ = r"(\d+(?:\.\d+)?) GHz: dB"
+LOSS_SUM = "**sum of the terms**"
+LOSS_TRANSISTORS = "transistors' S-parameters, the same netlist (model bench)"
+LOSS_WORST = rf"Worst point of the transistors' loss in 3\.1 to 4\.8 GHz: ({NUMBER}) dB[.;].*"
+
+
+def loss_cells(line):
+    return [cell.strip() for cell in line.strip().strip("|").split("|")]
+
+
+def read_loss_path(lines, start, path):
+    """One path's table after its heading: each term's dB at each frequency, its sum and the transistors'."""
+    k = start + 1
+    while k < len(lines) and not lines[k].startswith("|"):
+        k += 1
+    if k + 1 >= len(lines):
+        fail(path, f"line {start + 1}: the path has no table")
+    header = loss_cells(lines[k])
+    columns = [(j, float(m[1])) for j, cell in enumerate(header) if (m := re.fullmatch(LOSS_GHZ, cell))]
+    if header[0] != "term" or not columns:
+        fail(path, f"line {k + 1}: the table's header is not 'term' and 'N GHz: dB' columns")
+    terms, summary = [], {}
+    for k in range(k + 2, len(lines)):
+        if not lines[k].startswith("|"):
+            break
+        cells = loss_cells(lines[k])
+        if len(cells) != len(header):
+            fail(path, f"line {k + 1} has {len(cells)} cells, not {len(header)}")
+        values = [number(cells[j], path, f"line {k + 1}, {ghz:g} GHz") for j, ghz in columns]
+        if cells[0] == LOSS_SUM or summary:
+            summary[cells[0]] = values
+        else:
+            terms.append((cells[0], values))
+    for label in (LOSS_SUM, LOSS_TRANSISTORS):
+        if label not in summary:
+            fail(path, f"line {start + 1}: the path's table has no row '{label}'")
+    if not terms:
+        fail(path, f"line {start + 1}: the path's table has no terms")
+    # each figure is rounded to 0.001 dB
+    for column, (_, ghz) in enumerate(columns):
+        total = sum(values[column] for _, values in terms)
+        if abs(total - summary[LOSS_SUM][column]) > 0.0005 * (len(terms) + 1):
+            fail(path, f"line {start + 1}: the terms at {ghz:g} GHz add up to {total:.3f} dB, "
+                       f"not the {summary[LOSS_SUM][column]:.3f} of its sum")
+    worst = None
+    for line in lines[k:]:
+        if re.fullmatch(LOSS_PATH, line):
+            break
+        if match := re.fullmatch(LOSS_WORST, line):
+            worst = float(match[1])
+            break
+    if worst is None:
+        fail(path, f"line {start + 1}: the path has no line 'Worst point of the transistors' loss'")
+    return {"ghz": [ghz for _, ghz in columns], "terms": terms, "sum": summary[LOSS_SUM],
+            "transistors": summary[LOSS_TRANSISTORS], "worst": worst}
+
+
+def read_loss_budget(path):
+    """make loss-budget's tables: its run, and for the TX and RX paths each term, the sum and the transistors."""
+    if not path.is_file():
+        fail(path, "missing")
+    lines = [line.strip() for line in path.read_text().splitlines()]
+    match = re.fullmatch(LOSS_RUN, lines[0]) if lines else None
+    if not match:
+        fail(path, "line 1 does not name its run ('Made by `make loss-budget` on DATE, TREE: ...')")
+    budget = {"line": lines[0], "date": match[1], "tree": match[2], "paths": {}}
+    for k, line in enumerate(lines):
+        heading = re.fullmatch(LOSS_PATH, line)
+        if heading:
+            if heading[2] in budget["paths"]:
+                fail(path, f"line {k + 1}: a second {heading[2]} path")
+            budget["paths"][heading[2]] = dict(read_loss_path(lines, k, path), title=heading[1])
+    for mode in ("TX", "RX"):
+        if mode not in budget["paths"]:
+            fail(path, f"has no table of the {mode} path")
+    return budget
+
+
+def loss_table(budget_path):
+    """A path's terms at each frequency as the datasheet prints them."""
+    head = " | ".join(f"{ghz:g} GHz" for ghz in budget_path["ghz"])
+    lines = [f"| {budget_path['title']} | {head} |", "|---|" + "---|" * len(budget_path["ghz"])]
+    rows = budget_path["terms"] + [("sum of the terms", budget_path["sum"]),
+                                   ("transistors, the same netlist", budget_path["transistors"])]
+    for label, values in rows:
+        lines.append(f"| {label} | " + " | ".join(f"{v:.3f}" for v in values) + " |")
+    return "\n".join(lines)
+
+
+def loss_fields(path, signed_off, fields):
+    """The loss budget's tables, checked against the serwell run's band loss of each path at ss_hot."""
+    budget = read_loss_budget(path)
+    largest = 0.0
+    for mode, row in (("TX", "il_tx"), ("RX", "il_rx")):
+        worst = budget["paths"][mode]["worst"]
+        largest = max(largest, abs(worst - signed_off[row]))
+        if abs(worst - signed_off[row]) > RECORD_TOLERANCE_DB:
+            fail(path, f"gives the {mode} path's worst loss in the band as {worst:.3f} dB, the serwell run "
+                       f"{signed_off[row]:.3f} dB at ss_hot: the budget and the run are not of the same netlist")
+        fields[f"loss.{mode.lower()}.worst"] = f"{worst:.2f}"
+        fields[f"loss.{mode.lower()}.table"] = loss_table(budget["paths"][mode])
+    fields["loss.run"] = f"`make loss-budget` on {budget['date']}, {budget['tree']}"
+    fields["loss.agreement"] = "to 0.001 dB or better" if largest < 0.001 else f"within {largest:.3f} dB"
+    fields["loss.line"] = budget["line"]
+    return budget
 
 
 def read_model_sweep(path, corners):
@@ -697,6 +843,10 @@ def pair_fields(arguments, fields, corners, folder):
     row_fields(pair, "diff.p1db", rows["p1db_stretch"], pair.wheres("p1db_stretch", corners), source, fields)
     fields["diff.p1db.limit"] = f"{limit_text(rows['p1db'])}, {limit_text(rows['p1db_stretch'])}"
     row_fields(pair, "diff.idd", rows["idd"], pair.wheres("idd", corners), source, fields)
+    lowest = rated_fields(pair, "diff.rated", rows["rated_power"], pair.judged("rated_power", corners), source,
+                          fields)
+    forward = forward_fields(pair, "diff.fwd", rows["fwd_bias"], pair.judged("fwd_bias", corners), source, fields)
+    kit_range_note("diff.fwd", fields, lowest, forward, "the pair's P1dB figures above")
     for key in OPEN_AND_ISOLATE:
         row_fields(pair, f"diff.{key}", rows[key], pair.wheres(key, corners), source, fields)
     row_fields(pair, "diff.model", rows["model_il"], pair.wheres("model_il", corners),
@@ -745,6 +895,106 @@ def row_fields(run, key, row, wheres, source, fields, typical=None):
     return values
 
 
+def device_name(device, half):
+    return f"M_{device.upper()}" + (f" of the {half.upper()} half" if half else "")
+
+
+def typical_of(values, judged):
+    typical = [values[where] for where, corner in judged.items() if corner == "tt"]
+    return typical[0] if typical else None
+
+
+def corner_fields(run, key, row, judged, source, fields):
+    """A row that the run holds at every corner, as row_fields, with the worst one's corner."""
+    values = row_fields(run, key, row, list(judged), source, fields)
+    typical = typical_of(values, judged)
+    fields[f"{key}.typ"] = DASH if typical is None else formatted(typical, row.get("unit", ""))
+    worst = fields[f"{key}.worst_where"]
+    fields[f"{key}.corner"] = judged[worst]
+    return values, worst
+
+
+def rated_fields(run, key, row, judged, source, fields):
+    """The rated power: the lowest over the corners, and the device and voltage that set it there."""
+    bench = row["figure"].split(".")[0]
+    values, worst = corner_fields(run, key, row, judged, source, fields)
+    quantity, device, half = run.said(bench, worst, RATED_LINE, "rated power set by QUANTITY of DEVICE").groups()
+    fields[f"{key}.device"] = device_name(device, half)
+    fields[f"{key}.voltage"] = STRESS[quantity]
+    fields[f"{key}.setter"] = f"the {STRESS[quantity]} voltage of {device_name(device, half)}"
+    return values[worst]
+
+
+def forward_fields(run, key, row, judged, source, fields):
+    """The largest forward bias of a body junction: the largest over the corners, its device and junction
+    there, and the largest of the bench's higher step."""
+    bench, name = row["figure"].split(".")
+    values, worst = corner_fields(run, key, row, judged, source, fields)
+    dbm, device, half, junction = run.said(bench, worst, FWD_LINE,
+                                           "largest forward bias at POWER dBm: DEVICE JUNCTION").groups()
+    own = f"fwd_{device}" + (f"_{half}" if half else "") + "_v"
+    if abs(run.figure(bench, worst, own) - values[worst]) > 1e-6:
+        fail(run.log(bench, worst)[0], f"{own} is not {name}, though the line naming what sets it names "
+                                        f"{device_name(device, half)}")
+    fields[f"{key}.dbm"] = f"{float(dbm):g}"
+    fields[f"{key}.device"] = device_name(device, half)
+    fields[f"{key}.junction"] = JUNCTIONS[junction]
+    fields[f"{key}.setter"] = f"the {JUNCTIONS[junction]} junction of {device_name(device, half)}"
+
+    # the step above, at every corner
+    top = {}
+    for where in judged:
+        steps = [match for line in run.log(bench, where)[2] if (match := re.fullmatch(FWD_STEP_LINE, line))]
+        higher = [(float(m[1]), float(m[2])) for m in steps if float(m[1]) > float(dbm)]
+        if not higher:
+            fail(run.log(bench, where)[0], f"no line 'largest forward bias at POWER dBm: VALUE V, DEVICE JUNCTION' "
+                                           f"above {float(dbm):g} dBm in its logs")
+        top[where] = max(higher)
+    powers = {power for power, _ in top.values()}
+    if len(powers) != 1:
+        fail(run.folder / "spec" / bench, f"the corners' higher steps are at {sorted(powers)} dBm, not one power")
+    fields[f"{key}.top_dbm"] = f"{powers.pop():g}"
+    fields[f"{key}.top"] = (f"{formatted(min(v for _, v in top.values()), 'V')} to "
+                            f"{formatted(max(v for _, v in top.values()), 'V')}")
+    return float(dbm), values[worst], max(v for _, v in top.values())
+
+
+def kit_range_note(key, fields, rated, forward, p1db):
+    """Whether the step above the guaranteed power, and that power, stay in the range of the kit's models."""
+    dbm, largest, top = forward
+    note = (f"At {fields[f'{key}.top_dbm']} dBm the largest forward bias reads {fields[f'{key}.top']} V over the "
+            f"corners, {'past' if top > KIT_FORWARD_V else 'within'} the kit's {KIT_FORWARD_V:g} V")
+    note += f", so {p1db} lie outside the range of the models." if top > KIT_FORWARD_V else "."
+    if largest <= KIT_FORWARD_V and rated > dbm:
+        note += (f" At {dbm:g} dBm every junction stays within {KIT_FORWARD_V:g} V and every device's voltages "
+                 f"within {KIT_RATING_V:g} V.")
+    else:
+        note += f" At {dbm:g} dBm, though, a junction or a device's voltage is already outside that range."
+    fields[f"{key}.note"] = note
+
+
+def share_fields(run, judged, fields, key="share"):
+    """Each off stack's outer device share and body share over the corners, from the core bench."""
+    lines = ["| TX mode, 4 GHz | outer device | its share of the stack's swing | limit | its body's swing against "
+             "the mean of its drain and the mid node |", "|---|---|---|---|---|"]
+    limits = {}
+    for name, row in run.rows.items():
+        bench, figure = row["figure"].split(".")
+        if bench == "core" and figure.startswith("s_"):
+            limits[figure] = limit_text(row)
+    if "s_th1" not in limits:
+        fail(ROOT / "signoff/sw_core.toml", "has no row on core.s_th1")
+    for stack, label, device in SHARES:
+        spans = []
+        for figure in (f"s_{device}", f"a_{device}"):
+            values = [run.figure("core", where, figure) for where in judged]
+            spans.append(f"{min(values):.3f} to {max(values):.3f}")
+            fields[f"{key}.{figure}"] = spans[-1]
+        lines.append(f"| {stack} stack, off | {label} | {spans[0]} | {limits.get(f's_{device}', DASH)} | {spans[1]} |")
+    fields[f"{key}.table"] = "\n".join(lines)
+    fields[f"{key}.count"] = str(len(judged))
+
+
 def fill(template, fields, path):
     def substitute(match):
         key = match[1]
@@ -772,6 +1022,7 @@ def main():
     parser.add_argument("--bias", default="build/signoff/sw_bias", help="sw_bias's sign-off folder")
     parser.add_argument("--converged", default="build/records/converged",
                         help="folder of make p1db-converged's runs, serwell/ and serwell_diff/")
+    parser.add_argument("--loss-budget", default="doc/loss_budget.md", help="make loss-budget's tables")
     parser.add_argument("--template", default="doc/datasheet.md.in")
     parser.add_argument("--output", default="doc/datasheet.md")
     arguments = parser.parse_args()
@@ -836,8 +1087,10 @@ def generate(arguments):
                 fields[f"limit.{name}"] = f"{row[bound]:g}"
 
     # electrical characteristics
+    signed_off = {}
     for key in ("il_tx", "il_rx", "iso_tx", "rl_ant", "p1db_body_float", "route_tx", "route_rx", "t_switch"):
-        row_fields(serwell, key, rows[key], serwell.wheres(key, corners), serwell_source, fields)
+        values = row_fields(serwell, key, rows[key], serwell.wheres(key, corners), serwell_source, fields)
+        signed_off[key] = values.get("ss_hot")
     p1db = row_fields(serwell, "p1db", rows["p1db_stretch"], serwell.wheres("p1db_stretch", corners),
                       serwell_source, fields)
     fields["p1db.limit"] = f"{limit_text(rows['p1db'])}, {limit_text(rows['p1db_stretch'])}"
@@ -847,6 +1100,11 @@ def generate(arguments):
     sample_values = row_fields(serwell, "p1db_samples", rows["p1db"], samples, serwell_source, fields)
     fields["p1db_samples.typ"] = formatted(np.mean(list(sample_values.values())), "dBm")
     converged(ROOT / arguments.converged / "serwell", fields, "conv")
+    lowest = rated_fields(serwell, "rated", rows["rated_power"], serwell.judged("rated_power", corners),
+                          serwell_source, fields)
+    forward = forward_fields(serwell, "fwd", rows["fwd_bias"], serwell.judged("fwd_bias", corners), serwell_source,
+                             fields)
+    kit_range_note("fwd", fields, lowest, forward, "the P1dB figures below")
     row_fields(serwell, "idd", rows["idd"], serwell.wheres("idd", corners), serwell_source, fields)
     at = rows["idd"].get("at", {})
     fields["idd.at"] = " and ".join(f"{' and '.join(f'{v:g}' for v in at[name])} {'V' if name == 'vdd' else 'C'}"
@@ -859,6 +1117,13 @@ def generate(arguments):
     fields["en_pull_down.point"] = f"{point.get('vdd', '?')} V and {point.get('temp', '?')} C"
     model = row_fields(serwell, "model", rows["model_il"], serwell.wheres("model_il", corners), model_source, fields)
     row_fields(core, "core", core_rows["il_tx_core"], core.wheres("il_tx_core", corners), core_source, fields)
+    share_fields(core, core.judged("share_th1", corners), fields)
+    fields["share.source"] = core_source
+
+    # loss budget, of the run's netlist at ss_hot
+    if None in (signed_off["il_tx"], signed_off["il_rx"]):
+        fail(serwell.folder / "spec" / "values.csv", "has no il_tx or il_rx at ss_hot, the loss budget's corner")
+    loss_fields(ROOT / arguments.loss_budget, signed_off, fields)
 
     # core area against the project's goal
     drawn_fields(core, core_config, "sw_core", "", core_source, fields)
@@ -915,7 +1180,7 @@ def generate(arguments):
         fields[f"isolate.{key}"] = formatted(min(values), "dB")
     fields["records.sparams"] = relative(sparams)
 
-    # compression records
+    # compression records: the curves, and the sweep's own rating as a cross-check
     records = ROOT / arguments.records
     compression, rated = {}, {}
     for corner in COMPRESSION_CORNERS:
@@ -924,20 +1189,20 @@ def generate(arguments):
         rated[corner] = rated_input(compression[corner], path)
     worst = min(rated, key=lambda corner: rated[corner][0])
     rating, over = rated[worst]
-    fields["rating.pin"] = formatted(rating, "dBm")
-    fields["rating.corner"] = worst
-    fields["rating.record"] = relative(records / f"compression_{worst}.csv")
-    fields["rating.other"] = "; ".join(f"{corner} {formatted(rated[corner][0], 'dBm')} dBm" for corner in rated)
+    fields["sweep_rating.pin"] = formatted(rating, "dBm")
+    fields["sweep_rating.corner"] = worst
+    fields["sweep_rating.other"] = "; ".join(f"{c} {formatted(rated[c][0], 'dBm')} dBm" for c in rated)
     if over is None:
-        fields["rating.note"] = " No device reached its rating up to the top of the sweep, so the true figure is higher."
+        fields["sweep_rating.note"] = " No device reached its rating up to the top of the sweep."
     else:
         stress = max(STRESS, key=lambda quantity: over[f"{quantity}_max_v"])
         device = "M_" + over[f"{stress}_device"].upper()
-        fields["rating.note"] = (f" At the next step, {formatted(over['pin_dbm'], 'dBm')} dBm, the {STRESS[stress]} "
-                                 f"voltage of {device} reaches {formatted(over[f'{stress}_max_v'], 'V')} V.")
+        fields["sweep_rating.note"] = (f" At the next step, {formatted(over['pin_dbm'], 'dBm')} dBm, the "
+                                       f"{STRESS[stress]} voltage of {device} reaches "
+                                       f"{formatted(over[f'{stress}_max_v'], 'V')} V.")
     with open(records / f"compression_{worst}.csv") as handle:
         first = handle.readline().strip()
-    fields["rating.record_line"] = first.lstrip("#").strip() if first.startswith("#") else "none"
+    fields["sweep_rating.record_line"] = first.lstrip("#").strip() if first.startswith("#") else "none"
     fields["compression.corners"] = " and ".join(COMPRESSION_CORNERS)
     fields["records.compression"] = ", ".join(relative(records / f"compression_{c}.csv") for c in COMPRESSION_CORNERS)
 
@@ -967,7 +1232,8 @@ def generate(arguments):
         fields[f"picture.{key}"] = path.name
 
     # datasheet
-    inputs = "; ".join(runs + [f"records {relative(sparams)}, {relative(records)}"])
+    inputs = "; ".join(runs + [f"records {relative(sparams)}, {relative(records)}",
+                               f"loss budget {relative(ROOT / arguments.loss_budget)} ({fields['loss.run']})"])
     first = (f"<!-- scripts/datasheet.py writes this file from {relative(template_path)}; "
              f"runs: {inputs} -->\n")
     output.write_text(first + fill(template, fields, template_path))
