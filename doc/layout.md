@@ -1,8 +1,8 @@
 # The drawn switch core
 
-sw_core is drawn as one flat cell of 224.10 x 140.60 um, 31,508 um² against the project goal of
+sw_core is drawn as one flat cell of 227.10 x 140.60 um, 31,930 um² against the project goal of
 60,000 um². Every figure in this note comes from the runs listed at the end, on 2026-12-25, of the
-drawing of commit 16a74f3.
+drawing of commit 54a0769, which regraded the stacks, unless it names an earlier drawing.
 
 ![sw_core](sw_core_layout.png)
 
@@ -15,7 +15,11 @@ the TX and ANT blocks, and the RX stack between the ANT and RX blocks. The two b
 each, bottom plate on VSS) sit at the bottom corners, with the TX shunt stack above the left one and
 M_RH above the right one. The DC nets VRF, VDNW and VSS run as three met2 tracks between the rows.
 
-Each device is a row of 2.5 um fingers with 0.29 um drain and source strips. Every strip carries
+Each device is a row of fingers with 0.29 um drain and source strips: 2.5 um long in M_TS, M_TH2
+and M_RH, 4 um in the RX stack and 5 um in M_TH1. A longer finger draws less p-well for each um of
+width, since the rings, the gate bar and the gaps round them are the same for every finger length,
+so an off body follows its drain and source more closely; it also adds li beyond the met1 to each
+strip (below). Every strip carries
 licons and li along its whole length, and met1 with its mcons along the half next to its own strap
 only, so that no two strips of opposite nets face each other in met1. The two straps, met1 to met4
 stacked 0.8 um wide, lie beyond the diffusion at its two ends, 0.4 um from it: strap a below the
@@ -40,12 +44,15 @@ M_RS2 and M_TH2 on their drains, so the cells give those two devices ad and pd o
 
 | device | fingers | net of the outer strips | p-well area, perimeter (um², um) | deep n-well area, perimeter (um², um) |
 |---|---|---|---|---|
-| M_TS | 72 | anti (source) | 168.95, 78.40 | 255.68, 86.80 |
-| M_RS1 | 112 | rxm (source) | 255.72, 113.60 | 379.41, 122.00 |
-| M_RS2 | 88 | rxm (drain) | 203.66, 92.48 | 305.17, 100.88 |
-| M_TH1 | 40 | txm (source) | 99.54, 50.24 | 156.70, 58.64 |
-| M_TH2 | 24 | txm (drain) | 64.83, 36.16 | 107.21, 44.56 |
-| M_RH | 20 | rxb (source) | 56.15, 32.64 | 94.83, 41.04 |
+| M_TS | 74 of 2.5 um | anti (source) | 173.29, 80.16 | 261.87, 88.56 |
+| M_RS1 | 70 of 4 um | rxm (source) | 214.70, 79.64 | 302.73, 88.04 |
+| M_RS2 | 70 of 4 um | rxm (drain) | 214.70, 79.64 | 302.73, 88.04 |
+| M_TH1 | 28 of 5 um | txm (source) | 110.78, 44.68 | 162.11, 53.08 |
+| M_TH2 | 24 of 2.5 um | txm (drain) | 64.83, 36.16 | 107.21, 44.56 |
+| M_RH | 20 of 2.5 um | rxb (source) | 56.15, 32.64 | 94.83, 41.04 |
+
+M_TH1's p-well is 0.79 um² for each um of width, against 1.00 at 100 um in 2.5 um fingers (the
+drawing of 16a74f3), and the RX stack's 0.77, against 0.91 and 0.93.
 
 The fingers are half as long as before, so each device is about twice as long; with the straps over
 the rings its p-well is 1.3 times the area of the drawing of be504ee (twice, in the first drawing of
@@ -53,8 +60,9 @@ this finger, cf3b878, whose rings enclosed the straps). The top row was raised b
 stack's column; the series devices' resistor bars hang below them, and the drain-source bars of
 M_TS and of the RX stack climb on met1 from their lower heads to the plates' edge. The two shunt
 arms reach their DC blocks' plates through risers of met3 and met4 alone, 6 um wide for M_TH1 and
-4 um for M_RH, which keep txi and rxi under 150 fF to ground at every corner (126.7 and 148.3 fF at
-most, from 134.5 and 157.7 fF with full-width met2 to met4 risers in cf3b878).
+4 um for M_RH, which keep txi and rxi under 150 fF to ground at every corner (130.5 and 144.4 fF at
+most on the regraded drawing, 126.7 and 148.3 fF on that of 16a74f3, and 134.5 and 157.7 fF with
+full-width met2 to met4 risers in cf3b878).
 
 The 29 res_high_po bars are straight, 0.35 um wide, drawn as the kit's own cell draws them (poly,
 poly.res over the body, rpm, psdm, npc, a 2 um licon slot, li, mcon and met1 at each head).
@@ -73,31 +81,37 @@ their currents fixed, so they count Σi²/(Σi)² of one strip.
 
 | path | strips (ohm) | of which licon, li, mcon, met1, via1 | metal (ohm) | vias (ohm) |
 |---|---|---|---|---|
-| txi to anti through M_TS | 2.073 | 1.458, 0.369, 0.171, 0.030, 0.045 | 0.005 | 0.010 |
-| anti to rxi through M_RS1 and M_RS2 | 3.034 | 2.134, 0.540, 0.250, 0.044, 0.066 | 0.009 | 0.009 |
-| txi through the TX shunt stack and bypass to VSS | 9.846 | 6.923, 1.750, 0.812, 0.142, 0.218 | 0.265 | 0.089 |
+| txi to anti through M_TS | 2.017 | 1.419, 0.359, 0.166, 0.029, 0.044 | 0.005 | 0.010 |
+| anti to rxi through M_RS1 and M_RS2 | 3.587 | 1.908, 1.290, 0.211, 0.085, 0.093 | 0.011 | 0.013 |
+| txi through the TX shunt stack and bypass to VSS | 10.480 | 6.167, 3.124, 0.723, 0.214, 0.252 | 0.242 | 0.106 |
 | rxi through M_RH and its bypass to VSS | 7.328 | 5.154, 1.303, 0.605, 0.106, 0.161 | 0.352 | 0.108 |
 
 layout/extract.py adds each device's strips to that device in the netlist signed off (see below),
 so every loss, isolation and reflection row sees them. The wiring outside the devices, under
-0.5 ohm on each path, is left out of the netlist; against M_TS's 10.9 ohm of on-resistance at
-ss_hot its 0.015 ohm is 0.1 %.
+0.5 ohm on each path, is left out of the netlist; against M_TS's 10.6 ohm of on-resistance at
+ss_hot its 0.015 ohm is 0.1 %. The RX stack's 4 um fingers carry 1.29 ohm of li against 0.54 at
+2.5 um, which the wider M_RS2 more than repays (doc/loss_budget.md).
 
 ## The drawn R_on·C_off
 
 For each switch device, layout/extract.py reads the wiring capacitance between its drain and source
 nets back from Magic's netlist and prints (R_on + strips)·(C_off + wiring) against the device's own
-R_on·C_off at ss_hot (1957.5 ohm·um and 0.1690 fF/um, benches/device.sp with four fingers of
-2.5 um). It stops if any device is over 1.95; the planted fault below is caught that way.
+R_on·C_off at ss_hot, for its own finger length (benches/device.sp with four fingers: 1957.5
+ohm·um and 0.1690 fF/um at 2.5 um, 1857.8 and 0.2023 at 4 um, 1828.3 and 0.2150 at 5 um). It stops
+if any device is over 1.95, or of a finger length the bench does not measure; the planted fault
+below is caught that way.
 
 | device | W (um) | wiring (fF) | C_off (fF) | strips (ohm) | R_on (ohm) | ratio |
 |---|---|---|---|---|---|---|
-| M_TS | 180 | 17.1 | 30.4 | 2.07 | 10.88 | 1.86 |
-| M_RS1 | 280 | 26.6 | 47.3 | 1.34 | 6.99 | 1.86 |
-| M_RS2 | 220 | 20.9 | 37.2 | 1.70 | 8.90 | 1.86 |
-| M_TH1 | 100 | 9.5 | 16.9 | 3.71 | 19.57 | 1.86 |
-| M_TH2 | 60 | 5.9 | 10.1 | 6.13 | 32.62 | 1.88 |
+| M_TS | 185 | 17.6 | 31.3 | 2.02 | 10.58 | 1.86 |
+| M_RS1 | 280 | 24.8 | 56.6 | 1.79 | 6.63 | 1.83 |
+| M_RS2 | 280 | 24.8 | 56.6 | 1.79 | 6.63 | 1.83 |
+| M_TH1 | 140 | 12.0 | 30.1 | 4.35 | 13.06 | 1.87 |
+| M_TH2 | 60 | 5.8 | 10.1 | 6.13 | 32.62 | 1.87 |
 | M_RH | 50 | 4.8 | 8.4 | 7.33 | 39.15 | 1.85 |
+
+The drawing of 16a74f3, before the regrade, read 1.86 to 1.88 with every device in 2.5 um fingers
+(M_TS 180, M_RS1 280, M_RS2 220, M_TH1 100 um).
 
 The drawing before this one (commit be504ee: 5 um fingers, met1 along every strip, straps over the
 fingers) read, against its own device at 5 um fingers:
@@ -235,119 +249,36 @@ resistance at ss_hot, 5.66 kohm, over the node's fitted resistance. What is left
 its devices, and its capacitance is its DC block's bottom plate, the wells and the wiring. An on
 shunt device's row holds its strips. The terms sum to the model's own loss. Against the
 transistors' S-parameters of the same netlist (the model bench's reference, whose worst points in
-the band, 1.671 and 2.321 dB at 4.8 GHz, are the sparam_tx.il_db and sparam_rx.il_db rows at
-ss_hot) the sums are within 0.011 dB; against the core bench's TX-mode loss of the core alone,
-within 0.021 dB. The script fails when either is over 0.05 dB, or when a check below differs from
+the band are the sparam_tx.il_db and sparam_rx.il_db rows at ss_hot) the sums are within 0.011 dB,
+and against the core bench's TX-mode loss of the core alone within 0.020 dB, on the drawing before
+the regrade and on the regraded one alike. The script fails when either is over 0.05 dB, or when a check below differs from
 the model by over 0.02 dB.
 
-**TX path, TX to ANT in TX mode, ss_hot** (dB)
+`make loss-budget` writes the tables to doc/loss_budget.md, with the run that made them in its
+first line, and the datasheet carries them. The regrade of the stacks (commit 54a0769; the budget
+remade on it) moved these terms at 4.8 GHz, against the budget of the drawing of 9163c3f:
 
-| term | 3.1 GHz: dB | of it reflected | made ideal alone | 4.8 GHz: dB | of it reflected | made ideal alone |
-|---|---|---|---|---|---|---|
-| M_TS on, channel | 0.920 | 0.015 | 0.887 | 0.943 | 0.006 | 0.899 |
-| M_TS on, strips | 0.177 | 0.003 | 0.164 | 0.181 | 0.002 | 0.166 |
-| TX shunt stack off (M_TH1, M_TH2, txm, bypass), at txi | 0.025 | 0.014 | 0.032 | 0.035 | 0.024 | 0.049 |
-| RX series stack off (M_RS1, M_RS2, rxm), at anti | 0.039 | 0.022 | 0.090 | 0.055 | 0.039 | 0.141 |
-| M_RH on, carrying the RX stack's current | 0.001 | 0.000 | 0.003 | 0.002 | -0.001 | 0.007 |
-| RX bypass (rxb) | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| txi: feed resistor | 0.050 | -0.004 | 0.040 | 0.049 | -0.004 | 0.039 |
-| txi: gate, body and well paths; bottom plate, routing | 0.108 | 0.064 | 0.132 | 0.158 | 0.114 | 0.196 |
-| anti: feed resistor | 0.031 | -0.003 | 0.040 | 0.030 | -0.003 | 0.039 |
-| anti: gate, body and well paths; bottom plate, routing | 0.074 | 0.039 | 0.151 | 0.104 | 0.069 | 0.224 |
-| rxi: feed resistor | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| rxi: gate, body and well paths; bottom plate, routing | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| pads and top plates at TX, ANT, RX | 0.006 | 0.006 | 0.012 | 0.011 | 0.011 | 0.022 |
-| DC block TX | 0.072 | 0.072 | 0.110 | 0.054 | 0.054 | 0.086 |
-| DC block ANT | 0.050 | 0.050 | 0.115 | 0.034 | 0.034 | 0.091 |
-| DC block RX | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| out of the isolated port (RX) | 0.001 | 0.000 |  | 0.003 | 0.000 |  |
-| **sum of the terms** | 1.553 | |  | 1.661 | | |
-| of which the reflection at the input (mismatch loss) | 0.278 | |  | 0.346 | | |
-| the model's own loss | 1.553 | |  | 1.661 | | |
-| transistors' S-parameters, the same netlist (model bench) | 1.549 | |  | 1.671 | | |
-| difference, sum less transistors | 0.004 | |  | -0.011 | | |
-| core bench, the core alone | 1.532 | |  | 1.660 | | |
-| difference, sum less core bench | 0.021 | |  | 0.001 | | |
-
-Reflection at the input -12.1 dB, -11.2 dB and at the output -11.8 dB, -10.7 dB (3.1 and 4.8 GHz); the rows' own reflections, projected on the whole, gather 0.84, 0.83 of it before they are scaled to it.
-
-Worst point of the transistors' loss in 3.1 to 4.8 GHz: 1.671 dB; the core bench's il_tx_db 1.660 dB.
-
-**RX path, ANT to RX in RX mode, ss_hot** (dB)
-
-| term | 3.1 GHz: dB | of it reflected | made ideal alone | 4.8 GHz: dB | of it reflected | made ideal alone |
-|---|---|---|---|---|---|---|
-| M_RS1 on, channel | 0.579 | 0.018 | 0.536 | 0.592 | 0.011 | 0.544 |
-| M_RS1 on, strips | 0.111 | 0.004 | 0.101 | 0.114 | 0.003 | 0.102 |
-| M_RS2 on, channel | 0.709 | 0.034 | 0.690 | 0.718 | 0.034 | 0.702 |
-| M_RS2 on, strips | 0.136 | 0.007 | 0.129 | 0.138 | 0.007 | 0.131 |
-| rxm, the RX stack's mid node: gate, body and well paths, wiring | 0.083 | 0.027 | 0.121 | 0.107 | 0.052 | 0.173 |
-| M_TS off, at anti | 0.069 | 0.050 | 0.110 | 0.108 | 0.089 | 0.187 |
-| TX shunt stack on (M_TH1, M_TH2, txm), carrying M_TS's current | 0.007 | -0.002 | 0.012 | 0.015 | -0.005 | 0.027 |
-| TX bypass (txb) | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | -0.001 |
-| M_RH off (and its bypass), at rxi | 0.009 | 0.006 | 0.026 | 0.014 | 0.011 | 0.043 |
-| txi: feed resistor | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| txi: gate, body and well paths; bottom plate, routing | 0.000 | 0.000 | -0.001 | 0.000 | 0.000 | -0.002 |
-| anti: feed resistor | 0.055 | -0.005 | 0.041 | 0.054 | -0.006 | 0.039 |
-| anti: gate, body and well paths; bottom plate, routing | 0.140 | 0.077 | 0.166 | 0.206 | 0.144 | 0.254 |
-| rxi: feed resistor | 0.028 | -0.003 | 0.041 | 0.028 | -0.004 | 0.040 |
-| rxi: gate, body and well paths; bottom plate, routing | 0.061 | 0.032 | 0.145 | 0.088 | 0.059 | 0.217 |
-| pads and top plates at TX, ANT, RX | 0.006 | 0.006 | 0.013 | 0.011 | 0.011 | 0.024 |
-| DC block TX | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | -0.001 |
-| DC block ANT | 0.081 | 0.081 | 0.128 | 0.064 | 0.064 | 0.104 |
-| DC block RX | 0.047 | 0.047 | 0.118 | 0.033 | 0.033 | 0.095 |
-| out of the isolated port (TX) | 0.010 | 0.000 |  | 0.024 | 0.000 |  |
-| **sum of the terms** | 2.134 | |  | 2.313 | | |
-| of which the reflection at the input (mismatch loss) | 0.379 | |  | 0.501 | | |
-| the model's own loss | 2.134 | |  | 2.313 | | |
-| transistors' S-parameters, the same netlist (model bench) | 2.125 | |  | 2.321 | | |
-| difference, sum less transistors | 0.008 | |  | -0.008 | | |
-
-Reflection at the input -10.8 dB, -9.6 dB and at the output -11.3 dB, -10.3 dB (3.1 and 4.8 GHz); the rows' own reflections, projected on the whole, gather 0.84, 0.84 of it before they are scaled to it.
-
-Worst point of the transistors' loss in 3.1 to 4.8 GHz: 2.321 dB.
-
-**One element made ideal on the core bench (TX mode, ss_hot)**: the loss it takes away (dB)
-
-| made ideal | 3.1 GHz: model | core bench | 4.8 GHz: model | core bench |
+| path | term | 9163c3f (dB) | 54a0769 (dB) | change |
 |---|---|---|---|---|
-| M_TS's strips | 0.164 | 0.162 | 0.166 | 0.165 |
-| the three DC blocks | 0.202 | 0.204 | 0.169 | 0.170 |
+| TX | M_TS on, channel (180 to 185 um) | 0.943 | 0.917 | -0.026 |
+| TX | TX shunt stack off, at txi (M_TH1 100 to 140 um) | 0.035 | 0.043 | +0.008 |
+| TX | sum of the terms | 1.661 | 1.641 | -0.020 |
+| TX | transistors' loss, worst point in the band | 1.671 | 1.652 | -0.019 |
+| RX | M_RS1 on, channel (2.5 to 4 um fingers) | 0.592 | 0.565 | -0.027 |
+| RX | M_RS1 on, strips (longer li beyond the met1) | 0.114 | 0.154 | +0.040 |
+| RX | M_RS2 on, channel (220 to 280 um, 4 um fingers) | 0.718 | 0.541 | -0.177 |
+| RX | M_RS2 on, strips | 0.138 | 0.147 | +0.009 |
+| RX | rxm, the stack's mid node | 0.107 | 0.093 | -0.014 |
+| RX | anti's node load | 0.206 | 0.188 | -0.018 |
+| RX | sum of the terms | 2.313 | 2.123 | -0.190 |
+| RX | transistors' loss, worst point in the band | 2.321 | 2.131 | -0.190 |
 
-**Each device 10 % wider, its R_on and C_off alone scaled**: change of each path's loss (dB)
-
-| wider | TX path 3.1 GHz | RX path 3.1 GHz | TX path 4.8 GHz | RX path 4.8 GHz |
-|---|---|---|---|---|
-| M_TS | -0.092 | +0.013 | -0.093 | +0.022 |
-| M_RS1 | +0.006 | -0.057 | +0.009 | -0.057 |
-| M_RS2 | +0.002 | -0.072 | +0.004 | -0.074 |
-| M_RS1 and M_RS2 | +0.008 | -0.129 | +0.013 | -0.131 |
-| M_TH1 and M_TH2 | +0.002 | +0.000 | +0.004 | -0.001 |
-| M_RH | +0.000 | +0.003 | +0.000 | +0.004 |
-
-In both paths the on series devices carry two thirds of the loss: at 4.8 GHz M_TS takes 1.12 of
-1.66 dB (0.18 dB of it in its strips), and M_RS1 and M_RS2 take 1.56 of 2.31 dB (0.25 dB in
-strips). Most of the rest is loading on the through nodes: their gate, body and well paths, bottom
-plates and wiring (0.26 dB in TX mode; 0.40 dB in RX mode, rxm included), the feeds (0.08 dB a
-path), the DC blocks (0.09 to 0.10 dB) and the off arms (0.09 dB in TX mode, 0.12 dB in RX
-mode). Widening M_RS1 and M_RS2 by 10 % takes 0.13 dB off the RX path, about the 0.12 dB between
-2.321 and 2.2 dB, and adds 0.013 dB to the TX path, more than the 9 mdB between 1.671 and
-1.68 dB. Per dB of RX loss, M_RS2 costs a third of M_RS1's TX loss (+0.004 against −0.074 dB,
-and +0.009 against −0.057 dB), though a change of the stack's grading moves the share of the
-antenna swing that M_RS1 holds. M_TS 10 % wider gives back 0.093 dB of TX loss for 0.022 dB of
-RX loss. The shunt devices move either path by 0.004 dB or less for 10 % of their width. These
-trials scale only each device's R_on and C_off in the model, not its wells and wiring to ground,
-so they understate what the other path pays.
-
-Made by `make loss-budget` on 2026-12-25, in the work tree of commit 9163c3f plus
-scripts/loss_budget.py; the drawing is that of 16a74f3. The target runs `signoff sim
-signoff/serwell.toml model --corner ss_hot`, `signoff sim signoff/sw_core.toml core --corner
-ss_hot` on the extracted core and on two copies of it with one element made ideal (M_TS's nrd and
-nrs back to its diffusion's own squares; 1 uF across each DC block, which leaves the netlist as
-drawn for LVS), one ngspice operating point of a feed resistor at ss_hot, and
-`python3 scripts/loss_budget.py table`. The two rows were read with `signoff sim
-signoff/serwell.toml sparam_tx --corner ss_hot --samples 0` and the same for sparam_rx, the same
-day: 1.6715 and 2.3209 dB.
+Every other term moved by less than 0.005 dB. The on series devices carry about two thirds of
+each path's loss; then come the loads on the through nodes (their gate, body and well paths,
+bottom plates and routing), the feeds (0.03 to 0.05 dB a node), the DC blocks (0.03 to 0.07 dB a
+block) and the off arms. Widening both RX series devices by 10 % takes 0.12 dB off the RX path
+and adds 0.015 dB to the TX path, through the off stack's capacitance at anti; widening M_TS by
+10 % takes 0.09 dB off the TX path. The shunt devices move either path by 0.004 dB or less.
 
 ## Scripts and runs
 
