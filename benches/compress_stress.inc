@@ -74,7 +74,7 @@ end
 * TRANSIENT
 * One transient, stopped at every preset point and window end; tmax only bounds the counts.
 if $phase eq 0
-  let tmax = 2 * ((2 + 2 * $extension_cap) * $halfw + $preset_moves * $preset_len + $preset_set) + 10n
+  let tmax = 2 * ((3 + 3 * $extension_cap) * $halfw + $preset_moves * $preset_len + $preset_set) + 10n
   set tmax = "$&tmax"
   destroy all
   delete all
@@ -144,7 +144,7 @@ foreach pin $powers
     set stage = $preset
     if $stage gt $preset_moves
       alter vgpre dc = 0
-      let te = $te + 2 * $halfw
+      let te = $te + 3 * $halfw
       set te = "$&te"
       set preset = 0
     end
@@ -219,7 +219,8 @@ foreach pin $powers
     end
 
 * HELD STEP
-* at every stop, the means of txi, txb and the outer bodies over the two windows since the last one
+* at every stop, the means of txi, txb and the outer bodies over the last two windows, which leave
+* one window after the stop before them, as in the sweep
     if $stage eq 0
       let nw = $windows + 1
       set windows = "$&nw"
@@ -273,7 +274,7 @@ foreach pin $powers
         let ext = $extensions + 1
         set extensions = "$&ext"
       end
-      let te = $te + 2 * $halfw
+      let te = $te + 3 * $halfw
       set te = "$&te"
     end
   end

@@ -79,7 +79,7 @@ end
 * straddles it. One transient, stopped at the end of each step or window, carries the whole sweep,
 * and its length only bounds the counts.
 if $phase eq 0
-  let tmax = $stair_cap * $step_len + $held_cap * ((2 + 2 * $extension_cap) * $halfw + $preset_moves * $preset_len + $preset_set)
+  let tmax = $stair_cap * $step_len + $held_cap * ((3 + 3 * $extension_cap) * $halfw + $preset_moves * $preset_len + $preset_set)
   set tmax = "$&tmax"
   delete all
   save v(ant_c) v(ant_s) v(lp_txi) v(lp_txb) v(lp_bth1) v(lp_brs1) v(lp_vrf)
@@ -282,7 +282,7 @@ while $phase lt 2
     else
       if ($phase eq 1) and ($preset gt $preset_moves)
         alter vgpre dc = 0
-        let te = $te + 2 * $halfw
+        let te = $te + 3 * $halfw
         set te = "$&te"
         set preset = 0
       end
@@ -291,9 +291,10 @@ while $phase lt 2
 * HELD STEP
 * Two adjacent windows of half the time constant each; the means of txi, txb and the outer bodies
 * must agree within drift_limit. Long windows average out the sampling noise of the floating
-* bodies at 12.5 ps steps. Both windows lie between two stops of the transient, so an extension
-* adds two: a stop and resume shifts the steps against the carrier, and in the pair b_th1's mean
-* then differed by about 2.6 mV between the windows either side of it, every time.
+* bodies at 12.5 ps steps. Both windows lie between two stops of the transient, a third of the
+* stretch after the last stop: a stop and resume shifts the steps against the carrier, and a floating
+* body or deep n-well then moves by 2 to 4 mV and takes up to about half the time constant to come
+* back, so the windows either side of a stop, or right after it, differed by that every time.
     if ($phase eq 1) and ($presetting eq 0)
       let ta = $te - 2 * $halfw
       let tb = $te - $halfw
@@ -353,7 +354,7 @@ while $phase lt 2
           echo "held step at $pin dBm extended: drift $drifts"
           let ext = $extensions + 1
           set extensions = "$&ext"
-          let te = $te + 2 * $halfw
+          let te = $te + 3 * $halfw
           set te = "$&te"
         end
       end
