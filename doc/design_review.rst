@@ -5,7 +5,8 @@ The architecture plan was reviewed before the design (R1 to R8), and the first c
 the same way (R9 to R16). P1 and P2 are the project's own cases from a second review of the plan.
 D1 to D4 come from the third round, on the differential variant, and L1 and L2 from the review of
 its landing. E1 to E5 are the plan's findings for the next steps; E1, E3 and E5 are covered, E2
-and E4 not yet. Each row gives the failing case, its severity, what was done, and the bench, figure
+and E4 not yet. M1 to M3 come from the review of the fifth landing and F1 to F4 from the fifth
+round, on the regrade of the stacks and the macros; F2 waits for the macros. Each row gives the failing case, its severity, what was done, and the bench, figure
 or run that shows where it stands. The figures quoted come from the runs named in the README's results.
 
 .. list-table::
@@ -28,9 +29,11 @@ or run that shows where it stands. The figures quoted come from the runs named i
    * - R2
      - The body share and stack split were assumed. The outer off device opens at 12 to 15 dBm
      - high
-     - Smallest wells and graded stacks (100/60 um and 280/220 um) give a >= 0.8 and s <= 0.55
-       with the kit's well diodes
-     - p1db at 14 dBm prints a_th1, s_th1, a_rs1, s_rs1 at every corner. Met
+     - Smallest wells and graded stacks give a >= 0.8 with the kit's well diodes. Since the
+       regrade (F1) the stacks are 140/60 um and 280/280 um, M_TH1 and the RX pair in longer
+       fingers, and the forward-bias row judges them rather than s
+     - The core bench prints s_th1, a_th1, s_rs1 and a_rs1 from its AC run at every corner, with
+       the row share_th1 (s_th1 <= 0.53); the rows fwd_bias of serwell and serwell_diff. Met
    * - R3
      - Compression steps were timed from the wrong time constant, so short steps read P1dB high
      - high

@@ -73,7 +73,9 @@ serwell_diff.spice stay schematic wiring between the drawn leaves.
 
 ![sw_core](doc/sw_core_layout.png)
 
-Each switch device is a row of 2.5 um fingers. Every drain and source strip carries li along its
+Each switch device is a row of fingers, 2.5 um long in M_TS, M_TH2 and M_RH, 4 um in the RX stack
+and 5 um in M_TH1, whose longer fingers draw less p-well for each um of width so that their off
+bodies follow the swing more closely. Every drain and source strip carries li along its
 length and met1 only over the half next to its own strap, and the two straps, met1 to met4, lie
 beyond the diffusion at its two ends, over the p-tap and n-well rings, so that no strap lies over
 the other net's strips and no met1 strips of opposite nets face each other. M_RH:
@@ -83,13 +85,15 @@ the other net's strips and no met1 strips of opposite nets face each other. M_RH
 layout/sw_core.py counts each device's strips (li, licon, mcon, met1 and the strap's via1) from the
 drawing, and layout/extract.py adds them to the device's nrd and nrs, reads each device's wiring
 between drain and source back from Magic's netlist, and prints the drawn (R_on + strips)·(C_off +
-wiring) against the device's own at ss_hot, stopping over 1.95 (make layout in the whole run of
-16a74f3; be504ee is the drawing before, with 5 um fingers and met1 along every strip):
+wiring) against the device's own at ss_hot for its finger length, stopping over 1.95 (make layout
+in the whole runs of 16a74f3 and 0ed4dcb; be504ee is the drawing before 16a74f3, with 5 um fingers
+and met1 along every strip):
 
 | device, wiring (fF), strips (ohm), drawn R_on·C_off over the device's own at ss_hot | M_TS | M_RS1 | M_RS2 | M_TH1 | M_TH2 | M_RH |
 |---|---|---|---|---|---|---|
 | be504ee | 40.5, 1.62, 2.57 | 62.7, 1.05, 2.57 | 49.3, 1.33, 2.57 | 22.5, 2.88, 2.57 | 13.8, 4.72, 2.59 | 11.4, 5.62, 2.58 |
 | 16a74f3 | 17.1, 2.07, 1.86 | 26.6, 1.34, 1.86 | 20.9, 1.70, 1.86 | 9.5, 3.71, 1.86 | 5.9, 6.13, 1.88 | 4.8, 7.33, 1.85 |
+| 54a0769, regraded | 17.6, 2.02, 1.86 | 24.8, 1.79, 1.83 | 24.8, 1.79, 1.83 | 12.0, 4.35, 1.87 | 5.8, 6.13, 1.87 | 4.8, 7.33, 1.85 |
 
 The budget of 1.5 times the device's own is not met: the li of neighbouring strips alone gives
 about 0.37 of the device's C_off, and the licons 0.14 of its R_on (doc/layout.md, doc/records.md).

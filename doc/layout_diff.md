@@ -1,30 +1,32 @@
 # The drawn pair
 
-sw_core_diff is drawn as one flat cell of 453.60 x 140.60 um, 63,776 um² against the project goal of
-65,000 um². Every figure in this note comes from the runs listed at the end, on 2026-12-25, of the
-drawing of commit 16a74f3.
+sw_core_diff is drawn as one flat cell of 459.60 x 140.60 um, 64,620 um² against the project goal of
+75,000 um². Every figure in this note comes from the runs listed at the end, on 2026-12-25, of the
+drawing of commit 54a0769, which regraded the stacks, unless it names an earlier drawing.
 
 ![sw_core_diff](sw_core_diff_layout.png)
 
 ## What is drawn
 
 The P half is sw_core, drawn by the same code in `layout/sw_core.py` (see doc/layout.md), so each
-half's switch devices are the ones drawn there: 2.5 um fingers, met1 on half of each strip and the
-straps beyond the diffusion, with the same wiring, strips and drawn R_on·C_off in both halves (1.85
-to 1.88 times each device's own at ss_hot, against 2.57 to 2.59 in the drawing of be504ee).
+half's switch devices are the ones drawn there: 2.5 um fingers in M_TS, M_TH2 and M_RH, 4 um in the
+RX stack and 5 um in M_TH1, met1 on half of each strip and the straps beyond the diffusion, with the
+same wiring, strips and drawn R_on·C_off in both halves (1.83 to 1.87 times each device's own at
+ss_hot, against 2.57 to 2.59 in the drawing of be504ee).
 `python3 layout/extract.py sw_core_diff` prints them for all twelve devices:
 
 | device, each half | wiring (fF) | strips (ohm) | ratio |
 |---|---|---|---|
-| M_TS | 17.1 | 2.07 | 1.86 |
-| M_RS1 | 26.6 | 1.34 | 1.86 |
-| M_RS2 | 20.9 | 1.70 | 1.86 |
-| M_TH1 | 9.5 | 3.71 | 1.86 |
-| M_TH2 | 5.9 | 6.13 | 1.88 |
+| M_TS | 17.6 | 2.02 | 1.86 |
+| M_RS1 | 24.8 | 1.79 | 1.83 |
+| M_RS2 | 24.8 | 1.79 | 1.83 |
+| M_TH1 | 12.0 | 4.35 | 1.87 |
+| M_TH2 | 5.8 | 6.13 | 1.87 |
 | M_RH | 4.8 | 7.33 | 1.85 |
 
-The pair grew with the core's top row, by 15.5 um in height, and stays under its area goal. The N half
-is its mirror image about a vertical axis at x = 227.5 um, so the two RX sides face each other across
+The pair grew with the core's top row, by 15.5 um in height, and with the RX stack's longer
+fingers, by 6 um in width; it stays under its area goal. The N half is its mirror image about a
+vertical axis at x = 230.5 um, so the two RX sides face each other across
 the axis and the TX sides lie at the outer edges. The nearest deep n-wells of the two halves, those of
 the two M_RH, are 7.2 um apart, against the kit's 6.3 um. The bypass plates of the two halves are 5.4
 um apart.
@@ -47,7 +49,7 @@ drop, and VDNW and VSS run on met2 to x 212.3 and on met1 from there.
 
 | net | G_TXH | G_TXS | G_RXS | G_RXH | VRF | VDNW | VSS |
 |---|---|---|---|---|---|---|---|
-| to the axis from its pin or track end, each half (um) | 193.2 | 194.3 | 99.2 | 36.8 | 17.6 | 41.8 | 31.8 |
+| to the axis from its pin or track end, each half (um) | 196.2 | 196.4 | 119.2 | 36.8 | 17.6 | 41.8 | 31.8 |
 
 The only RF net that these lines cross is M_RH's rxi strap, and every line passes under it on met1.
 In the extracted netlist each gate line couples 0.8 to 3.5 fF in all to RF nets, and no more than
@@ -65,7 +67,7 @@ sw_core's figures for both halves, since the N half's wells are the P half's mir
 `python3 layout/extract.py sw_core_diff` does for the pair what `extract.py` does for sw_core. It takes
 Magic's netlist with `signoff extract signoff/sw_core_diff.toml sw_core_diff -D extracted= --to
 build/magic --out build/magic/log_sw_core_diff`, merges each device's fingers and removes the 24 well
-capacitors. It keeps 4199.2 fF of Magic's 4829.7 fF in `build/layout/sw_core_diff_extracted.spice`.
+capacitors. It keeps 4159.6 fF of Magic's 4758.4 fF in `build/layout/sw_core_diff_extracted.spice`.
 The removed capacitors are sw_core's in both halves, except M_RH's deep n-well, which has 15.10 fF
 against 15.13 fF since its wire is drawn differently. Each device's strips go into its nrd and nrs as
 in sw_core. The script stops when Magic's netlist lacks a

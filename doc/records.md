@@ -543,3 +543,192 @@ met4 only, 6 um wide (M_TH1) and 4 um (M_RH): rxi's capacitance to ground at ss_
 from 157.7 to 148.3 fF, back under the 150 fF budget, and txi's from 134.5 to 126.7 fF. Regrading
 the stacks for the new device is left open; the RX stack's column is bounded by the
 pair's area goal (63,776 of 65,000 um²).
+
+## The sign-off's cost on the drawing of 9163c3f
+
+The whole run took 159 to 210 CPU-minutes for the same work on the drawing of 9163c3f, most of it
+in the compression benches. Four changes to benches/compress_sweep.inc cut their simulated time,
+each shown to move no P1dB or gain_db figure by more than 0.05 dB at any corner or sample:
+
+- A half's floating sweep climbs by a secant. Once two staircase steps have fallen by 0.1 dB or
+  more, the next step aims 0.25 dB past where the line through them reaches 1 dB, within 0.5 and
+  2 dB (p1db and body_float's floating sweep; the pair's sweeps and the shorted ones climb as
+  before). Four staircase steps instead of six or seven; the crossing then reads 0.25 to 0.7 dB
+  high, and the held steps start 0.48 dB under it.
+- The preset holds its solved VRF through 10 ohm for 150 ns, after up to three moves. Before, it
+  held it for 60 ns through 500 ohm and let go while the DC blocks were still 10 to 30 mV short,
+  so most held steps took one or two extensions (doc/failures/19_preset_soft_hold.md).
+- Both windows of a settle check lie between the same two stops of the transient, and an
+  extension adds two windows, with the cap halved to six. A resume shifts ngspice's steps against
+  the carrier, and the pair's b_th1 then read 2.6 mV apart in the windows either side of it, every
+  time (doc/failures/18_window_across_resume.md). After the regrade this was not enough: the
+  window right after a stop still read off, so since commit a69ba9b a check runs three half time
+  constants after its stop and compares the last two, which costs a half time constant a held
+  step (the whole run below).
+- p1db and dp1db no longer run the 110 ns stack-split transient at 14 dBm, and the compression
+  networks lose its sixteen phasor sources. The core bench now prints the shares from its AC run.
+
+Outside the sweeps, make test runs the two constant-power holds for 1 us instead of 5 and 8 us,
+which keeps their decks working (make hold runs them settled), and the stress benches were added
+(next section).
+
+### Figures and CPU time, before and after
+
+Before: `signoff sim` of p1db (five corners and the 30 samples at tt), body_float, dp1db and
+dbody_float on a worktree of 9163c3f (p1db at tt from an earlier run of the same tree). After: the
+same on the tree of 90e8f79, whose circuit and extraction are those of 9163c3f. Both on 2026-12-25,
+both with the machine loaded by eight to ten ngspice runs at once, so the CPU times (ngspice's own
+`Total analysis time`, cumulative over a deck's two sweeps) carry the load; the simulated time is
+exact. P1dB in dBm, gain_db in dB.
+
+| bench | corner | held steps | simulated, us | CPU, s | figure | before | after | change |
+|---|---|---|---|---|---|---|---|---|
+| p1db | tt | 2 to 2 | 2.83 to 2.472 | 89 to 86 | p1db_dbm | 22.3863 | 22.3859 | -0.0004 |
+| p1db | ss_cold | 2 to 2 | 2.648 to 2.808 | 136 to 119 | p1db_dbm | 21.4114 | 21.3972 | -0.0142 |
+| p1db | ss_hot | 2 to 2 | 4.072 to 3.674 | 128 to 111 | p1db_dbm | 20.2365 | 20.2471 | +0.0106 |
+| p1db | ff_hot | 2 to 2 | 2.32 to 2.34 | 73 to 69 | p1db_dbm | 21.3998 | 21.3832 | -0.0166 |
+| p1db | ff_hot_hv | 2 to 2 | 2.29 to 2.45 | 82 to 75 | p1db_dbm | 23.4449 | 23.4485 | +0.0036 |
+| body_float | tt | 2+2 to 2+2 | 2.522+2.412 to 2.572+2.792 | 167 to 162 | p1db_float_dbm | 22.3859 | 22.3836 | -0.0023 |
+| | | | | | p1db_shorted_dbm | 13.8126 | 13.8128 | +0.0002 |
+| | | | | | gain_db | 8.5733 | 8.5708 | -0.0025 |
+| body_float | ss_cold | 2+2 to 2+2 | 2.648+2.758 to 2.808+3.038 | 238 to 190 | p1db_float_dbm | 21.4105 | 21.3977 | -0.0128 |
+| | | | | | p1db_shorted_dbm | 13.3974 | 13.3980 | +0.0006 |
+| | | | | | gain_db | 8.0131 | 7.9997 | -0.0134 |
+| body_float | ss_hot | 2+2 to 2+2 | 4.072+2.626 to 3.674+3.006 | 225 to 177 | p1db_float_dbm | 20.2364 | 20.2471 | +0.0107 |
+| | | | | | p1db_shorted_dbm | 11.8251 | 11.8249 | -0.0002 |
+| | | | | | gain_db | 8.4113 | 8.4222 | +0.0109 |
+| body_float | ff_hot | 2+2 to 2+2 | 2.32+2.07 to 2.34+2.35 | 156 to 127 | p1db_float_dbm | 21.4001 | 21.3841 | -0.0160 |
+| | | | | | p1db_shorted_dbm | 12.2945 | 12.2945 | +0.0000 |
+| | | | | | gain_db | 9.1056 | 9.0896 | -0.0160 |
+| body_float | ff_hot_hv | 2+2 to 2+2 | 2.29+2.18 to 2.45+2.56 | 134 to 153 | p1db_float_dbm | 23.4449 | 23.4484 | +0.0035 |
+| | | | | | p1db_shorted_dbm | 14.3540 | 14.3539 | -0.0001 |
+| | | | | | gain_db | 9.0909 | 9.0945 | +0.0036 |
+| dp1db | tt | 2 to 2 | 8.895 to 6.35 | 474 to 295 | p1db_dbm | 25.1806 | 25.1814 | +0.0008 |
+| dp1db | ss_cold | 2 to 2 | 5.472 to 5.852 | 358 to 318 | p1db_dbm | 24.5115 | 24.5149 | +0.0034 |
+| dp1db | ss_hot | 2 to 2 | 6.236 to 5.878 | 305 to 240 | p1db_dbm | 22.9365 | 22.9627 | +0.0262 |
+| dp1db | ff_hot | 2 to 2 | 4.042 to 3.468 | 199 to 140 | p1db_dbm | 24.1401 | 24.1287 | -0.0114 |
+| dp1db | ff_hot_hv | 2 to 2 | 3.67 to 3.574 | 179 to 165 | p1db_dbm | 26.0957 | 26.0953 | -0.0004 |
+| dbody_float | tt | 2+2 to 2+2 | 10.65+4.105 to 5.18+3.9 | 682 to 402 | p1db_float_dbm | 25.1790 | 25.1763 | -0.0027 |
+| | | | | | p1db_shorted_dbm | 16.7176 | 16.7174 | -0.0002 |
+| | | | | | gain_db | 8.4614 | 8.4589 | -0.0025 |
+| dbody_float | ss_cold | 2+2 to 2+2 | 5.472+4.188 to 5.852+4.568 | 592 to 546 | p1db_float_dbm | 24.5118 | 24.5179 | +0.0061 |
+| | | | | | p1db_shorted_dbm | 16.4272 | 16.4272 | +0.0000 |
+| | | | | | gain_db | 8.0846 | 8.0907 | +0.0061 |
+| dbody_float | ss_hot | 2+2 to 2+2 | 7.712+4.132 to 5.878+4.512 | 533 to 442 | p1db_float_dbm | 22.9496 | 22.9648 | +0.0152 |
+| | | | | | p1db_shorted_dbm | 14.7050 | 14.7038 | -0.0012 |
+| | | | | | gain_db | 8.2446 | 8.2610 | +0.0164 |
+| dbody_float | ff_hot | 2+2 to 2+2 | 4.519+3.088 to 3.468+3.468 | 350 to 299 | p1db_float_dbm | 24.1316 | 24.1333 | +0.0017 |
+| | | | | | p1db_shorted_dbm | 15.1658 | 15.1651 | -0.0007 |
+| | | | | | gain_db | 8.9658 | 8.9682 | +0.0024 |
+| dbody_float | ff_hot_hv | 2+2 to 2+2 | 3.67+3.084 to 3.574+3.464 | 288 to 299 | p1db_float_dbm | 26.0962 | 26.0936 | -0.0026 |
+| | | | | | p1db_shorted_dbm | 17.2166 | 17.2155 | -0.0011 |
+| | | | | | gain_db | 8.8796 | 8.8781 | -0.0015 |
+
+Over the 30 samples at tt, two held steps each before and after; the samples' held steps were
+extended five times in all, where 27 of them had been extended before:
+
+| sample | before | after | change | simulated, us | CPU, s |
+|---|---|---|---|---|---|
+| 1 | 22.3622 | 22.3630 | +0.0008 | 3.168 to 2.492 | 108 to 73 |
+| 2 | 22.3986 | 22.3989 | +0.0003 | 2.83 to 2.572 | 98 to 79 |
+| 3 | 22.3817 | 22.3764 | -0.0053 | 2.815 to 2.56 | 97 to 94 |
+| 4 | 22.3730 | 22.3713 | -0.0017 | 2.815 to 2.46 | 97 to 88 |
+| 5 | 22.4119 | 22.4099 | -0.0020 | 2.72 to 2.572 | 98 to 88 |
+| 6 | 22.3833 | 22.3819 | -0.0014 | 2.835 to 2.576 | 107 to 86 |
+| 7 | 22.4065 | 22.4052 | -0.0013 | 2.82 to 2.564 | 97 to 77 |
+| 8 | 22.3956 | 22.3929 | -0.0027 | 2.825 to 2.468 | 95 to 74 |
+| 9 | 22.3966 | 22.4008 | +0.0042 | 3.01 to 2.56 | 105 to 78 |
+| 10 | 22.4012 | 22.3949 | -0.0063 | 2.8 to 2.548 | 101 to 78 |
+| 11 | 22.4004 | 22.3952 | -0.0052 | 2.83 to 2.572 | 95 to 84 |
+| 12 | 22.4125 | 22.4125 | +0.0000 | 2.81 to 3.164 | 95 to 107 |
+| 13 | 22.3826 | 22.3853 | +0.0027 | 3.15 to 2.58 | 103 to 84 |
+| 14 | 22.3972 | 22.3945 | -0.0027 | 2.72 to 2.572 | 90 to 82 |
+| 15 | 22.3949 | 22.3966 | +0.0017 | 2.72 to 2.572 | 97 to 88 |
+| 16 | 22.3877 | 22.3866 | -0.0011 | 2.835 to 2.476 | 98 to 83 |
+| 17 | 22.3768 | 22.3765 | -0.0003 | 2.825 to 3.182 | 121 to 101 |
+| 18 | 22.3850 | 22.3848 | -0.0002 | 2.526 to 2.576 | 112 to 87 |
+| 19 | 22.3999 | 22.4001 | +0.0002 | 2.83 to 3.188 | 97 to 104 |
+| 20 | 22.3868 | 22.3780 | -0.0088 | 2.825 to 2.568 | 97 to 81 |
+| 21 | 22.3977 | 22.3928 | -0.0049 | 2.82 to 2.564 | 97 to 87 |
+| 22 | 22.3852 | 22.3846 | -0.0006 | 2.835 to 2.576 | 97 to 88 |
+| 23 | 22.3615 | 22.3588 | -0.0027 | 3.144 to 2.576 | 142 to 78 |
+| 24 | 22.3796 | 22.3766 | -0.0030 | 2.53 to 2.58 | 113 to 75 |
+| 25 | 22.3971 | 22.3954 | -0.0017 | 3.144 to 3.194 | 109 to 99 |
+| 26 | 22.3848 | 22.3858 | +0.0010 | 2.825 to 2.468 | 91 to 78 |
+| 27 | 22.4107 | 22.4085 | -0.0022 | 2.82 to 2.564 | 88 to 78 |
+| 28 | 22.3837 | 22.3783 | -0.0054 | 2.84 to 3.1 | 90 to 96 |
+| 29 | 22.3861 | 22.3824 | -0.0037 | 2.534 to 2.584 | 87 to 84 |
+| 30 | 22.3883 | 22.3881 | -0.0002 | 2.825 to 2.568 | 104 to 78 |
+
+Every P1dB and gain_db figure moved by 0.027 dB or less (dp1db at ss_hot, +0.026 dB); the samples
+by 0.009 dB or less. In the same load, the twenty runs at the corners took 4414 s against 5386 s
+of CPU and the samples 2558 s against 3025 s: 116 against 140 CPU-minutes, 17 % less. The longest
+run is now dbody_float at ss_cold, 546 s loaded (592 s before), against its 60 minutes.
+
+## The stacks regraded
+
+The redraw of 16a74f3 left the stacks' off-state share on their outer devices (M_TH1 0.573, M_RS1
+0.566 at ss_hot) and each p-well larger, so at 14 dBm M_TH1's body stood 0.30 V forward of its drain
+at ss_hot (reltol 1e-4), at the edge of the kit's 0.3 V, and M_TH1's |Vds| reached 1.95 V at
+18.36 dBm. The RX loss, 2.321 dB against 2.5 at ss_hot, had the thinnest margin of any binding row.
+The budgets for the regrade, on the extracted core and pair at the worst corner: the largest forward
+bias of any body junction at a settled 14 dBm at most 0.25 V, the rated power (every device's
+|Vds|, |Vgs| and |Vgd| within 1.95 V) at least 19.5 dBm, RX loss at most 2.2 dB, TX loss at most
+1.68 dB for the switch and the pair, TX-mode isolation at least 30 dB, the RX-mode rows still met,
+and the margin over the shorted netlist at least 5 dB.
+
+### The mix, from the core bench's AC run
+
+Candidates were tried on copies of the extracted core with device sizes edited, through the core
+bench's AC run at 4 GHz in TX mode (each outer device's share s of its stack's swing, and its body's
+share a of the mean of its drain and source), at ss_hot. Where a finger length changed, the device's
+own capacitances came from Magic's extraction of that device drawn alone. The finding that set the
+mix: with M_TH1's p-well diode removed, a_th1 rose from 0.82 to 0.98 and s_th1 fell from 0.574 to
+0.507. The chain of the two well junctions to ground is what holds the body back from its drain,
+and it loads txm too, so the lever is less p-well for each um of width: longer fingers, since the
+rings, the gate bar and the gaps round them do not grow with the finger.
+
+| attempt | figures | outcome |
+|---|---|---|
+| a cap_mim_m3_1 of 15 fF across M_TH1 alone | s_th1 0.495, a_th1 still 0.817; forward bias about 0.24 V (estimate from the junction formula), TX loss +0.010 dB | not kept: a does not move, and the TX loss budget had 0.009 dB left |
+| M_TH1 at 100 um in 5 um fingers | a_th1 0.838 | not enough alone |
+| the RX pair at 280 and 280 um in 2.5 um fingers | core RX loss 2.18 dB, rxi 164.6 fF to ground, TX loss +0.013 dB | not kept: rxi over its 150 fF, TX loss over its budget |
+| M_TH1 120 um in 5 um fingers (large signal, reltol 1e-4) | forward bias 0.229 V at ss_hot, M_TH1's \|Vds\| 1.962 V at 19.5 dBm, rated power about 19.45 dBm | not kept: rated power short of 19.5 dBm |
+| M_TH1 140 um in 5 um fingers over M_TH2 60 um; M_RS1 and M_RS2 280 um each in 4 um fingers; M_TS 185 um | estimate s_th1 0.492, a_th1 0.857, core TX loss 1.639 dB, core RX loss 2.126 dB | drawn (54a0769) |
+
+M_TS gained two fingers because the pair's TX loss would otherwise have sat at 1.680 dB. The
+equal RX pair gives M_RS1 0.59 of anti's swing, over the plan's 0.55, but anti swings less than txi
+and its body stands 0.14 V forward at 14 dBm at ss_hot, inside the 0.25 V budget: the forward-bias
+row, not s, judges it.
+
+### The drawn mix at ss_hot
+
+From `signoff sim` at ss_hot on the tree of 54a0769 (2026-12-25), against the whole run of 16a74f3:
+
+| figure | 16a74f3 | 54a0769 |
+|---|---|---|
+| TX loss, switch / pair | 1.671 / 1.676 dB | 1.652 / 1.657 dB |
+| RX loss, switch / pair | 2.321 / 2.343 dB | 2.131 / 2.150 dB |
+| TX-mode isolation, switch / pair | 32.76 / 32.82 dB | 31.33 / 31.34 dB |
+| RX-mode isolation, switch / pair | 26.88 / 26.90 dB | 26.84 / 26.85 dB |
+| RX-mode ANT reflection, switch / pair | -9.64 / -9.66 dB | -9.99 / -10.00 dB |
+| TX-mode ANT reflection | -10.78 dB | -10.85 dB |
+| core TX loss (core bench) | 1.660 dB | 1.643 dB |
+| RF nodes to ground (txi, anti in TX mode, anti in RX mode, rxi) | up to 148.3 fF | 130.5, 124.6, 129.5, 144.4 fF |
+| s_th1 / a_th1, AC at 4 GHz | 0.574 / 0.817 | 0.485 / 0.856 |
+| s_rs1 / a_rs1, AC at 4 GHz | 0.569 / 0.848 | 0.593 / 0.876 |
+| P1dB (switch) | 20.24 dBm | 21.60 dBm |
+| margin over the shorted netlist | 8.4 dB | 9.70 dB |
+| core / pair area | 31,508 / 63,776 um² | 31,930 / 64,620 um² |
+
+Before the stress benches existed, a deck of the same method (whole switch from the operating
+point, reltol 1e-4, 1 us held steps, windows within 4.5 mV, rated power interpolated between 0.5 dB
+steps) read the forward bias at 14 dBm and the rated power at all five corners: 0.136 V and 20.48
+dBm at tt, 0.187 V and 20.34 dBm at ss_cold, 0.196 V and 20.18 dBm at ss_hot, 0.164 V and 20.12 dBm
+at ff_hot, 0.079 V and 20.65 dBm at ff_hot_hv, every rating set by M_TH2's |Vds|: the stack now
+tips slightly toward M_TH2 at large signal. The rows of the whole run below supersede these.
+
+Each driver replica stays above 1.15 times its arm's gate capacitance at ff with cap low: rrx 1.60
+times M_RS1's and rtx 1.50 times M_TS's gate. The gate settling at ss_cold is 18.91 ns (was 18.28)
+and the switching time at ss_cold 14.54 ns (was 14.44), both from `signoff sim` on the tree of
+54a0769.
