@@ -4,11 +4,13 @@
 .param fc=4e9
 
 * SOLVER
-* bypass skips devices whose terminals have not moved (the driver is static here). reltol stays at
-* its default: at 3e-3 the held gain near the 1 dB fall came out 0.1 dB off a constant-power run.
-* noopiter starts the operating point in gmin stepping: from a plain Newton start the pair at
-* ss_cold ended true gmin stepping on a false point, VDNW at 0.75 V, once two probes were added.
-.option bypass=1 noopiter
+* bypass is off, although it saved a quarter of the time: the devices it skipped left a floating
+* body or deep n-well drifting 2 to 3 mV every half time constant at some held steps, which never
+* settled. reltol stays at its default: at 3e-3 the held gain near the 1 dB fall came out 0.1 dB
+* off a constant-power run. noopiter starts the operating point in gmin stepping: from a plain
+* Newton start the pair at ss_cold ended true gmin stepping on a false point, VDNW at 0.75 V, once
+* two probes were added.
+.option bypass=0 noopiter
 .csparam vdd_v={vdd}
 
 * SUPPLY AND MODE

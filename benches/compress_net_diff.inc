@@ -5,7 +5,7 @@
 
 * SOLVER
 * as in compress_net.inc
-.option bypass=1 noopiter
+.option bypass=0 noopiter
 .csparam vdd_v={vdd}
 
 * SUPPLY AND MODE

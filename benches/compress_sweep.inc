@@ -291,10 +291,9 @@ while $phase lt 2
 * HELD STEP
 * Two adjacent windows of half the time constant each; the means of txi, txb and the outer bodies
 * must agree within drift_limit. Long windows average out the sampling noise of the floating
-* bodies at 12.5 ps steps. Both windows lie between two stops of the transient, a third of the
-* stretch after the last stop: a stop and resume shifts the steps against the carrier, and a floating
-* body or deep n-well then moves by 2 to 4 mV and takes up to about half the time constant to come
-* back, so the windows either side of a stop, or right after it, differed by that every time.
+* bodies at 12.5 ps steps. Both windows lie in the last two thirds of the stretch since the last
+* stop: with ngspice's bypass on, a floating body or deep n-well read 2 to 4 mV off for about half
+* the time constant after every resume. With bypass off that was not seen; the margin stays.
     if ($phase eq 1) and ($presetting eq 0)
       let ta = $te - 2 * $halfw
       let tb = $te - $halfw

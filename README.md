@@ -267,7 +267,7 @@ licon, mcon, met1 and the strap's via1) are counted from the drawing and added t
 and nrs, over the kit's sheet resistance for them; the rest of each RF path is wide stacked metal,
 whose resistance the layout script prints from the drawn squares (doc/layout.md).
 
-Eight planted faults, each a patch that signoff applies to a copy, show that the checks catch a
+Nine planted faults, each a patch that signoff applies to a copy, show that the checks catch a
 designer's slip:
 
 | fault | slip | caught by |
@@ -279,6 +279,7 @@ designer's slip:
 | tests/faults/strips_full_met1.patch | M_RS1's anti-side strips keep their met1 along the whole finger, which LVS and DRC pass | layout/extract.py's budget on each device's drawn R_on·C_off, 2.17 against 1.95 (a command of sw_core.toml's faults) |
 | tests/faults/pair_pins_crossed.patch | the pair wired into serwell_diff with the N half's TX and RX pins swapped, which no layout check sees | differential TX loss (il_tx, serwell_diff.toml) |
 | tests/faults/pair_pins_swapped.patch | the mirror copy drawn with its TXN and RXN labels swapped | LVS (sw_core_diff.toml) |
+| tests/faults/shunt_devices_swapped.patch | the TX shunt's two devices drawn swapped, the wide one next to the bypass, with the schematic following, so that DRC and LVS pass | M_TH1's share of the TX shunt's swing (share_th1, sw_core.toml), 0.77 to 0.78 against at most 0.53 |
 
 Serwell has no synthesised logic, so it has no logic fault and no OpenROAD flow. The driver's decode
 is a few NAND2 gates and inverters at transistor level, and the decode bench checks it against

@@ -564,7 +564,8 @@ each shown to move no P1dB or gain_db figure by more than 0.05 dB at any corner 
   time (doc/failures/18_window_across_resume.md). After the regrade this was not enough: the
   window right after a stop still read off, so since commit a69ba9b a check runs three half time
   constants after its stop and compares the last two, which costs a half time constant a held
-  step (the whole run below).
+  step. The cause was ngspice's bypass, now off in the compression networks, which costs about a
+  quarter more time an iteration (doc/failures/18_window_across_resume.md; the whole run below).
 - p1db and dp1db no longer run the 110 ns stack-split transient at 14 dBm, and the compression
   networks lose its sixteen phasor sources. The core bench now prints the shares from its AC run.
 
@@ -663,7 +664,11 @@ extended five times in all, where 27 of them had been extended before:
 Every P1dB and gain_db figure moved by 0.027 dB or less (dp1db at ss_hot, +0.026 dB); the samples
 by 0.009 dB or less. In the same load, the twenty runs at the corners took 4414 s against 5386 s
 of CPU and the samples 2558 s against 3025 s: 116 against 140 CPU-minutes, 17 % less. The longest
-run is now dbody_float at ss_cold, 546 s loaded (592 s before), against its 60 minutes.
+run is now dbody_float at ss_cold, 546 s loaded (592 s before), against its 60 minutes. These
+after figures are of the tree of 90e8f79. The two later changes (windows away from the stop,
+bypass off) were not rerun on the drawing of 9163c3f. On the regraded drawing they moved sample 2
+at tt from 22.8339 dBm (bypass on, windows away from the stop) to 22.8312 dBm (bypass off, windows
+as in 90e8f79).
 
 ## The stacks regraded
 
