@@ -262,3 +262,56 @@ or run that shows where it stands. The figures quoted come from the runs named i
      - LVS of sw_driver and sw_bias, the rows gate_settle of sw_driver and vrf_ratio and
        vrf_ratio_mismatch of sw_bias, in the whole run of a22232b (doc/layout_driver.md,
        doc/layout_bias.md). Met
+   * - M1
+     - The redraw left the RX loss with the thinnest margin of any binding row: 2.321 dB against
+       2.5 dB at ss_hot on the extracted core, 2.343 dB on the pair
+     - medium
+     - A loss budget of each path, term by term (doc/loss_budget.md, make loss-budget), then the RX
+       pair drawn at 280 and 280 um in 4 um fingers: M_RS2's channel term fell from 0.718 to 0.541
+       dB at 4.8 GHz. The licons counted into nrd and nrs stay, as a stated pessimism
+     - il_rx of serwell and serwell_diff at every corner in the whole run of a229cde (2026-12-25; serwell SIGNOFF PASS, serwell_diff SIGNOFF FAIL on the pair's shorted sweep at ss_hot): worst 2.131 dB (switch) and 2.150 dB (pair), ss_hot. Budget 2.2 dB met
+   * - M2
+     - The sign-off's cost had no room: 159 to 210 CPU-minutes for the same work against 200, and
+       the macros still to come
+     - medium
+     - The half's floating sweeps climb by a secant, the preset holds its solved bias through 10
+       ohm after up to three moves, each settle check's windows keep away from the last stop, and
+       the compression decks run with ngspice's bypass off, which had left bodies drifting
+       (doc/failures/18_window_across_resume.md, 19_preset_soft_hold.md); no stack-split
+       transient, and the holds in make test run for 1 us. On the drawing of 9163c3f the first
+       three changes moved every P1dB and gain_db figure by 0.027 dB or less (doc/records.md)
+     - Not met. The whole run of a229cde took 42 min 9 s and 257 CPU-minutes (user), against 170 and 30; the regrade, the stress benches (about 33 CPU-minutes at reltol 1e-4) and bypass off (about a quarter more an iteration) outweighed the cuts (doc/records.md)
+   * - M3
+     - At reltol 1e-3 the compression deck's bias drifts 90 mV in 4 us, so a body's forward bias
+       read there carries the solver's drift
+     - medium
+     - The forward-bias row is read at reltol 1e-4 in the stress benches. At 1e-3 it read 7 and 18
+       mV higher for the switch at tt and ss_hot and 36 mV for the pair at tt, on the drawing of
+       9163c3f
+     - fwd_bias of serwell and serwell_diff at every corner, reltol 1e-4, in the whole run of a229cde (2026-12-25; serwell SIGNOFF PASS, serwell_diff SIGNOFF FAIL on the pair's shorted sweep at ss_hot). Met
+   * - F1
+     - Grading to s <= 0.53 alone would not bring the body's forward bias at 14 dBm under 0.25 V:
+       M_TH1 read 0.300 V at ss_hot
+     - high
+     - M_TH1 drawn 140 um in 5 um fingers over M_TH2 60 um: less p-well for each um of width, so
+       a_th1 rose from 0.82 to 0.86 and s_th1 fell from 0.573 to 0.485 at ss_hot. A MIM across
+       M_TH1 alone was tried and left (doc/records.md, "The stacks regraded")
+     - fwd_bias of serwell and serwell_diff at every corner in the whole run of a229cde (2026-12-25; serwell SIGNOFF PASS, serwell_diff SIGNOFF FAIL on the pair's shorted sweep at ss_hot): worst 0.197 V (switch, M_TH1, ss_hot) and 0.042 V (pair). share_th1 of sw_core
+       at every corner. Met
+   * - F2
+     - A macro with VSS away from the RF pins loses isolation that no row sees
+     - high
+     - Plan: a VSS pin each side of every RF pin and the returns' L in one run (the macro, step 9)
+     - Not yet covered
+   * - F3
+     - "TX loss no worse" was already missed by the pair, and the plan's grading rule over-grades
+     - medium
+     - The exact rule C_1 = (1 - s)/s·(C_2 + C_m) used on the core bench's AC run; M_TS widened to
+       185 um so that the pair stays under 1.68 dB with the wider M_TH1 and the RX pair
+     - il_tx of serwell and serwell_diff in the whole run of a229cde (2026-12-25; serwell SIGNOFF PASS, serwell_diff SIGNOFF FAIL on the pair's shorted sweep at ss_hot): worst 1.652 dB (switch) and 1.657 dB (pair), ss_hot. Budget 1.68 dB met
+   * - F4
+     - P1dB budgets past the devices' rating ask for a figure no user may apply
+     - medium
+     - The rated power, every device's |Vds|, |Vgs| and |Vgd| within 1.95 V, is a project row and
+       the datasheet generator states it beside P1dB, which stays printed
+     - rated_power of serwell and serwell_diff at every corner in the whole run of a229cde (2026-12-25; serwell SIGNOFF PASS, serwell_diff SIGNOFF FAIL on the pair's shorted sweep at ss_hot): lowest 20.22 dBm (switch, ss_hot) and 23.56 dBm (pair). Met

@@ -140,6 +140,17 @@ mismatch. layout/sw_core_diff.py draws sw_core and its mirror image as one flat 
 
 ## Results
 
+The stacks have since been regraded (commit 54a0769; doc/records.md, "The stacks regraded"), and
+the table below is not yet remade from a whole passing run of the regraded drawing. In the whole
+run of a229cde (2026-12-25, 42 min 9 s, 257 CPU-minutes) serwell ended SIGNOFF PASS and
+serwell_diff SIGNOFF FAIL, one shorted sweep of the pair at ss_hot not settling. Its worst figures:
+TX loss 1.652 dB (pair 1.657), RX loss 2.131 dB (pair 2.150), TX-mode isolation 31.33 dB, RX-mode
+isolation 26.84 dB, RX-mode ANT reflection -9.99 dB, all at ss_hot; forward bias of any body
+junction at 14 dBm 0.197 V (M_TH1, ss_hot; pair 0.042 V), against the project row's 0.25 V; rated
+power 20.22 dBm (ss_hot; pair 23.56 dBm), against the project row's 19.5 dBm; P1dB over the
+shorted netlist at least 8.87 dB (ss_cold). Everything below this paragraph is the run of 16a74f3,
+before the regrade.
+
 The whole sign-off, `.ci/run` on a clean clone of commit 16a74f3 with an empty HOME, ran on
 2026-12-25 and took 26 min 10 s and 159 CPU-minutes (user time) on 8 cores, with serwell and
 serwell_diff side by side at four cores each and no run sharing a core. All six configurations

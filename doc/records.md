@@ -670,6 +670,24 @@ bypass off) were not rerun on the drawing of 9163c3f. On the regraded drawing th
 at tt from 22.8339 dBm (bypass on, windows away from the stop) to 22.8312 dBm (bypass off, windows
 as in 90e8f79).
 
+### The whole runs of the regraded drawing
+
+`.ci/run` on clean clones with an empty HOME, 8 cores, 2026-12-25. Per bench, ngspice's own analysis
+time summed over the bench's runs, in CPU-minutes:
+
+| run | wall | CPU (user) | verdicts | p1db (35) | body_float | stress | dp1db | dbody_float | dstress |
+|---|---|---|---|---|---|---|---|---|---|
+| 0ed4dcb (bypass on) | 34 min 39 s | 241 min | serwell and serwell_diff FAIL: 13 samples, body_float at tt, the pair at ss_hot gave no P1dB | 87.4 | 20.9 | 10.0 | 31.7 | 43.4 | 16.6 |
+| a69ba9b (windows away from the stop) | 37 min 50 s | 250 min | serwell FAIL (sample 5), serwell_diff FAIL (ff_hot, ff_hot_hv) | 68.3 | 19.3 | 11.3 | 39.7 | 59.3 | 21.7 |
+| a229cde (bypass off) | 42 min 9 s | 257 min | serwell PASS, serwell_diff FAIL (dbody_float's shorted sweep at ss_hot, txi drifting 3.25 mV a window) | 92.2 | 22.3 | 11.5 | 44.1 | 73.4 | 20.9 |
+
+Two sweeps of `make p1db-converged` (reltol 1e-4) shared the machine with the run of a229cde for
+about its first 35 minutes, so its figures carry up to two extra runs on 8 cores. The failed runs
+ran to the cap of their extensions, which the CPU of the first two runs includes. None of the
+three meets the budget of 170 CPU-minutes and 30 minutes: on the regraded drawing each held step
+is longer (the time constant at ss_hot is 0.78 us), the stress benches add about 30 CPU-minutes
+at reltol 1e-4, and bypass off costs about a quarter more an iteration. The budget stays open.
+
 ## The stacks regraded
 
 The redraw of 16a74f3 left the stacks' off-state share on their outer devices (M_TH1 0.573, M_RS1
