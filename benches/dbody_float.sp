@@ -48,8 +48,11 @@ set hold_below = 0.6
 .include benches/compress_sweep.inc
 
 * SHORTED
+* Nothing floats here, and bypass, off for the floating sweep, is on: off, the pair's shorted sweep
+* at ss_hot drifted 3.25 mV every half time constant in txi and never settled; on, it settled.
 * with shorted bodies the gain falls from about 15 dBm, so this staircase starts at 12 dBm
 .control
+option bypass=1
 set p1float = $p1
 set okfloat = $p1ok
 set stfloat = $p1_staircase

@@ -688,6 +688,11 @@ three meets the budget of 170 CPU-minutes and 30 minutes: on the regraded drawin
 is longer (the time constant at ss_hot is 0.78 us), the stress benches add about 30 CPU-minutes
 at reltol 1e-4, and bypass off costs about a quarter more an iteration. The budget stays open.
 
+After that run the shorted sweeps of body_float and dbody_float run with bypass on again, the
+floating sweeps with it off (doc/failures/18_window_across_resume.md). That change was checked with
+`signoff sim` of body_float at the five corners and of dbody_float at the five corners (ss_hot rerun
+from that run's deck), not with another whole run.
+
 ## The stacks regraded
 
 The redraw of 16a74f3 left the stacks' off-state share on their outer devices (M_TH1 0.573, M_RS1

@@ -23,3 +23,12 @@ read 2.1 mV at every check; sample 2, with bypass off and the windows as in 0ed4
 compress_net_diff.inc), which costs about a quarter more time an iteration. The windows stay a
 third of the stretch away from the last stop (benches/compress_sweep.inc, compress_stress.inc), a
 margin that the runs with bypass off did not need.
+
+**Then.** With bypass off, the next whole run (a229cde) passed everywhere but in one sweep: the
+pair's shorted netlist at ss_hot, whose txi drifted 3.25 mV a window, steadily, through six
+extensions. Nothing floats in a shorted sweep. Rerun with bypass on for the shorted sweep alone
+(`option bypass=1` in the deck, before that sweep's own operating point), it settled with drifts of
+0.03 and 0.005 mV. So bypass is on for the shorted sweeps of body_float and dbody_float and off for
+every floating sweep. The step to bypass off was taken on the evidence of two samples. The drifts
+with it on and off in the shorted pair show that settling at reltol 1e-3 is still not assured for
+every sweep; the tighter reltol would cost about 2.5 times the time.
